@@ -1,0 +1,59 @@
+kick: motional arm removed, 1 ns kick at xout, every trim code, all-on and floor
+*------------------------------------------------------------------------------
+* kick.sp   search for a parasitic oscillation after a kick
+*------------------------------------------------------------------------------
+.include netlist/core.spice
+.include netlist/saw_oscillator.spice
+.include benches/lib/fixture.spice
+
+.param count=8 code=0
+
+* supplies and pins
+vdd vdd 0 {vdd}
+vddck vddck 0 {vdd}
+xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref seg7 seg6 seg5 seg4
++ seg3 seg2 seg1 seg0 clk amp_hi ck_out saw_oscillator
+xiref vdd iref iref_source
+vtune vtune_src 0 0.9
+rtune vtune_src vtune 1k
+vclk clk 0 0
+xseg0 seg0 0 logic_level level={count > 0 ? vdd : 0}
+xseg1 seg1 0 logic_level level={count > 1 ? vdd : 0}
+xseg2 seg2 0 logic_level level={count > 2 ? vdd : 0}
+xseg3 seg3 0 logic_level level={count > 3 ? vdd : 0}
+xseg4 seg4 0 logic_level level={count > 4 ? vdd : 0}
+xseg5 seg5 0 logic_level level={count > 5 ? vdd : 0}
+xseg6 seg6 0 logic_level level={count > 6 ? vdd : 0}
+xseg7 seg7 0 logic_level level={count > 7 ? vdd : 0}
+xtrim0 trim0 0 logic_level level={floor(code/1) % 2 ? vdd : 0}
+xtrim1 trim1 0 logic_level level={floor(code/2) % 2 ? vdd : 0}
+xtrim2 trim2 0 logic_level level={floor(code/4) % 2 ? vdd : 0}
+
+* PLL input on the clock
+xckload ck_out 0 0 vddck vddck ckl sky130_fd_sc_hd__inv_4
+cckwire ck_out 0 50f
+
+* package and the resonator without its motional arm
+xpin_a xin bxin 0 pin_package
+xpin_b xout bxout 0 pin_package
+xres bxin bxout saw_static
+
+* 1 mA for 1 ns into xout, 100 ps edges, at 20 ns
+ikick 0 xout pulse(0 1m 20n 100p 100p 1n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xout)
+foreach n 8 4
+  foreach c 0 1 2 3 4 5 6 7
+    alterparam count=$n
+    alterparam code=$c
+    reset
+    tran 20p 330n 0 20p
+    wrdata kick_n{$n}_c{$c}.txt v(xout)
+  end
+end
+echo "kick_runs = 16"
+.endc
+.end

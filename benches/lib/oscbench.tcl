@@ -1,0 +1,268 @@
+#------------------------------------------------------------------------------
+# oscbench.tcl   deck writing and runs for the oscillator command benches
+#------------------------------------------------------------------------------
+namespace eval oscbench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable f0   622.31e6
+    variable rs   12.89
+    variable ls   35.308e-6
+    variable env
+    variable runs 0
+}
+source [file join $oscbench::root benches lib measure.tcl]
+
+#---- environment --------------------------------------------------------------
+proc oscbench::setup {} {
+    variable env
+    foreach key {DIR HEADER NETLIST CORNER VDD TEMP} {
+        if {![info exists ::env(SIGNOFF_$key)] || $::env(SIGNOFF_$key) eq ""} {
+            error "SIGNOFF_$key is not set; run this bench through signoff"
+        }
+        dict set env $key $::env(SIGNOFF_$key)
+    }
+    set spiceinit [file join [dict get $env DIR] .spiceinit]
+    set fh [open $spiceinit w]
+    puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $fh
+    return $env
+}
+
+proc oscbench::cfg {key} {
+    variable env
+    return [dict get $env $key]
+}
+
+#---- deck text ----------------------------------------------------------------
+# The deck holds the corner header, the listed leaf cells, the parents and the
+# fixture, then one instance of the oscillator with its pins brought out.
+proc oscbench::deck_head {title} {
+    variable root
+    set lines [list "* $title"]
+    lappend lines ".include [cfg HEADER]"
+    lappend lines ".include [cfg NETLIST]"
+    foreach file {netlist/core.spice netlist/saw_oscillator.spice benches/lib/fixture.spice} {
+        lappend lines ".include [file join $root $file]"
+    }
+    return [join $lines \n]
+}
+
+# Pins of saw_oscillator, with static segment and trim levels.
+proc oscbench::dut {count code {vtune 0.9} {supply {vdd}}} {
+    set segs {}
+    for {set k 7} {$k >= 0} {incr k -1} { lappend segs seg$k }
+    set lines [list \
+        "vdd vdd 0 $supply" \
+        "vddck vddck 0 $supply" \
+        "xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref [join $segs] clk amp_hi ck_out saw_oscillator" \
+        "xiref vdd iref iref_source" \
+        "vtune vtune_src 0 $vtune" \
+        "rtune vtune_src vtune 1k" \
+        "xpin_a xin bxin 0 pin_package" \
+        "xpin_b xout bxout 0 pin_package" \
+        "xckload ck_out 0 0 vddck vddck ckl sky130_fd_sc_hd__inv_4" \
+        "cckwire ck_out 0 50f"]
+    for {set k 0} {$k < 8} {incr k} {
+        set level [expr {$k < $count ? "{$supply}" : 0}]
+        lappend lines "xseg$k seg$k 0 logic_level level=$level"
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        set level [expr {($code >> $k) & 1 ? "{$supply}" : 0}]
+        lappend lines "xtrim$k trim$k 0 logic_level level=$level"
+    }
+    return [join $lines \n]
+}
+
+#---- running ngspice --------------------------------------------------------------
+proc oscbench::run {name text} {
+    variable runs
+    set dir [cfg DIR]
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]
+    puts $fh $text
+    close $fh
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} msg]} {
+        error "ngspice failed on $name: [lindex [split $msg \n] 0] (see $log)"
+    }
+    set fh [open $log]
+    set out [read $fh]
+    close $fh
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small} $line]} {
+            error "ngspice reported a failure in $name: $line (see $log)"
+        }
+    }
+    incr runs
+    return $out
+}
+
+#---- describing-function run ----------------------------------------------------
+# The motional arm is replaced by a 622.31 MHz current across the resonator
+# terminals, stepped through amps (A peak), dwell seconds each. Zc is the
+# fundamental of the terminal voltage over the last cycles of each step.
+proc oscbench::df {name count code args} {
+    variable f0
+    set opt [dict merge {vtune 0.9 supply {vdd} dwell 0.25e-6 cycles 16
+        amps {1.5e-3 2.5e-3 3.5e-3 4.5e-3 6e-3 8e-3 10.5e-3}} $args]
+    set amps  [dict get $opt amps]
+    set dwell [dict get $opt dwell]
+    set pwl {0 0}
+    set t 0.0
+    foreach a $amps {
+        lappend pwl [format %.6e [expr {$t + 1e-9}]] $a
+        set t [expr {$t + $dwell}]
+        lappend pwl [format %.6e $t] $a
+    }
+    set out [file join [cfg DIR] $name.txt]
+    set text [join [list \
+        [deck_head "describing function, count $count, code $code"] \
+        [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
+        "xres bxin bxout saw_static" \
+        "vclk clk 0 0" \
+        "vamp amp 0 pwl([join $pwl])" \
+        "bdrive bxout bxin i=v(amp)*sin([expr {2*acos(-1)*$f0}]*time)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(bxin) v(bxout) v(xin) v(xdut.xcore.xgain.g3n) i(vdd) v(amp)" \
+        "tran 40p [format %.6e $t] 0 40p" \
+        "let ivdd = -i(vdd)" \
+        "wrdata $out v(bxin) v(bxout) v(xin) v(xdut.xcore.xgain.g3n) ivdd" \
+        ".endc" ".end"] \n]
+    run $name $text
+    set data [measure::read_wrdata $out]
+    set time [dict get $data time]
+    set vin  [dict get $data v(bxin)]
+    set vout [dict get $data v(bxout)]
+    set vterm {}
+    foreach a $vin b $vout { lappend vterm [expr {$a - $b}] }
+    set result [dict create amps $amps negre {} x {} theta {} idd {}]
+    set k 0
+    foreach a $amps {
+        incr k
+        set t1 [expr {$k * $dwell}]
+        set t0 [expr {$t1 - [dict get $opt cycles] / $f0}]
+        set v [measure::fundamental $time $vterm $f0 $t0 $t1]
+        # i = a sin(wt) is the phasor -j a
+        set z [measure::cdiv $v [list 0.0 [expr {-$a}]]]
+        set g [measure::cdiv \
+            [measure::fundamental $time [dict get $data v(xdut.xcore.xgain.g3n)] $f0 $t0 $t1] \
+            [measure::fundamental $time [dict get $data v(xin)] $f0 $t0 $t1]]
+        dict lappend result negre [expr {-[lindex $z 0]}]
+        dict lappend result x [lindex $z 1]
+        dict lappend result theta [expr {-[measure::carg $g] / acos(-1)}]
+        dict lappend result idd [mean_between $time [dict get $data ivdd] $t0 $t1]
+    }
+    return $result
+}
+
+# Linear interpolation of ys at x over ascending xs.
+proc oscbench::interp {xs ys x} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "interp needs two equal lists of at least two points"
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set xa [lindex $xs [expr {$k - 1}]]
+        set xb [lindex $xs $k]
+        if {$x >= $xa && $x <= $xb} {
+            set ya [lindex $ys [expr {$k - 1}]]
+            set yb [lindex $ys $k]
+            return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+        }
+    }
+    error "interp: $x lies outside $xa..$xb"
+}
+
+proc oscbench::mean_between {time values t0 t1} {
+    set sum 0.0
+    set n 0
+    foreach t $time v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            set sum [expr {$sum + $v}]
+            incr n
+        }
+    }
+    if {$n == 0} { error "no samples between $t0 and $t1" }
+    return [expr {$sum / $n}]
+}
+
+# Settled point of one count: amplitude, reactance, theta, supply current.
+proc oscbench::settle {name count code args} {
+    variable rs
+    set df [df $name $count $code {*}$args]
+    set amps [dict get $df amps]
+    set a [measure::settled_amplitude $amps [dict get $df negre] $rs]
+    return [dict create amp $a \
+        x [interp $amps [dict get $df x] $a] \
+        theta [interp $amps [dict get $df theta] $a] \
+        idd [interp $amps [dict get $df idd] $a] df $df]
+}
+
+#---- comparator decision at a held amplitude ---------------------------------------
+# The detector runs on a 20 MHz clock with 1 ns edges through 100 ohm while
+# the motional current is held at amp. amp_hi is read at each falling clock
+# edge over the last 0.3 us, where the logic would sample it.
+proc oscbench::decision {name count code amp args} {
+    variable f0
+    set opt [dict merge {vtune 0.9 supply {vdd} length 1.5e-6} $args]
+    set length [dict get $opt length]
+    set out [file join [cfg DIR] $name.txt]
+    set text [join [list \
+        [deck_head "comparator decision, count $count, code $code"] \
+        [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
+        "xres bxin bxout saw_static" \
+        "bdrive bxout bxin i=[format %.6e $amp]*sin([expr {2*acos(-1)*$f0}]*time)" \
+        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)" \
+        "rclk clk_src clk 100" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(amp_hi) v(clk) i(vdd)" \
+        "tran 40p [format %.6e $length] 0 40p" \
+        "let ivdd = -i(vdd)" \
+        "wrdata $out v(amp_hi) ivdd" \
+        ".endc" ".end"] \n]
+    run $name $text
+    set data [measure::read_wrdata $out]
+    set time [dict get $data time]
+    set high 0
+    set samples 0
+    for {set t [expr {$length - 0.3e-6}]} {$t < $length} {set t [expr {$t + 50e-9}]} {
+        set edge [expr {(floor($t / 50e-9)) * 50e-9 + 25.5e-9}]
+        if {$edge > $length} { break }
+        incr samples
+        if {[interp $time [dict get $data v(amp_hi)] $edge] > [cfg VDD] / 2.0} { incr high }
+    }
+    if {$samples == 0} { error "no clock edge in the decision window" }
+    set t1 $length
+    set t0 [expr {$t1 - 0.1e-6}]
+    return [dict create high [expr {2 * $high > $samples}] \
+        fraction [expr {double($high) / $samples}] \
+        idd [mean_between $time [dict get $data ivdd] $t0 $t1]]
+}
+
+#---- small-signal Zc --------------------------------------------------------------
+# A 1 A AC current across the resonator terminals, motional arm removed.
+proc oscbench::small_signal {name count code args} {
+    variable f0
+    set opt [dict merge {vtune 0.9 supply {vdd}} $args]
+    set text [join [list \
+        [deck_head "small-signal Zc, count $count, code $code"] \
+        [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
+        "xres bxin bxout saw_static" \
+        "vclk clk 0 0" \
+        "iac bxout bxin dc 0 ac 1" \
+        ".control" \
+        "ac lin 1 $f0 $f0" \
+        "let zc = v(bxin) - v(bxout)" \
+        "let zre = real(zc)" \
+        "let zim = imag(zc)" \
+        "echo \"zc_result \$&zre \$&zim\"" \
+        ".endc" ".end"] \n]
+    set out [run $name $text]
+    if {![regexp {zc_result\s+(\S+)\s+(\S+)} $out -> re im] \
+            || ![string is double -strict $re] || ![string is double -strict $im]} {
+        error "small-signal run $name printed no Zc"
+    }
+    return [list $re $im]
+}
