@@ -14,9 +14,9 @@ if {[catch {
     oscbench::setup
     set count 8
     while 1 {
-        set point [oscbench::settle df_$count $count $code]
+        set point [oscbench::settle_bracketed df_$count $count $code]
         set amp [dict get $point amp]
-        set verdict [oscbench::decision dec_$count $count $code $amp]
+        set verdict [oscbench::decision dec_$count $count $code $amp length 0.8e-6]
         report amp_ma_$count [expr {$amp * 1e3}]
         report theta_pi_$count [dict get $point theta]
         report x_ohm_$count [dict get $point x]

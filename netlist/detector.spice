@@ -41,7 +41,7 @@ xpo9 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.4
 * The threshold is set by the length of rthreshold alone. The replica gate
 * sits 20 uA times rthreshold above the signal gate, and amp_hi is asserted
 * once the detected step at hold_signal exceeds that voltage.
-xrthreshold bias_replica bias_signal vss sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm, threshold near 70 mV peak
+xrthreshold bias_replica bias_signal vss sky130_fd_pr__res_high_po w=2 l=12.4 $ 2.5 kohm, midway between the tt trips of 8 and 7 segments (l=14.3 and 10.5)
 
 * follower replica and hold level
 xmgen0 bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four follower devices, 2.5 times their density

@@ -198,6 +198,27 @@ proc oscbench::settle {name count code args} {
         idd [interp $amps [dict get $df idd] $a] df $df]
 }
 
+# Settled point from a short amplitude set, widened once when the crossing
+# lies outside it. Four points cover every count at typical.
+proc oscbench::settle_bracketed {name count code args} {
+    set sets {
+        {2.5e-3 3.5e-3 4.5e-3 5.5e-3}
+        {5.5e-3 7e-3 8.5e-3 10.5e-3}
+        {0.8e-3 1.4e-3 2e-3 2.6e-3}
+    }
+    if {[catch {settle $name $count $code amps [lindex $sets 0] {*}$args} point]} {
+        if {[string match "*beyond the last one*" $point]} {
+            set amps [lindex $sets 1]
+        } elseif {[string match "*no start-up margin*" $point]} {
+            set amps [lindex $sets 2]
+        } else {
+            error $point
+        }
+        set point [settle ${name}_wide $count $code amps $amps {*}$args]
+    }
+    return $point
+}
+
 #---- comparator decision at a held amplitude ---------------------------------------
 # The detector runs on a 20 MHz clock with 1 ns edges through 100 ohm while
 # the motional current is held at amp. amp_hi is read at each falling clock

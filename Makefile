@@ -1,0 +1,51 @@
+#------------------------------------------------------------------------------
+# Makefile   build, simulate and sign off morrow-pierce
+#------------------------------------------------------------------------------
+SIGNOFF_CONFIG := signoff/morrow_pierce.toml
+JOBS           ?= $(shell nproc)
+VVP            := build/rtl/backoff.vvp
+
+.PHONY: all rtl sim measure check signoff test clean
+
+all: rtl
+
+#---- logic for the co-simulated benches ---------------------------------------
+rtl: $(VVP)
+
+$(VVP): rtl/backoff.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+#---- whole circuit at typical ---------------------------------------------------
+sim: rtl
+	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0 -j 1 --out build/sim \
+	    | tee build/sim.log
+	@grep -E '^[[:space:]]*(backoff_steps|amp_hold)[[:space:]]*=' build/sim.log \
+	    || { echo "make sim: the system bench printed no back-off steps or amplitude hold"; exit 1; }
+
+#---- tests of the Tcl measurements ----------------------------------------------
+measure:
+	tclsh benches/tests/all.tcl
+
+#---- the test command: measurements, then signoff on every configuration -------
+check: rtl measure signoff
+
+signoff:
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
+	    verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "$$config: $$verdict"; status=1 ;; \
+	    esac; \
+	done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+test:
+	.ci/run
+
+clean:
+	rm -rf build
