@@ -13,8 +13,9 @@ proc report {name value} {
 if {[catch {
     oscbench::setup
     set count 8
+    set amp {}
     while 1 {
-        set point [oscbench::settle_bracketed df_$count $count $code]
+        set point [oscbench::settle_bracketed df_$count $count $code $amp]
         set amp [dict get $point amp]
         set verdict [oscbench::decision dec_$count $count $code $amp length 0.8e-6]
         report amp_ma_$count [expr {$amp * 1e3}]

@@ -21,10 +21,10 @@ xspr swr vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * isolates pbias from the reference so the decoupling sets the pole
 xrpb dp pbias vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 24 pF holds pbias against the stage bias resistors (loop near 30 MHz)
+* 24 pF holds pbias against the stage bias resistors
 xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=60 l=100
 
-* varactor gate bias: 33 uA in 22 kohm sets vr near 0.73 V, then a
+* varactor gate bias: 33 uA in 22 kohm sets vr near 0.72 V, then a
 * weakly inverted copy of one bank finger drops it by the bank threshold,
 * so the C-V midpoint sits near vtune = 0.9 V and tracks process and
 * temperature without following vdd
@@ -32,12 +32,15 @@ xmnv1 pm nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpv1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1
-+ ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=1
++ ad=7.4 as=7.4 pd=51.58 ps=51.58
 xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnv2 vgate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35
++ ad=13.05 as=13.05 pd=90.58 ps=90.58
+* The pins' rise at power-up lifts the varactor gates through their 91 pF
+* blocking capacitors, and only this sink pulls vgate back. 19 uA brings it
+* down within 20 us at ss_cold, where 4 uA left it 223 mV high.
+xmnv2 vgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends bias

@@ -199,18 +199,24 @@ proc oscbench::settle {name count code args} {
 }
 
 # Settled point from a short amplitude set, widened once when the crossing
-# lies outside it. Four points cover every count at typical.
-proc oscbench::settle_bracketed {name count code args} {
-    set sets {
-        {2.5e-3 3.5e-3 4.5e-3 5.5e-3}
-        {5.5e-3 7e-3 8.5e-3 10.5e-3}
-        {0.8e-3 1.4e-3 2e-3 2.6e-3}
+# lies outside it. Without a hint the set spans every corner's all-on point;
+# with one (the settled amplitude of the count above) it closes in below it.
+proc oscbench::settle_bracketed {name count code {hint {}} args} {
+    if {$hint eq ""} {
+        set amps {2.5e-3 4e-3 5.5e-3 7.5e-3 10e-3}
+    } else {
+        set amps {}
+        foreach ratio {0.6 0.73 0.86 1.0} {
+            lappend amps [expr {$ratio * $hint}]
+        }
     }
-    if {[catch {settle $name $count $code amps [lindex $sets 0] {*}$args} point]} {
+    if {[catch {settle $name $count $code amps $amps {*}$args} point]} {
+        set low  [lindex $amps 0]
+        set high [lindex $amps end]
         if {[string match "*beyond the last one*" $point]} {
-            set amps [lindex $sets 1]
+            set amps [list $high [expr {1.3 * $high}] [expr {1.6 * $high}] [expr {2.0 * $high}]]
         } elseif {[string match "*no start-up margin*" $point]} {
-            set amps [lindex $sets 2]
+            set amps [list [expr {0.3 * $low}] [expr {0.55 * $low}] [expr {0.8 * $low}] $low]
         } else {
             error $point
         }

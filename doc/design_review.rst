@@ -1,0 +1,182 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked failing cases by hand from the thesis equations and the SKY130
+model cards. A second review of the plan added case S1. Each finding below has
+its failing case, its severity, the fix taken (or the reason for none) and
+the bench or run that covers it. Severity is S (serious) or m (minor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 31 30
+
+   * - ID
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - Threshold at 70% of the all-on swing gives three steps at tt and
+       -Re(Zc) of 50 to 57 ohm at the stop count.
+     - S
+     - Threshold midway between the settled amplitudes of 8 and 7 segments
+       at tt, set from comparator decision runs (failure note on the
+       detector threshold).
+     - backoff (all corners, 12 mismatch samples at tt), system
+       (function_tt). At tt the backoff bench stops at 7 segments after one
+       step.
+   * - R2
+     - A pfet_01v8 varactor with vgate at 0 V or above puts the C-V midpoint
+       at 1.0 V to 1.35 V, and tuning falls to 3 to 5 ppm.
+     - S
+     - pfet_01v8_lvt bank, vgate from a replica in the bias block that tracks
+       the bank threshold.
+     - tuning at every corner. benches/varactor_cv.sp gives C(vtune) of the
+       bank alone and is not part of CI.
+   * - R3
+     - With a 1.5 nH bond wire the loop gain margin at ff_cold is 0.6 to
+       4.5 dB, and x spreads 1.9 to 3 times over the corners.
+     - S
+     - Double-bonded pins (0.75 nH), stage 1 and 2 gains set by poly ratios,
+       stage 3 degenerated (see S1).
+     - stability and kick at every corner, all-on and floor, every trim code.
+   * - R4
+     - A gate-side segment switch moves theta from 0.35 pi to 0.43 pi over
+       the counts and the oscillation stops after back-off.
+     - S
+     - Series switches in both source legs, gate networks never switched.
+     - backoff prints theta at every count it visits (0.399 pi at 8 and
+       0.392 pi at 7 segments, tt).
+   * - R5
+     - Class-AB stages draw 1.1 to 2.1 times their DC current when
+       oscillating.
+     - S
+     - The oscillating current is budgeted and measured.
+     - current (oscillating, all segments on), backoff.core_ma.
+   * - R6
+     - Both varactor banks return RF current through vtune, so they appear in
+       series across the pins and -Re(Zc) falls from 74 to 34 ohm.
+     - S
+     - Each bank has its own return node, 91 pF to vss, fed from vtune
+       through 5 kohm. Benches drive vtune through 1 kohm.
+     - backoff, tuning and pushing, all with that source.
+   * - R7
+     - Series nfet trim switches lose gate drive at ss_cold and 1.62 V, and
+       theta moves 3.2 degrees over the supply.
+     - S
+     - Parallel poly branches, each with an lvt switch under 5% of its
+       branch.
+     - pushing at every corner, with theta printed at both supplies.
+   * - R8
+     - At theta = 0.3 pi the peak -Re(Zc) is 87 to 94 ohm, below the old
+       100 ohm target.
+     - S
+     - Theta 0.31 pi to 0.39 pi, target 80 ohm at every visited count.
+     - backoff.
+   * - R9
+     - All-on x of 2.4 to 2.9 leaves -Re(Zc) below Rs, and t90 reaches
+       294 us.
+     - S
+     - All-on x at most 1.3 at ff_cold (R3, S1).
+     - backoff prints the all-on settled point at every corner. Model t90
+       waits for the envelope model.
+   * - R10
+     - Stage currents follow the supply, moving theta 0.85 to 2.5 degrees.
+     - S
+     - Long current-setting pfets and degeneration, mirror reference at the
+       stage drain voltage.
+     - pushing.
+   * - R11
+     - Describing-function points of 13 s give 8.7 minutes of backoff a
+       corner and 104 CPU minutes of mismatch.
+     - S
+     - Mismatch at tt only, four amplitudes in one transient per count, only
+       the counts the logic visits, 0.8 us decisions.
+     - Bench run times at tt in the README. backoff took 2 min 40 s at tt
+       (failure note on the backoff run time).
+   * - m1
+     - amp_hi sampled on the rising edge that starts the next comparison.
+     - m
+     - The logic samples on the falling edge.
+     - system. The logic testbench waits for the logic bench.
+   * - m2
+     - The shared pbias node forms a loop through the stage bias resistors.
+     - m
+     - pbias decoupled by 24 pF.
+     - stability prints the pbias loop margin.
+   * - m3
+     - A 10 mV trip-point mismatch moves the xout DC level by 50 to 80 mV.
+     - m
+     - None yet. The mismatch run shows whether the nfet gates must be
+       AC-coupled.
+     - neg_re_mismatch (12 samples at tt).
+   * - m4
+     - The parasitic zero crossings are reported in Section 3.3.2 of the
+       thesis, not in Chapter 4.
+     - m
+     - Citation corrected.
+     - None needed.
+   * - m5
+     - The peak-hold node can read high at power-up and back off the logic
+       before oscillation.
+     - m
+     - Matched replica follower, amp_hi ignored for 2 us after reset, latch
+       skewed to power up low.
+     - startup prints amp_hi with the motional arm removed.
+   * - m6
+     - A short STEP_WAIT decides on a stale amplitude.
+     - m
+     - STEP_WAIT of 400 clocks at 20 MHz.
+     - system runs until 2 us after the second decision.
+   * - m7
+     - With the resonator attached the startup bench measures a running
+       oscillator.
+     - m
+     - Motional arm removed in startup.
+     - startup.
+   * - m8
+     - The nfet DC level is 0.6 V to 0.8 V, not 0.55 V.
+     - m
+     - Plan corrected.
+     - None needed.
+   * - m9
+     - A late clock at power-up leaves the segments undefined.
+     - m
+     - Asynchronous reset.
+     - The logic reset test waits for the logic bench.
+   * - m10
+     - Core current after back-off with the old threshold is at least
+       4.4 mA.
+     - m
+     - One step at tt and all-on core current budgeted at 5 mA.
+     - backoff.core_ma (stretch, 4.23 mA at tt, listed as open).
+   * - m11
+     - No budget for resonator power and noise factor.
+     - m
+     - At least 2 mA peak motional current after back-off at tt, at most
+       0 dBm drive at ff_cold.
+     - noise, and backoff printing the settled motional current.
+   * - m12
+     - The reference plane of Zc was not stated.
+     - m
+     - Zc is taken at the resonator terminals, outside the package.
+     - Every Zc bench.
+   * - S1
+     - With fixed mirror currents the budgeted C1, C2 and a stage-3 gm that
+       rises 1.34 times from 85 C to -30 C spread x about 2.25 times over
+       the corners, against 1.44 planned. -Re(Zc) falls below 65 ohm at
+       ss_hot or the ff_cold gain margin falls to about 2 dB.
+     - S
+     - Stage 3 is degenerated (gm Rs near 0.6) to flatten its gm over
+       temperature. Whether that holds x inside 0.9 to 1.3 is not yet shown
+       at every corner.
+     - backoff (all-on settled point and neg_re at every corner), stability
+       at ff_cold. Open, and listed in signoff/pending.
