@@ -20,8 +20,12 @@ $(VVP): rtl/backoff.sv
 sim: rtl
 	signoff sim $(SIGNOFF_CONFIG) system --corner tt --samples 0 -j 1 --out build/sim \
 	    | tee build/sim.log
-	@grep -E '^[[:space:]]*(backoff_steps|amp_hold)[[:space:]]*=' build/sim.log \
-	    || { echo "make sim: the system bench printed no back-off steps or amplitude hold"; exit 1; }
+	@steps=$$(grep -o 'backoff_steps=[^,]*' build/sim.log); \
+	hold=$$(grep -o 'amp_hold=[^,]*' build/sim.log); \
+	if [ -z "$$steps" ] || [ -z "$$hold" ]; then \
+	    echo "make sim: the system bench printed no back-off steps or amplitude hold"; exit 1; \
+	fi; \
+	echo "back-off steps: $${steps#*=}"; echo "amplitude hold: $${hold#*=}"
 
 #---- tests of the Tcl measurements ----------------------------------------------
 measure:
