@@ -96,6 +96,8 @@ set wr_singlescale
 set wr_vecnames
 
 * sustaining loop, every trim code at all segments on and at the floor
+* The bond wire and board capacitance resonate near 8 GHz with a Q of about
+* 400, so the grid is fine enough to follow its phase.
 save v(bres) v(bxin) i(vreturn) i(vinject)
 foreach n 8 4
   foreach c 0 1 2 3 4 5 6 7
@@ -104,12 +106,12 @@ foreach n 8 4
     alterparam inject_v=1
     alterparam inject_i=0
     reset
-    ac dec 400 10meg 20g
+    ac dec 2000 10meg 20g
     wrdata loop_v_n{$n}_c{$c}.txt v(bres) v(bxin)
     alterparam inject_v=0
     alterparam inject_i=1
     reset
-    ac dec 400 10meg 20g
+    ac dec 2000 10meg 20g
     wrdata loop_i_n{$n}_c{$c}.txt i(vreturn) i(vinject)
   end
 end
@@ -119,12 +121,12 @@ alterparam inject_i=0
 alterparam pbias_v=1
 reset
 save v(pbias) v(pcore) i(vpreturn) i(vpinject)
-ac dec 400 100k 20g
+ac dec 2000 100k 20g
 wrdata pbias_v.txt v(pbias) v(pcore)
 alterparam pbias_v=0
 alterparam pbias_i=1
 reset
-ac dec 400 100k 20g
+ac dec 2000 100k 20g
 wrdata pbias_i.txt i(vpreturn) i(vpinject)
 .endc
 .end

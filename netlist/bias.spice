@@ -34,7 +34,7 @@ xmpv1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=1
 + ad=7.4 as=7.4 pd=51.58 ps=51.58
-xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=50.7
+xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35
 + ad=13.05 as=13.05 pd=90.58 ps=90.58
 * The pins' rise at power-up lifts the varactor gates through their 91 pF

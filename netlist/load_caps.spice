@@ -3,15 +3,15 @@
 * ============================================================================
 
 * Each node totals 10.0 pF at vtune = 0.9 V and typical corner:
-*   MIM bank below           1.96 pF
-*   varactor at mid-range    6.65 pF
+*   MIM bank below           4.17 pF
+*   varactor at mid-range    4.34 pF
 *   pad and ESD              0.50 pF  (package model)
 *   board                    0.50 pF  (package model)
 *   devices and wiring       0.50 pF  (gain chain, buffer, detector)
 
 .subckt load_caps xin xout vss
 
-xin_bank  xin  vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=37.4 $ 1.96 pF
-xout_bank xout vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=37.4 $ 1.96 pF, same as xin
+xin_bank  xin  vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF
+xout_bank xout vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF, same as xin
 
 .ends load_caps
