@@ -24,16 +24,20 @@ xrpb dp pbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 24 pF holds pbias against the stage bias resistors
 xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=60 l=100
 
-* varactor gate bias: 33 uA in 22 kohm sets vr near 0.72 V, then a
+* varactor gate bias: about 33 uA in 22 kohm sets vr near 0.72 V, then a
 * weakly inverted copy of one bank finger drops it by the bank threshold,
 * so the C-V midpoint sits near vtune = 0.9 V and tracks process and
 * temperature without following vdd
-xmnv1 pm nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* The sink is self-cascoded because its drain follows vdd. A single device
+* let vgate move 61 mV from 1.62 V to 1.98 V, most of the pushing.
+xmnv1 sc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpv1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=1
-+ ad=7.4 as=7.4 pd=51.58 ps=51.58
+xmnv1c pm nbias sc vss sky130_fd_pr__nfet_01v8 w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpv1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=4
++ ad=33.06 as=33.06 pd=228.58 ps=228.58
 xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35
 + ad=13.05 as=13.05 pd=90.58 ps=90.58

@@ -1,0 +1,37 @@
+#------------------------------------------------------------------------------
+# pushing.tcl   frequency pushing over the supply range
+#------------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib pull.tcl]
+
+set count    7
+set code     4
+set supplies {1.62 1.98}
+set amps     {2.5e-3 3.5e-3 4.5e-3 5.5e-3}
+
+if {[catch {
+    oscbench::setup
+    pull::figure count $count
+    pull::figure code $code
+
+    # settled point at each supply
+    set points {}
+    foreach supply $supplies {
+        set tag [string map {. p} $supply]
+        set point [pull::settle df_$tag $count $code \
+            supply $supply vtune 0.9 amps $amps]
+        lappend points $point
+        pull::figure amp_ma_$tag [expr {[dict get $point amp] * 1e3}]
+        pull::figure x_ohm_$tag [dict get $point x]
+        pull::figure theta_pi_$tag [dict get $point theta]
+        pull::figure theta_deg_$tag [expr {[dict get $point theta] * 180.0}]
+    }
+
+    lassign $points low high
+    pull::figure theta_shift_deg \
+        [expr {([dict get $high theta] - [dict get $low theta]) * 180.0}]
+    pull::figure ppm_per_v [pull::pushing [dict get $low x] [dict get $high x] \
+        {*}$supplies $oscbench::ls $oscbench::f0]
+} message]} {
+    puts stderr "pushing: $message"
+    exit 1
+}

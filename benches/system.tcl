@@ -1,0 +1,162 @@
+#------------------------------------------------------------------------------
+# system.tcl   whole circuit with the back-off logic in Icarus
+#------------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib oscbench.tcl]
+source [file join [file dirname [info script]] lib system.tcl]
+
+set code     4
+set reset_at 100e-9
+set clock    50e-9
+set window   0.2e-6
+
+# Trapezoidal steps shift the envelope by about h squared. Against a 10 ps
+# reference, 40 ps loses 2% of amplitude in 3 us and 25 ps under 1%.
+set max_step 25e-12
+
+#---- whole-circuit deck -------------------------------------------------------
+proc whole_circuit {name istart stop cosim} {
+    global code reset_at max_step
+    set dir [oscbench::cfg DIR]
+    set segs {}
+    set wires {}
+    for {set k 7} {$k >= 0} {incr k -1} {
+        lappend segs seg$k
+        lappend wires "cseg$k seg$k 0 20f"
+    }
+    set trims {}
+    for {set k 0} {$k < 3} {incr k} {
+        set level [expr {($code >> $k) & 1 ? "{vdd}" : 0}]
+        lappend trims "xtrim$k trim$k 0 logic_level level=$level"
+    }
+    set release [format %.6e $reset_at]
+    set rise    [format %.6e [expr {$reset_at + 1e-9}]]
+    return [join [list \
+        [oscbench::deck_head "whole circuit with the back-off logic, code $code"] \
+        $cosim \
+        "" \
+        "* supplies and pins" \
+        "vdd vdd 0 {vdd}" \
+        "vddck vddck 0 {vdd}" \
+        "xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref [join $segs]\
+            clk amp_hi ck_out saw_oscillator" \
+        "xiref vdd iref iref_source" \
+        "vtune vtune_src 0 0.9" \
+        "rtune vtune_src vtune 1k" \
+        {*}$trims \
+        "" \
+        "* PLL input on the clock" \
+        "xckload ck_out 0 0 vddck vddck ckl sky130_fd_sc_hd__inv_4" \
+        "cckwire ck_out 0 50f" \
+        "" \
+        "* package and resonator" \
+        "xpin_a xin bxin 0 pin_package" \
+        "xpin_b xout bxout 0 pin_package" \
+        "xres bxin bxout saw_resonator istart=[format %.6e $istart]" \
+        "" \
+        "* 20 MHz clock and reset" \
+        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)" \
+        "rclk clk_src clk 100" \
+        "vrst rst_src 0 pwl(0 0 $release 0 $rise {vdd})" \
+        "rrst rst_src rst_n 100" \
+        "" \
+        "* back-off logic and its wires" \
+        "xlogic clk rst_n amp_hi [join [lreverse $segs]] vdd 0 logic_cosim" \
+        "camp_hi amp_hi 0 20f" \
+        "crst rst_n 0 20f" \
+        {*}$wires \
+        "" \
+        ".control" \
+        "* Any XSPICE device cuts trtol to 1 unless xtrtol is set." \
+        "set xtrtol=7" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save i(v.xres.vstart) [join $segs]" \
+        "tran 1n [format %.6e $stop] 0 [format %.6e $max_step]" \
+        "let imot = i(v.xres.vstart)" \
+        "wrdata [file join $dir $name.motional.txt] imot" \
+        "linearize [join $segs]" \
+        "wrdata [file join $dir $name.segments.txt] [join [lreverse $segs]]" \
+        "rusage time tranpoints" \
+        ".endc" \
+        ".end"] \n]
+}
+
+if {[catch {
+    oscbench::setup
+    set dir [oscbench::cfg DIR]
+    set vdd [oscbench::cfg VDD]
+
+    # compiled logic
+    set source [file join $oscbench::root rtl backoff.sv]
+    set vvp [file join $oscbench::root build rtl backoff.vvp]
+    if {![file isfile $vvp]} {
+        error "no $vvp; compile it first with\
+            iverilog -g2012 -o build/rtl/backoff.vvp rtl/backoff.sv"
+    }
+    if {[file mtime $vvp] < [file mtime $source]} {
+        error "$vvp is older than $source; compile it again"
+    }
+    file copy -force $vvp [file join $dir backoff.vvp]
+    set fh [open $source]
+    set logic [system::rtl_parameters [read $fh] {IGNORE START_COUNT STEP_WAIT}]
+    close $fh
+    set fh [open [file join $oscbench::root benches logic_cosim.inc]]
+    set cosim [system::logic_deck [read $fh] backoff.vvp]
+    close $fh
+
+    # Icarus takes the vvp name relative to the working folder.
+    cd $dir
+
+    # settled amplitude with every segment on
+    set point [oscbench::settle_bracketed settle_8 8 $code]
+    set istart [dict get $point amp]
+    report settle_ma [expr {$istart * 1e3}]
+
+    # whole-circuit run
+    lassign [system::decision_times $reset_at $clock {*}[dict values $logic]] \
+        earliest decision
+    set stop [expr {$decision + 2e-6}]
+    oscbench::run system [whole_circuit system $istart $stop $cosim]
+
+    # back-off steps
+    # The segment pins sit low at the operating point, because the bridges
+    # start low before Icarus runs, and come on within 1 ns. That rise is not
+    # a step.
+    set data [measure::read_wrdata [file join $dir system.segments.txt]]
+    set time [measure::column $data time]
+    set segments {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend segments [measure::column $data seg$k]
+    }
+    # Icarus that cannot load its file leaves every pin low and ngspice runs on.
+    if {[system::count_at $time $segments $vdd $reset_at] != 8} {
+        error "the logic did not enable every segment by the end of reset"
+    }
+    lassign [measure::count_steps $time $segments $vdd] steps count
+    set times [system::step_times $time $segments $vdd]
+    if {[llength $times] != $steps} {
+        error "[llength $times] step times for $steps steps"
+    }
+    if {$steps > 0 && [lindex $times 0] < $earliest} {
+        error "a step at [lindex $times 0] s, before the logic can take one"
+    }
+
+    # motional current at both ends of the run
+    set data [measure::read_wrdata [file join $dir system.motional.txt]]
+    set time [measure::column $data time]
+    set imot [measure::column $data imot]
+    set start [system::amplitude $time $imot 0 $window]
+    set end [system::amplitude $time $imot [expr {$stop - $window}] $stop]
+
+    report backoff_steps $steps
+    report stop_count $count
+    if {$steps > 0} {
+        report first_step_us [expr {[lindex $times 0] * 1e6}]
+    }
+    report amp_start_ma [expr {$start * 1e3}]
+    report amp_end_ma [expr {$end * 1e3}]
+    report amp_hold [expr {$end / $start}]
+} message]} {
+    puts stderr "system: $message"
+    exit 1
+}
