@@ -110,7 +110,7 @@ if {[catch {
     # settled amplitude with every segment on
     set point [oscbench::settle_bracketed settle_8 8 $code]
     set istart [dict get $point amp]
-    report settle_ma [expr {$istart * 1e3}]
+    oscbench::figure settle_ma [expr {$istart * 1e3}]
 
     # whole-circuit run
     lassign [system::decision_times $reset_at $clock {*}[dict values $logic]] \
@@ -148,14 +148,14 @@ if {[catch {
     set start [system::amplitude $time $imot 0 $window]
     set end [system::amplitude $time $imot [expr {$stop - $window}] $stop]
 
-    report backoff_steps $steps
-    report stop_count $count
+    oscbench::figure backoff_steps $steps
+    oscbench::figure stop_count $count
     if {$steps > 0} {
-        report first_step_us [expr {[lindex $times 0] * 1e6}]
+        oscbench::figure first_step_us [expr {[lindex $times 0] * 1e6}]
     }
-    report amp_start_ma [expr {$start * 1e3}]
-    report amp_end_ma [expr {$end * 1e3}]
-    report amp_hold [expr {$end / $start}]
+    oscbench::figure amp_start_ma [expr {$start * 1e3}]
+    oscbench::figure amp_end_ma [expr {$end * 1e3}]
+    oscbench::figure amp_hold [expr {$end / $start}]
 } message]} {
     puts stderr "system: $message"
     exit 1

@@ -8,11 +8,11 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked failing cases by hand from the thesis equations and the SKY130
-model cards. A second review of the plan added case S1. Each finding below has
-its failing case, its severity, the fix taken (or the reason for none) and
-the bench or run that covers it. Severity is S (serious) or m (minor).
+The findings below come from the design review of the plan and its
+second review, which added case S1. Their failing cases were worked from
+the thesis equations and the SKY130 model cards. Each finding has its
+failing case, its severity, the fix taken (or the reason for none) and the
+bench or run that covers it. Severity is S (serious) or m (minor).
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +53,8 @@ the bench or run that covers it. Severity is S (serious) or m (minor).
        the counts and the oscillation stops after back-off.
      - S
      - Series switches in both source legs, gate networks never switched.
-     - backoff prints theta at every count it visits (0.399 pi at 8 and
-       0.392 pi at 7 segments, tt).
+     - backoff prints theta at every count it visits (0.398 pi at 8 and
+       0.392 pi at 7 segments, tt, full signoff run of 2026-12-25).
    * - R5
      - Class-AB stages draw 1.1 to 2.1 times their DC current when
        oscillating.
@@ -100,8 +100,9 @@ the bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Mismatch at tt only, four amplitudes in one transient per count, only
        the counts the logic visits, 0.8 us decisions.
-     - Bench run times at tt in the README. backoff took 2 min 40 s at tt
-       (failure note on the backoff run time).
+     - Bench run times at tt in the README. backoff took about 2 minutes at
+       tt in the full signoff run of 2026-12-25 (failure note on the backoff
+       run time).
    * - m1
      - amp_hi sampled on the rising edge that starts the next comparison.
      - m
@@ -157,7 +158,8 @@ the bench or run that covers it. Severity is S (serious) or m (minor).
        4.4 mA.
      - m
      - One step at tt and all-on core current budgeted at 5 mA.
-     - backoff.core_ma (stretch, 4.23 mA at tt, listed as open).
+     - backoff.core_ma (stretch, 4.24 mA at tt in the full signoff run of
+       2026-12-25, listed as open).
    * - m11
      - No budget for resonator power and noise factor.
      - m
@@ -179,4 +181,4 @@ the bench or run that covers it. Severity is S (serious) or m (minor).
        temperature. Whether that holds x inside 0.9 to 1.3 is not yet shown
        at every corner.
      - backoff (all-on settled point and neg_re at every corner), stability
-       at ff_cold. Open, and listed in signoff/pending.
+       at ff_cold. Open: listed as x_spread in signoff/pending.

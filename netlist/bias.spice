@@ -42,8 +42,9 @@ xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35
 + ad=13.05 as=13.05 pd=90.58 ps=90.58
 * The pins' rise at power-up lifts the varactor gates through their 91 pF
-* blocking capacitors, and only this sink pulls vgate back. 19 uA brings it
-* down within 20 us at ss_cold, where 4 uA left it 223 mV high.
+* blocking capacitors. 19 uA here brought vgate back within 20 us at ss_cold
+* while the replica sink was one device; 4 uA left it 223 mV high. The
+* self-cascoded replica sink now pulls vgate back as well.
 xmnv2 vgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -11,6 +11,17 @@ namespace eval oscbench {
 }
 source [file join $oscbench::root benches lib measure.tcl]
 
+#---- printing -------------------------------------------------------------------
+# One figure a line, NAME = VALUE, as signoff reads it. A name that signoff
+# could not read, or a value that is not a finite number, is an error.
+proc oscbench::figure {name value} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        return -code error "figure: \"$name\" is not a figure name"
+    }
+    set value [measure::Number figure $name $value]
+    puts [format "%s = %.6g" $name $value]
+}
+
 #---- environment --------------------------------------------------------------
 proc oscbench::setup {} {
     variable env

@@ -9,13 +9,8 @@ namespace eval pull {
 source [file join [file dirname [file normalize [info script]]] oscbench.tcl]
 
 #---- printing -------------------------------------------------------------------
-proc pull::figure {name value} {
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        return -code error "figure: \"$name\" is not a figure name"
-    }
-    set value [measure::Number figure $name $value]
-    puts [format "%s = %.6g" $name $value]
-}
+# A figure as signoff reads it; the printing is the bench library's.
+interp alias {} pull::figure {} oscbench::figure
 
 #---- pushing and tuning -------------------------------------------------------------
 # Magnitude of the frequency change per volt between two supplies, from the

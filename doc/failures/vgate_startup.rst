@@ -31,3 +31,16 @@ source mirror (w=25.5) scaled so that vgate keeps its operating point
 (0.369 V at tt, from an operating-point run of the bias block). The startup
 bench at ss_cold then gave 19.2 mV. The first sizing is kept as the planted
 fault tests/faults/vgate_sink.patch, which the startup row must catch.
+
+Later
+-----
+
+After the replica sink was self-cascoded (see the failure note on the
+varactor gate bias moving with the supply), the full signoff run of the
+schematic at all five corners applied the planted fault and the startup row
+still passed: 15.6 mV at ss_cold with the w=1 sink against 24.0 mV with the
+w=4 sink. The self-cascode pair (w=2 below w=16) now also pulls vgate back
+after power-up. The w=4 sink is kept; the planted fault is no longer caught
+and is listed in signoff/pending. The planted fault
+tests/faults/pbias_reference.patch, which the supply_current row catches,
+covers the bias block in its place.
