@@ -100,9 +100,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Mismatch at tt only, four amplitudes in one transient per count, only
        the counts the logic visits, 0.8 us decisions.
-     - Bench run times at tt in the README. backoff took about 2 minutes at
-       tt in the full signoff run of 2026-12-25 (failure note on the backoff
-       run time).
+     - Bench run times at tt in the README. backoff took 8.8 minutes at
+       tt in the full signoff run of 2026-12-25, with every core busy
+       (failure note on the backoff run time).
    * - m1
      - amp_hi sampled on the rising edge that starts the next comparison.
      - m

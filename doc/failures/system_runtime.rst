@@ -8,10 +8,12 @@ Whole-circuit run time
 Failure
 -------
 
-The system bench (``signoff sim``, schematic, with the back-off logic
-co-simulated in Icarus) takes about 45 minutes at tt on one core. It sets
-the length of the whole signoff run, about an hour on 8 cores against the
-25 minutes aimed at.
+The system bench (schematic, with the back-off logic co-simulated in Icarus)
+took 93 minutes at tt and up to 98 minutes at ff_cold in the full signoff run
+of 2026-12-25, with its five corners running side by side on 8 cores. It
+sets the length of the whole signoff run, 2 hours 20 minutes on 8 cores
+against the 25 minutes aimed at. The time-out of the bench is 150 minutes
+a corner.
 
 Cause
 -----

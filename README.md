@@ -60,3 +60,147 @@ The top cell has the pins below.
 | amp_hi       | digital output | latched comparator decision                       |
 | ck_out       | digital output | 622.31 MHz clock to the PLL                       |
 
+
+## 3 Results
+
+The table below gives every row of the specification at each corner, with
+its limit and whether it is met. Every figure comes from the schematic, in
+the full signoff run of 2026-12-25 (`signoff run signoff/morrow_pierce.toml`
+on commit 185ecc1, whose circuits are those of this commit). The corners are
+tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -30 C), ff_hot
+(1.98 V, 85 C) and ff_cold (1.98 V, -30 C), with high resistor and
+capacitor values at the slow corners and low ones at the fast corners. A
+dash marks a corner that the row does not judge, and "not built" a row
+whose bench waits for a part that is not built yet.
+
+| Row                        | Limit                 | tt            | ss_hot    | ss_cold   | ff_hot    | ff_cold   | Met  |
+|----------------------------|-----------------------|---------------|-----------|-----------|-----------|-----------|------|
+| neg_re (ohm)               | 65 to 390             | 115.5         | 94.2      | 173.3     | 81.3      | 64.7      | no   |
+| neg_re_mismatch (ohm)      | 65 to 390             | 99.1 to 128.8 | -         | -         | -         | -         | yes  |
+| no_parasitic_osc           | at most 0.1           | 0.082         | 0.083     | 0.103     | 0.022     | 0.023     | no   |
+| pushing (ppm/V)            | at most 25            | 12.7          | 10.9      | 14.9      | 6.5       | 13.9      | yes  |
+| tuning (ppm each side)     | at least 10           | 8.09          | 0.33      | 9.80      | 6.40      | 6.03      | no   |
+| supply_current (mA)        | at most 12            | 4.98          | -         | -         | -         | -         | yes  |
+| function_tt (steps)        | exactly 1             | 1             | -         | -         | -         | -         | yes  |
+| function (amplitude hold)  | at least 0.7          | 0.922         | 0.942     | 0.932     | 0.905     | 0.859     | yes  |
+| stability (dB)             | at least 6            | 3.37          | 3.27      | 1.76      | 5.44      | 4.41      | no   |
+| startup (mV)               | at most 50            | 9.6           | 15.6      | 24.0      | 1.9       | 4.5       | yes  |
+| core_current_backoff (mA)  | at most 4, stretch    | 4.24          | -         | -         | -         | -         | no   |
+| phase_noise (dBc/Hz)       | at most -140, stretch | -130.0        | -121.2    | -125.6    | -134.0    | -139.3    | no   |
+| startup_model (us)         | at most 100           | not built     | not built | not built | not built | not built | open |
+| model_agreement (%)        | at most 15            | not built     | not built | not built | not built | not built | open |
+| logic_bench (failures)     | 0                     | not built     | -         | -         | -         | -         | open |
+| logic_reset (unknown bits) | 0                     | not built     | -         | -         | -         | -         | open |
+| flow_violations            | 0                     | not built     | -         | -         | -         | -         | open |
+| flow_slack (ns)            | at least 0            | not built     | -         | -         | -         | -         | open |
+
+neg_re_mismatch gives the range over 12 mismatch samples at tt. At tt the
+back-off logic stops at 7 of 8 segments after one step, where theta is
+0.392 pi (0.398 pi with all segments on). At ff_cold it takes three steps to
+5 segments, which is why neg_re misses there. In the whole-circuit run,
+which ends 2 us after the second decision, the logic takes one step at tt,
+ss_cold and ff_hot, none at ss_hot and two at ff_cold. The phase noise is a
+Leeson estimate from a small-signal noise analysis, not a periodic noise
+analysis.
+
+## 4 Open items
+
+signoff/pending holds every row that is not met yet, with its figure and
+reason, and every part of the specification that is not built yet. CI
+prints it after the signoff run. In short, the rows below are open.
+
+| Item                  | State                                                              |
+|-----------------------|--------------------------------------------------------------------|
+| neg_re                | 0.3 ohm short at ff_cold, where the logic takes three steps        |
+| no_parasitic_osc      | 0.103 at ss_cold against 0.1                                       |
+| tuning                | short towards the supply at every corner, worst 0.33 ppm at ss_hot |
+| stability             | 1.76 dB at ss_cold against 6 dB                                    |
+| core_current_backoff  | stretch row, 4.24 mA at tt against 4 mA                            |
+| phase_noise           | stretch row, -121.2 dBc/Hz at ss_hot against -140                  |
+| x spread              | the settled all-on amplitude spreads 5 times over the corners      |
+| CI time               | about 2 hours 20 minutes against an aim of 25 minutes              |
+| model, logic, flow    | the envelope model, the logic testbench and its flow are not built |
+| layout                | the core is not drawn, so no figure is extracted                   |
+| datasheet             | not written yet                                                    |
+
+Two circuit faults are planted as patches in tests/faults and applied by
+signoff to a copy of the project. The first file lines of each patch say
+that it is a deliberate test bug.
+
+| Patch                | Fault                                         | Caught by                 |
+|----------------------|-----------------------------------------------|---------------------------|
+| pbias_reference      | pbias reference sink 10 times too wide        | supply_current at tt      |
+| vgate_sink           | varactor gate sink a quarter of its width     | not caught (listed)       |
+
+Each design failure met on the way has a note in doc/failures with its
+cause and fix. doc/design_review.rst gives every finding of the design
+review with the run that covers it.
+
+## 5 Tools
+
+The project needs the tools below. Each is used where it is installed and
+none is copied into the repository.
+
+| Tool                   | Use                                                         |
+|------------------------|-------------------------------------------------------------|
+| signoff                | sign-off of every row, the lock and the planted faults      |
+| ngspice 45             | every bench, with d_cosim for the logic in the system run   |
+| Icarus Verilog 13      | the back-off logic, compiled to vvp for d_cosim             |
+| tclsh 8.6 and tcltest  | bench commands, measurements and their tests                |
+| SKY130 PDK             | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)     |
+| make                   | the build and test targets                                  |
+
+signoff is the project's sign-off. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, so the IP is not signed off yet. CI fails on SIGNOFF FAIL and
+SIGNOFF ERROR.
+
+## 6 Set-up and test
+
+Two commands set up and test the project from a clean clone.
+
+```
+apt-get install -y make tcl
+make test
+```
+
+`make test` runs .ci/run. It installs the Debian packages that it uses,
+checks that ngspice, Icarus, tclsh, signoff and the PDK are installed,
+builds the logic, runs the tests of the Tcl measurements and prints their
+count, then runs `signoff run` on every configuration in signoff/ and prints
+signoff/pending. `make sim` runs the whole circuit at tt and prints the
+back-off steps and the amplitude hold.
+
+The run times of each bench at tt are given in the table below. They were
+read from the file times of the full signoff run of 2026-12-25, in which
+every core was busy.
+
+| Bench     | Rows                                          | Time at tt |
+|-----------|-----------------------------------------------|------------|
+| backoff   | neg_re, neg_re_mismatch, core_current_backoff | 8.8 min    |
+| kick      | no_parasitic_osc                              | 12.1 min   |
+| pushing   | pushing                                       | 4.6 min    |
+| tuning    | tuning                                        | 8.5 min    |
+| current   | supply_current                                | 3.0 min    |
+| noise     | phase_noise                                   | 3.1 min    |
+| stability | stability                                     | 6.2 min    |
+| startup   | startup                                       | 3.1 min    |
+| system    | function_tt, function                         | 93 min     |
+
+The whole signoff run took 2 hours 20 minutes, most of it in the system
+bench (failure note on the system run time).
+
+## 7 Repository layout
+
+The repository is laid out as follows.
+
+| Path              | Contents                                                        |
+|-------------------|-----------------------------------------------------------------|
+| netlist/          | one SPICE subcircuit a block, and the parents core and top cell |
+| rtl/              | back-off logic in SystemVerilog                                 |
+| benches/          | ngspice decks and Tcl bench commands, one a row                 |
+| benches/lib/      | resonator fixture, deck writers and measurements                |
+| benches/tests/    | tcltest tests of the measurements                               |
+| signoff/          | configuration, the locked limits and the pending list           |
+| tests/faults/     | planted circuit faults as patches                               |
+| doc/              | design review table and failure notes                           |
