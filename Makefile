@@ -4,17 +4,22 @@
 SIGNOFF_CONFIG := signoff/morrow_pierce.toml
 JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
+PARAMETERS     := build/rtl/backoff_parameters.spice
 
 .PHONY: all rtl sim measure check signoff test clean
 
 all: rtl
 
 #---- logic for the co-simulated benches ---------------------------------------
-rtl: $(VVP)
+rtl: $(VVP) $(PARAMETERS)
 
 $(VVP): rtl/backoff.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+$(PARAMETERS): rtl/backoff.sv benches/lib/logic_parameters.tcl benches/lib/system.tcl
+	@mkdir -p $(dir $@)
+	tclsh benches/lib/logic_parameters.tcl $< $@
 
 #---- whole circuit at typical ---------------------------------------------------
 sim: rtl

@@ -1,12 +1,14 @@
-stability: motional arm removed, loop gain by double injection, every trim code
+stability: motional arm removed, loop gain by double injection, every trim code and vtune
 *------------------------------------------------------------------------------
 * stability.sp   loop gain of the sustaining loop and the pbias loop
 *------------------------------------------------------------------------------
 .include netlist/core.spice
 .include netlist/saw_oscillator.spice
 .include benches/lib/fixture.spice
+.include build/rtl/backoff_parameters.spice
 
-.param count=8 code=0 inject_v=0 inject_i=0 pbias_v=0 pbias_i=0
+.param count=8 code=0 tune=0.9 inject_v=0 inject_i=0 pbias_v=0 pbias_i=0
+.csparam supply={vdd}
 
 *---- top cell with its pbias wire opened -------------------------------------
 * pbias is internal to saw_oscillator, so this copy of its connections brings
@@ -33,7 +35,7 @@ vclk  clk   0 0
 xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref seg7 seg6 seg5 seg4
 + seg3 seg2 seg1 seg0 clk amp_hi ck_out saw_oscillator
 xiref  vdd       iref  iref_source
-vtune  vtune_src 0     0.9
+vtune  vtune_src 0     {tune}
 rtune  vtune_src vtune 1k
 xseg0  seg0  0 logic_level level={count > 0 ? vdd : 0}
 xseg1  seg1  0 logic_level level={count > 1 ? vdd : 0}
@@ -95,26 +97,34 @@ ipinject 0     pjoin  dc 0 ac {pbias_i}
 set wr_singlescale
 set wr_vecnames
 
-* sustaining loop, every trim code at all segments on and at the floor
+* sustaining loop, every trim code at all segments on and at the floor, with
+* vtune at 0 V, mid-range and the supply, since a PLL can hold either rail
+* while every segment is on
 * The bond wire and board capacitance resonate near 8 GHz with a Q of about
 * 400, so the grid is fine enough to follow its phase.
 save v(bres) v(bxin) i(vreturn) i(vinject)
-foreach n 8 4
-  foreach c 0 1 2 3 4 5 6 7
-    alterparam count=$n
-    alterparam code=$c
-    alterparam inject_v=1
-    alterparam inject_i=0
-    reset
-    ac dec 2000 10meg 20g
-    wrdata loop_v_n{$n}_c{$c}.txt v(bres) v(bxin)
-    alterparam inject_v=0
-    alterparam inject_i=1
-    reset
-    ac dec 2000 10meg 20g
-    wrdata loop_i_n{$n}_c{$c}.txt i(vreturn) i(vinject)
+let end = 0
+foreach t 0 0.9 $&supply
+  alterparam tune=$t
+  foreach n 8 $&floor
+    foreach c 0 1 2 3 4 5 6 7
+      alterparam count=$n
+      alterparam code=$c
+      alterparam inject_v=1
+      alterparam inject_i=0
+      reset
+      ac dec 1500 20meg 20g
+      wrdata loop_v_t{$&end}_n{$n}_c{$c}.txt v(bres) v(bxin)
+      alterparam inject_v=0
+      alterparam inject_i=1
+      reset
+      ac dec 1500 20meg 20g
+      wrdata loop_i_t{$&end}_n{$n}_c{$c}.txt i(vreturn) i(vinject)
+    end
   end
+  let end = end + 1
 end
+alterparam tune=0.9
 
 * pbias loop, from below the 24 pF pole
 alterparam inject_i=0

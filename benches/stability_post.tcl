@@ -2,6 +2,7 @@
 # stability_post.tcl   gain margins of the sustaining loop and pbias
 #------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib loop.tcl]
+source [file join [file dirname [info script]] lib system.tcl]
 
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
@@ -23,28 +24,36 @@ if {[catch {
     set dir $::env(SIGNOFF_DIR)
     loop::check_log [file join $dir run.log]
 
-    # sustaining loop, all segments on and then the floor count
+    # sustaining loop at vtune 0 V, 0.9 V and vdd (ends 0, 1, 2), all
+    # segments on and then the floor count
     # A case whose phase never returns to zero has no defined margin. It
     # carries the margin at the point nearest zero phase and is counted in
     # uncrossed_cases.
     set margins {}
     set frequencies {}
     set uncrossed 0
-    foreach count {8 4} {
-        foreach code {0 1 2 3 4 5 6 7} {
-            set data [loop::read_loop_gain \
-                [file join $dir loop_v_n${count}_c${code}.txt] \
-                [file join $dir loop_i_n${count}_c${code}.txt] \
-                {v(bres) v(bxin)} {i(vreturn) i(vinject)}]
-            set margin [loop::gain_margin [dict get $data frequency] [dict get $data gain]]
-            lappend margins [dict get $margin margin]
-            lappend frequencies [dict get $margin frequency]
-            if {![dict get $margin crossed]} {
-                incr uncrossed
+    set floor [dict get [system::rtl_parameters [read [set fh [open rtl/backoff.sv]]] FLOOR] FLOOR]
+    close $fh
+    set cases {}
+    foreach end {0 1 2} {
+        foreach count [list 8 $floor] {
+            foreach code {0 1 2 3 4 5 6 7} {
+                set tag t${end}_n${count}_c${code}
+                set data [loop::read_loop_gain \
+                    [file join $dir loop_v_$tag.txt] [file join $dir loop_i_$tag.txt] \
+                    {v(bres) v(bxin)} {i(vreturn) i(vinject)}]
+                set margin [loop::gain_margin [dict get $data frequency] [dict get $data gain]]
+                lappend margins [dict get $margin margin]
+                lappend frequencies [dict get $margin frequency]
+                lappend cases [list $end $count $code]
+                if {![dict get $margin crossed]} {
+                    incr uncrossed
+                }
             }
         }
     }
     lassign [loop::worst_margin $margins] worst index
+    lassign [lindex $cases $index] worstEnd worstCount worstCode
 
     # pbias loop
     # The break joins two one-ports, the bias output and the stage bias
@@ -57,7 +66,9 @@ if {[catch {
     set through [peak_db [dict get $data gain]]
 
     report gain_margin_db $worst
-    report worst_case $index
+    report worst_vtune_end $worstEnd
+    report worst_count $worstCount
+    report worst_code $worstCode
     report crossing_mhz [expr {[lindex $frequencies $index] / 1e6}]
     report uncrossed_cases $uncrossed
     report pbias_margin_db [dict get $pbias margin]

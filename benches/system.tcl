@@ -8,6 +8,7 @@ set code     4
 set reset_at 100e-9
 set clock    50e-9
 set window   0.2e-6
+set settling 3.5
 
 # Trapezoidal steps shift the envelope by about h squared. Against a 10 ps
 # reference, 40 ps loses 2% of amplitude in 3 us and 25 ps under 1%.
@@ -70,10 +71,11 @@ proc whole_circuit {name istart stop cosim} {
         "set xtrtol=7" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "save i(v.xres.vstart) [join $segs]" \
+        "save i(v.xres.vstart) v(xdut.vgate) [join $segs]" \
         "tran 1n [format %.6e $stop] 0 [format %.6e $max_step]" \
         "let imot = i(v.xres.vstart)" \
-        "wrdata [file join $dir $name.motional.txt] imot" \
+        "let vgate = v(xdut.vgate)" \
+        "wrdata [file join $dir $name.motional.txt] imot vgate" \
         "linearize [join $segs]" \
         "wrdata [file join $dir $name.segments.txt] [join [lreverse $segs]]" \
         "rusage time tranpoints" \
@@ -97,9 +99,8 @@ if {[catch {
         error "$vvp is older than $source; compile it again"
     }
     file copy -force $vvp [file join $dir backoff.vvp]
-    set fh [open $source]
-    set logic [system::rtl_parameters [read $fh] {IGNORE START_COUNT STEP_WAIT}]
-    close $fh
+    set logic [oscbench::logic {IGNORE START_COUNT STEP_WAIT SYNC_STAGES FLOOR}]
+    dict with logic {}
     set fh [open [file join $oscbench::root benches logic_cosim.inc]]
     set cosim [system::logic_deck [read $fh] backoff.vvp]
     close $fh
@@ -107,46 +108,73 @@ if {[catch {
     # Icarus takes the vvp name relative to the working folder.
     cd $dir
 
-    # settled amplitude with every segment on
+    # settled amplitude with every segment on, and the envelope time
+    # constant there and one count down
     set point [oscbench::settle_bracketed settle_8 8 $code]
     set istart [dict get $point amp]
+    set below [oscbench::settle_bracketed settle_7 7 $code $istart]
+    set tau [expr {max([dict get $point tau], [dict get $below tau])}]
     oscbench::figure settle_ma [expr {$istart * 1e3}]
+    oscbench::figure tau_us [expr {$tau * 1e6}]
 
     # whole-circuit run
-    lassign [system::decision_times $reset_at $clock {*}[dict values $logic]] \
-        earliest decision
-    set stop [expr {$decision + 2e-6}]
-    oscbench::run system [whole_circuit system $istart $stop $cosim]
+    # It lasts until the logic has held and 3.5 envelope time constants have
+    # passed since its last step. A part that steps at the second decision
+    # is run again for longer.
+    lassign [system::decision_times $reset_at $clock [expr {$IGNORE + $SYNC_STAGES}] \
+        $START_COUNT $STEP_WAIT] earliest second
+    set wait [expr {$STEP_WAIT * $clock}]
+    set stop [expr {max($second + 2 * $clock, $earliest + $settling * $tau)}]
+    for {set attempt 0} {$attempt <= 8 - $FLOOR} {incr attempt} {
+        oscbench::run system [whole_circuit system $istart $stop $cosim]
+        set data [measure::read_wrdata [file join $dir system.segments.txt]]
+        set time [measure::column $data time]
+        set segments {}
+        for {set k 0} {$k < 8} {incr k} {
+            lappend segments [measure::column $data seg$k]
+        }
+        set times [system::step_times $time $segments $vdd]
+        set steps [llength $times]
+        set needed $stop
+        if {$steps > 0} {
+            set needed [expr {max($earliest + $steps * $wait + 2 * $clock,
+                [lindex $times end] + $settling * $tau)}]
+        }
+        if {$needed <= $stop} {
+            break
+        }
+        set stop $needed
+    }
+    if {$needed > $stop} {
+        error "the logic still stepped after [expr {$attempt}] longer runs"
+    }
+    oscbench::figure run_us [expr {$stop * 1e6}]
 
     # back-off steps
     # The segment pins sit low at the operating point, because the bridges
     # start low before Icarus runs, and come on within 1 ns. That rise is not
     # a step.
-    set data [measure::read_wrdata [file join $dir system.segments.txt]]
-    set time [measure::column $data time]
-    set segments {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend segments [measure::column $data seg$k]
-    }
     # Icarus that cannot load its file leaves every pin low and ngspice runs on.
     if {[system::count_at $time $segments $vdd $reset_at] != 8} {
         error "the logic did not enable every segment by the end of reset"
     }
-    lassign [measure::count_steps $time $segments $vdd] steps count
-    set times [system::step_times $time $segments $vdd]
-    if {[llength $times] != $steps} {
-        error "[llength $times] step times for $steps steps"
+    lassign [measure::count_steps $time $segments $vdd] counted count
+    if {$counted != $steps} {
+        error "$counted steps counted but $steps step times found"
     }
     if {$steps > 0 && [lindex $times 0] < $earliest} {
         error "a step at [lindex $times 0] s, before the logic can take one"
     }
 
-    # motional current at both ends of the run
+    # motional current and varactor gate bias at both ends of the run
     set data [measure::read_wrdata [file join $dir system.motional.txt]]
     set time [measure::column $data time]
     set imot [measure::column $data imot]
     set start [system::amplitude $time $imot 0 $window]
     set end [system::amplitude $time $imot [expr {$stop - $window}] $stop]
+    set vgate [measure::column $data vgate]
+    set vgateStart [oscbench::mean_between $time $vgate 0 $window]
+    set vgateEnd [oscbench::mean_between $time $vgate [expr {$stop - $window}] $stop]
 
     oscbench::figure backoff_steps $steps
     oscbench::figure stop_count $count
@@ -156,6 +184,9 @@ if {[catch {
     oscbench::figure amp_start_ma [expr {$start * 1e3}]
     oscbench::figure amp_end_ma [expr {$end * 1e3}]
     oscbench::figure amp_hold [expr {$end / $start}]
+    oscbench::figure vgate_start_v $vgateStart
+    oscbench::figure vgate_end_v $vgateEnd
+    oscbench::figure vgate_shift_mv [expr {($vgateEnd - $vgateStart) * 1e3}]
 } message]} {
     puts stderr "system: $message"
     exit 1

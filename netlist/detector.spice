@@ -12,27 +12,9 @@
 * reference into the pfet mirror
 xmref  pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of the 20 uA reference
 
-* pfet mirror, 10 units each side
-xpd0 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA a unit, wide for headroom at ss_cold
-xpd1 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd2 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd3 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd4 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd5 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd6 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd7 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd8 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd9 pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo0 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA through the threshold resistor, 1:1 with the diode
-xpo1 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo2 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo3 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo4 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo5 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo6 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo7 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo8 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpo9 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pfet mirror
+xpd0 pmirror      pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 20 uA, 0.4 uA/um, wide for headroom at ss_cold
+xpo0 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1:1 with the diode, 20 uA through the threshold resistor
 
 * ----------------------------------------------------------------------------
 * Follower gate bias and threshold
@@ -44,10 +26,7 @@ xpo9 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.4
 xrthreshold bias_replica bias_signal vss sky130_fd_pr__res_high_po w=2 l=12.4 $ 2.5 kohm, midway between the tt trips of 8 and 7 segments (l=14.3 and 10.5)
 
 * follower replica and hold level
-xmgen0 bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four follower devices, 2.5 times their density
-xmgen1 bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmgen2 bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmgen3 bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmgen  bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four follower widths at 2.5 times their current density
 xmlevel level level vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ hold level near 0.65 V for the comparator
 
 * decoupling of both gate bias nodes
@@ -78,48 +57,11 @@ xrgate_replica bias_replica gate_replica vss sky130_fd_pr__res_high_po w=1 l=30 
 xmf_replica vdd gate_replica hold_replica hold_replica sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmf_signal
 xch_replica hold_replica vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ matches xch_signal
 
-* discharge currents, 20 devices in series for 2 uA each
-xms_signal0  hold_signal  nbias ns_signal1  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 um2 stack for matching
-xms_signal1  ns_signal1  nbias ns_signal2  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal2  ns_signal2  nbias ns_signal3  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal3  ns_signal3  nbias ns_signal4  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal4  ns_signal4  nbias ns_signal5  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal5  ns_signal5  nbias ns_signal6  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal6  ns_signal6  nbias ns_signal7  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal7  ns_signal7  nbias ns_signal8  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal8  ns_signal8  nbias ns_signal9  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal9  ns_signal9  nbias ns_signal10 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal10 ns_signal10 nbias ns_signal11 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal11 ns_signal11 nbias ns_signal12 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal12 ns_signal12 nbias ns_signal13 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal13 ns_signal13 nbias ns_signal14 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal14 ns_signal14 nbias ns_signal15 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal15 ns_signal15 nbias ns_signal16 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal16 ns_signal16 nbias ns_signal17 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal17 ns_signal17 nbias ns_signal18 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal18 ns_signal18 nbias ns_signal19 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_signal19 ns_signal19 nbias vss         vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-xms_replica0  hold_replica  nbias ns_replica1  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the signal stack
-xms_replica1  ns_replica1  nbias ns_replica2  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica2  ns_replica2  nbias ns_replica3  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica3  ns_replica3  nbias ns_replica4  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica4  ns_replica4  nbias ns_replica5  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica5  ns_replica5  nbias ns_replica6  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica6  ns_replica6  nbias ns_replica7  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica7  ns_replica7  nbias ns_replica8  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica8  ns_replica8  nbias ns_replica9  vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica9  ns_replica9  nbias ns_replica10 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica10 ns_replica10 nbias ns_replica11 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica11 ns_replica11 nbias ns_replica12 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica12 ns_replica12 nbias ns_replica13 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica13 ns_replica13 nbias ns_replica14 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica14 ns_replica14 nbias ns_replica15 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica15 ns_replica15 nbias ns_replica16 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica16 ns_replica16 nbias ns_replica17 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica17 ns_replica17 nbias ns_replica18 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica18 ns_replica18 nbias ns_replica19 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms_replica19 ns_replica19 nbias vss          vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* discharge currents, 2 uA each
+* One long device a side has the 160 um2 of the former 20-device stack, for
+* the same matching, and a tenth of the simulation cost.
+xms_signal  hold_signal  nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ w/l a tenth of the reference
+xms_replica hold_replica nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the signal sink
 
 * ----------------------------------------------------------------------------
 * Clock buffer

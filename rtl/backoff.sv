@@ -38,14 +38,41 @@ module backoff #(
     logic [TIMER_BITS-1:0] timer;
 
     // ------------------------------------------------------------------------
+    // Synchronisers
+    // ------------------------------------------------------------------------
+
+    // Reset is asserted at once and released on the clock. amp_hi comes from
+    // a latch that may resolve late on a small input, so it passes two
+    // flops before the sequencer sees it.
+    localparam int SYNC_STAGES = 2;
+
+    logic [SYNC_STAGES-1:0] release_sync;
+    logic [SYNC_STAGES-1:0] amp_sync;
+    logic                   run_n;
+    logic                   amp_seen;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            release_sync <= '0;
+            amp_sync     <= '0;
+        end else begin
+            release_sync <= {release_sync[SYNC_STAGES-2:0], 1'b1};
+            amp_sync     <= {amp_sync[SYNC_STAGES-2:0], amp_hi};
+        end
+    end
+
+    assign run_n    = release_sync[SYNC_STAGES-1];
+    assign amp_seen = amp_sync[SYNC_STAGES-1];
+
+    // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
 
     // The comparator fires on the rising edge and its latch holds through
     // precharge, so amp_hi is sampled on the falling edge. seg is the state
     // itself (a thermometer code), so the segment enables never glitch.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n) begin
             phase <= (IGNORE > 0) ? SETTLE : START;
             timer <= '0;
             seg   <= 8'hFF;
@@ -64,7 +91,7 @@ module backoff #(
 
                 // first step after START_COUNT highs in a row
                 START: begin
-                    if (!amp_hi) begin
+                    if (!amp_seen) begin
                         timer <= '0;
                     end else if (timer == TIMER_BITS'(START_COUNT - 1)) begin
                         seg   <= seg >> 1;
@@ -79,7 +106,7 @@ module backoff #(
                 STEP: begin
                     if (timer == TIMER_BITS'(STEP_WAIT - 1)) begin
                         timer <= '0;
-                        if (amp_hi && seg[FLOOR]) begin
+                        if (amp_seen && seg[FLOOR]) begin
                             seg <= seg >> 1;
                         end else begin
                             phase <= HOLD;

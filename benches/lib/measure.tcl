@@ -352,6 +352,23 @@ proc measure::settled_amplitude {amplitudes negativeRe rs} {
         never falls through it"
 }
 
+# Envelope time constant at the settled amplitude, 2 Ls / (A |d(-Re Zc)/dA|),
+# with the slope of the segment that crosses Rs.
+proc measure::envelope_tau {amplitudes negativeRe rs ls} {
+    set ls [Positive envelope_tau Ls $ls]
+    set settled [settled_amplitude $amplitudes $negativeRe $rs]
+    for {set index 1} {$index < [llength $amplitudes]} {incr index} {
+        set high [lindex $amplitudes $index]
+        if {$high >= $settled} {
+            break
+        }
+    }
+    set low [lindex $amplitudes [expr {$index - 1}]]
+    set slope [expr {([lindex $negativeRe $index] - [lindex $negativeRe [expr {$index - 1}]])
+        / ($high - $low)}]
+    return [expr {2.0 * $ls / ($settled * abs($slope))}]
+}
+
 # ============================================================================
 # Phase noise
 # ============================================================================
@@ -395,11 +412,18 @@ proc measure::leeson {en2 rs ipk loadedQ f0 fm {temperature 300.0}} {
 proc measure::kick_ratio {times values kickTime} {
     set kickTime [Number kick_ratio "the kick time" $kickTime]
     Times kick_ratio $times $values
-    set early [Swing {*}[Window kick_ratio $times $values \
-        [expr {$kickTime + 10e-9}] [expr {$kickTime + 60e-9}]]]
-    set late [Swing {*}[Window kick_ratio $times $values \
+    set window [Window kick_ratio $times $values \
+        [expr {$kickTime + 10e-9}] [expr {$kickTime + 60e-9}]]
+    set early [DetrendedSwing kick_ratio {*}$window]
+    set late [DetrendedSwing kick_ratio {*}[Window kick_ratio $times $values \
         [expr {$kickTime + 250e-9}] [expr {$kickTime + 300e-9}]]]
-    if {$early == 0} {
+
+    # rounding leaves about 1e-16 of the level after a perfect fit
+    set level 0.0
+    foreach value [lindex $window 1] {
+        set level [expr {max($level, abs($value))}]
+    }
+    if {$early <= 1e-9 * $level} {
         return -code error "kick_ratio: no swing 10 ns to 60 ns after the kick"
     }
     return [expr {$late / $early}]
@@ -407,6 +431,70 @@ proc measure::kick_ratio {times values kickTime} {
 
 proc measure::Swing {times values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Swing left once the least-squares parabola over the window is taken out.
+# The bias nodes recover from the kick far more slowly than any ringing, so
+# within 50 ns their drift is close to a parabola and the ringing is not.
+proc measure::DetrendedSwing {caller times values} {
+    if {[llength $times] < 4} {
+        return -code error "$caller: [llength $times] samples in a window, too few\
+            to take out the drift"
+    }
+    set first [lindex $times 0]
+    set half  [expr {([lindex $times end] - $first) / 2.0}]
+    if {$half <= 0} {
+        return 0.0
+    }
+
+    # normal equations in u = time scaled to [-1, 1]
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach t $times v $values {
+        set u [expr {($t - $first) / $half - 1.0}]
+        set power 1.0
+        for {set k 0} {$k < 5} {incr k} {
+            lset sums $k [expr {[lindex $sums $k] + $power}]
+            if {$k < 3} {
+                lset moments $k [expr {[lindex $moments $k] + $power * $v}]
+            }
+            set power [expr {$power * $u}]
+        }
+    }
+    lassign [Solve3 [list \
+        [lrange $sums 0 2] [lrange $sums 1 3] [lrange $sums 2 4]] $moments] c0 c1 c2
+
+    set residual [list]
+    foreach t $times v $values {
+        set u [expr {($t - $first) / $half - 1.0}]
+        lappend residual [expr {$v - $c0 - $c1 * $u - $c2 * $u * $u}]
+    }
+    return [Swing $times $residual]
+}
+
+# 3 by 3 linear system by Cramer's rule.
+proc measure::Solve3 {matrix vector} {
+    set determinant [Determinant3 $matrix]
+    if {$determinant == 0} {
+        return -code error "the samples cannot fix a parabola"
+    }
+    set solution [list]
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $vector $row]
+        }
+        lappend solution [expr {[Determinant3 $replaced] / $determinant}]
+    }
+    return $solution
+}
+
+proc measure::Determinant3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
 # ============================================================================

@@ -10,6 +10,7 @@ namespace eval oscbench {
     variable runs 0
 }
 source [file join $oscbench::root benches lib measure.tcl]
+source [file join $oscbench::root benches lib system.tcl]
 
 #---- printing -------------------------------------------------------------------
 # One figure a line, NAME = VALUE, as signoff reads it. A name that signoff
@@ -31,16 +32,31 @@ proc oscbench::setup {} {
         }
         dict set env $key $::env(SIGNOFF_$key)
     }
+    dict set env DIR [file normalize [dict get $env DIR]]
     set spiceinit [file join [dict get $env DIR] .spiceinit]
     set fh [open $spiceinit w]
     puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $fh
+
+    # ngspice reads .spiceinit from its working folder only. Run from the
+    # project's root, it took the default thread count and loaded the
+    # machine several times over.
+    cd [dict get $env DIR]
     return $env
 }
 
 proc oscbench::cfg {key} {
     variable env
     return [dict get $env $key]
+}
+
+#---- logic parameters -----------------------------------------------------------
+proc oscbench::logic {names} {
+    variable root
+    set fh [open [file join $root rtl backoff.sv]]
+    set text [read $fh]
+    close $fh
+    return [system::rtl_parameters $text $names]
 }
 
 #---- deck text ----------------------------------------------------------------
@@ -203,7 +219,9 @@ proc oscbench::settle {name count code args} {
     set df [df $name $count $code {*}$args]
     set amps [dict get $df amps]
     set a [measure::settled_amplitude $amps [dict get $df negre] $rs]
+    variable ls
     return [dict create amp $a \
+        tau [measure::envelope_tau $amps [dict get $df negre] $rs $ls] \
         x [interp $amps [dict get $df x] $a] \
         theta [interp $amps [dict get $df theta] $a] \
         idd [interp $amps [dict get $df idd] $a] df $df]
@@ -283,7 +301,11 @@ proc oscbench::decision {name count code amp args} {
 # A 1 A AC current across the resonator terminals, motional arm removed.
 proc oscbench::small_signal {name count code args} {
     variable f0
-    set opt [dict merge {vtune 0.9 supply {vdd}} $args]
+    set opt [dict merge {vtune 0.9 supply {vdd} temp {}} $args]
+    set temperature {}
+    if {[dict get $opt temp] ne ""} {
+        set temperature "option temp=[measure::Number small_signal temperature [dict get $opt temp]]"
+    }
     set text [join [list \
         [deck_head "small-signal Zc, count $count, code $code"] \
         [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
@@ -291,6 +313,7 @@ proc oscbench::small_signal {name count code args} {
         "vclk clk 0 0" \
         "iac bxout bxin dc 0 ac 1" \
         ".control" \
+        $temperature \
         "ac lin 1 $f0 $f0" \
         "let zc = v(bxin) - v(bxout)" \
         "let zre = real(zc)" \

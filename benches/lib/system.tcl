@@ -57,11 +57,11 @@ proc system::logic_deck {text vvp} {
 # Logic timing
 # ============================================================================
 
-# Integer parameters of a SystemVerilog module header, by name.
+# Integer parameters and localparams of a SystemVerilog module, by name.
 proc system::rtl_parameters {text names} {
     set found [dict create]
     foreach name $names {
-        set pattern "parameter\\s+(?:int\\s+)?$name\\s*=\\s*(\\d+)\\s*\[,)\]"
+        set pattern "(?:parameter|localparam)\\s+(?:int\\s+)?$name\\s*=\\s*(\\d+)\\s*\[,);\]"
         set values [regexp -all -inline $pattern $text]
         if {[llength $values] != 2} {
             return -code error "rtl_parameters: [expr {[llength $values] / 2}]\

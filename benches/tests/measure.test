@@ -290,6 +290,39 @@ test noise_factor_db-2.1 {negative noise voltage} -body {
 } -returnCodes error -match glob -result {*must not be negative*}
 
 # ============================================================================
+# envelope_tau
+# ============================================================================
+
+# -Re(Zc) = 100 - 10000 A crosses 12.89 ohm at 8.711 mA with a slope of
+# -10 kohm/A, so tau = 2 Ls / (A 10000) = 0.81067 us.
+set tauAmps  {2e-3 5e-3 8e-3 11e-3}
+set tauNegRe {80 50 20 -10}
+
+test envelope_tau-1.1 {straight -Re(Zc) with a known slope} -body {
+    near [measure::envelope_tau $tauAmps $tauNegRe 12.89 35.308e-6] 0.81067e-6 1e-10
+} -result 1
+
+# A hard limiter, -Re(Zc) = 0.4 / A, gives 2 Ls / Rs at any amplitude, up to
+# the chord error of the sampled curve.
+test envelope_tau-1.2 {hard limiter} -body {
+    set amps {}
+    set negre {}
+    foreach amp {28e-3 30e-3 32e-3 34e-3} {
+        lappend amps $amp
+        lappend negre [expr {0.4 / $amp}]
+    }
+    near [measure::envelope_tau $amps $negre 12.89 35.308e-6] [expr {2 * 35.308e-6 / 12.89}] 0.05e-6
+} -result 1
+
+test envelope_tau-2.1 {-Re(Zc) that rises through Rs has no settled point} -body {
+    measure::envelope_tau $tauAmps [lreverse $tauNegRe] 12.89 35.308e-6
+} -returnCodes error -match glob -result {settled_amplitude: *}
+
+test envelope_tau-2.2 {garbled input} -body {
+    measure::envelope_tau $tauAmps {80 fifty 20 -10} 12.89 35.308e-6
+} -returnCodes error -match glob -result {settled_amplitude: *}
+
+# ============================================================================
 # kick_ratio
 # ============================================================================
 
@@ -304,11 +337,31 @@ test kick_ratio-1.1 {decaying cosine with a known ratio} -body {
     near [measure::kick_ratio $kickTimes $kickValues 5e-9] 0.090718 1e-4
 } -result 1
 
-# Samples only at 0, 100, 200 and 400 ns, so every window edge is interpolated:
-# the swing is 0.5 early and 1.0 late.
-test kick_ratio-1.2 {window edges between samples} -body {
-    measure::kick_ratio {0 100e-9 200e-9 400e-9} {0 1 2 6} 0
-} -result 2.0
+# The same ringing on an exponential bias drift, 20 mV recovering with 150 ns,
+# which is 25 times the late ringing. The drift is taken out, so the ratio
+# is that of the ringing alone.
+set driftValues [sampled $kickTimes {expr {$t < 5e-9 ? 0.0
+    : 0.02 * exp(-($t - 5e-9) / 150e-9)
+      + 1e-3 * exp(-($t - 5e-9) / 100e-9) * cos(2 * 3.14159265358979323846 * 1e9 * ($t - 5e-9))}}]
+
+test kick_ratio-1.2 {ringing on an exponential drift} -body {
+    near [measure::kick_ratio $kickTimes $driftValues 5e-9] 0.090718 2e-3
+} -result 1
+
+# Ringing that grows with 200 ns: late over early is e^(+1.2) = 3.3201, far
+# above the 0.1 of the specification.
+set growingValues [sampled $kickTimes {expr {$t < 5e-9 ? 0.0
+    : exp(($t - 5e-9) / 200e-9) * cos(2 * 3.14159265358979323846 * 1e9 * ($t - 5e-9))}}]
+
+test kick_ratio-1.3 {growing ringing} -body {
+    near [measure::kick_ratio $kickTimes $growingValues 5e-9] 3.3201 5e-3
+} -result 1
+
+# A pure drift has no ringing left once it is taken out.
+test kick_ratio-1.4 {drift alone} -body {
+    set ramp [sampled $kickTimes {expr {0.01 + 1e5 * $t}}]
+    measure::kick_ratio $kickTimes $ramp 5e-9
+} -returnCodes error -match glob -result {*no swing 10 ns to 60 ns after the kick}
 
 test kick_ratio-2.1 {data that end before the late window} -body {
     measure::kick_ratio $kickTimes $kickValues 30e-9
@@ -319,8 +372,12 @@ test kick_ratio-2.2 {data that start after the early window} -body {
 } -returnCodes error -match glob -result {kick_ratio: the window * is not inside the data*}
 
 test kick_ratio-2.3 {no early swing} -body {
-    measure::kick_ratio {0 400e-9} {0.9 0.9} 0
+    measure::kick_ratio $kickTimes [lrepeat [llength $kickTimes] 0.9] 5e-9
 } -returnCodes error -match glob -result {*no swing 10 ns to 60 ns after the kick}
+
+test kick_ratio-2.5 {windows with too few samples} -body {
+    measure::kick_ratio {0 100e-9 200e-9 400e-9} {0 1 2 6} 0
+} -returnCodes error -result {kick_ratio: 2 samples in a window, too few to take out the drift}
 
 test kick_ratio-2.4 {unequal list lengths} -body {
     measure::kick_ratio $kickTimes [lrange $kickValues 1 end] 5e-9

@@ -137,8 +137,14 @@ test rtl_parameters-1.2 {the project's own logic} -body {
     set channel [open [file join $library .. .. rtl backoff.sv]]
     set text [read $channel]
     close $channel
-    dict size [system::rtl_parameters $text {IGNORE START_COUNT STEP_WAIT FLOOR}]
-} -result 4
+    dict size [system::rtl_parameters $text {IGNORE START_COUNT STEP_WAIT FLOOR SYNC_STAGES}]
+} -result 5
+
+test rtl_parameters-1.3 {a localparam in the body} -body {
+    system::rtl_parameters {parameter int FLOOR = 5
+    ) (
+    localparam int SYNC_STAGES = 2;} {SYNC_STAGES FLOOR}
+} -result {SYNC_STAGES 2 FLOOR 5}
 
 test rtl_parameters-2.1 {missing parameter} -body {
     system::rtl_parameters {parameter int IGNORE = 40,} {IGNORE STEP_WAIT}
