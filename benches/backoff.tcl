@@ -5,34 +5,34 @@ source [file join [file dirname [info script]] lib oscbench.tcl]
 
 set code 4
 
-# The count reached cold is held until reset, so the cold corners also judge
-# it at the hot end of the range.
+# The count is held until reset, so the count reached at each corner is also
+# judged at the hot end of the range.
 set hot 85
 
 if {[catch {
     oscbench::setup
-    set floor [dict get [oscbench::logic FLOOR] FLOOR]
 
     # walk down while the comparator sees amplitude
-    set count 8
-    set amp {}
-    while 1 {
-        set point [oscbench::settle_bracketed df_$count $count $code $amp]
-        set amp [dict get $point amp]
-        set verdict [oscbench::decision dec_$count $count $code $amp length 0.8e-6]
-        oscbench::figure amp_ma_$count [expr {$amp * 1e3}]
-        oscbench::figure theta_pi_$count [dict get $point theta]
-        oscbench::figure x_ohm_$count [dict get $point x]
-        oscbench::figure tau_us_$count [expr {[dict get $point tau] * 1e6}]
-        oscbench::figure amp_hi_$count [dict get $verdict fraction]
-        if {![dict get $verdict high] || $count == $floor} {
-            break
+    set walk [oscbench::walk $code]
+    set count [dict get $walk count]
+    set floor [dict get $walk floor]
+    dict for {visited point} [dict get $walk points] {
+        oscbench::figure amp_ma_$visited [expr {[dict get $point amp] * 1e3}]
+        oscbench::figure theta_pi_$visited [dict get $point theta]
+        oscbench::figure x_ohm_$visited [dict get $point x]
+        oscbench::figure tau_us_$visited [expr {[dict get $point tau] * 1e6}]
+        if {[dict exists $point verdict]} {
+            oscbench::figure amp_hi_$visited [dict get $point verdict fraction]
         }
-        incr count -1
     }
     oscbench::figure stop_count $count
     oscbench::figure steps [expr {8 - $count}]
-    oscbench::figure core_ma [expr {[dict get $verdict idd] * 1e3}]
+    set stop [dict get $walk points $count]
+    if {[dict exists $stop verdict]} {
+        oscbench::figure core_ma [expr {[dict get $stop verdict idd] * 1e3}]
+    } else {
+        oscbench::figure core_ma [expr {[dict get $stop idd] * 1e3}]
+    }
 
     # small signal at the stop count, one below it and the floor
     set next [expr {max($count - 1, $floor)}]
@@ -41,11 +41,9 @@ if {[catch {
         oscbench::figure $figure [expr {-[lindex $zc 0]}]
     }
 
-    # warm after a cold back-off
-    if {[oscbench::cfg TEMP] < 0} {
-        set zc [oscbench::small_signal ac_warm_$count $count $code temp $hot]
-        oscbench::figure warm_neg_re_ohm [expr {-[lindex $zc 0]}]
-    }
+    # held count at the hot end
+    set zc [oscbench::small_signal ac_hot_$count $count $code temp $hot]
+    oscbench::figure hot_neg_re_ohm [expr {-[lindex $zc 0]}]
 } message]} {
     puts stderr "backoff: $message"
     exit 1

@@ -1,4 +1,4 @@
-dev_cosim: back-off logic through d_cosim and the kit buffers
+dev_cosim: back-off logic through d_cosim
 * ============================================================================
 * dev_cosim.sp    Smoke run of the co-simulated back-off logic
 * ============================================================================

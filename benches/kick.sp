@@ -1,12 +1,14 @@
-kick: motional arm removed, 1 ns kick at xout, every trim code, all-on and floor
+kick: motional arm removed, 1 ns kick at xout, every trim code and vtune, all-on and floor
 *------------------------------------------------------------------------------
 * kick.sp   search for a parasitic oscillation after a kick
 *------------------------------------------------------------------------------
 .include netlist/core.spice
 .include netlist/saw_oscillator.spice
 .include benches/lib/fixture.spice
+.include build/rtl/backoff_parameters.spice
 
-.param count=8 code=0
+.param count=8 code=0 tune=0.9
+.csparam supply={vdd}
 
 * supplies and pins
 vdd vdd 0 {vdd}
@@ -14,7 +16,7 @@ vddck vddck 0 {vdd}
 xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref seg7 seg6 seg5 seg4
 + seg3 seg2 seg1 seg0 clk amp_hi ck_out saw_oscillator
 xiref vdd iref iref_source
-vtune vtune_src 0 0.9
+vtune vtune_src 0 {tune}
 rtune vtune_src vtune 1k
 vclk clk 0 0
 xseg0 seg0 0 logic_level level={count > 0 ? vdd : 0}
@@ -45,15 +47,24 @@ ikick 0 xout pulse(0 1m 20n 100p 100p 1n 1)
 set wr_singlescale
 set wr_vecnames
 save v(xout)
-foreach n 8 4
-  foreach c 0 1 2 3 4 5 6 7
-    alterparam count=$n
-    alterparam code=$c
-    reset
-    tran 20p 330n 0 20p
-    wrdata kick_n{$n}_c{$c}.txt v(xout)
+
+* every trim code at all segments on and at the floor, vtune at 0 V,
+* mid-range and the supply (ends 0, 1 and 2)
+* 40 ps steps give 25 points a cycle up to 1 GHz, above any crossing seen
+let end = 0
+foreach t 0 0.9 $&supply
+  alterparam tune=$t
+  foreach n 8 $&floor
+    foreach c 0 1 2 3 4 5 6 7
+      alterparam count=$n
+      alterparam code=$c
+      reset
+      tran 40p 330n 0 40p
+      wrdata kick_t{$&end}_n{$n}_c{$c}.txt v(xout)
+    end
   end
+  let end = end + 1
 end
-echo "kick_runs = 16"
+echo "kick_runs = 48"
 .endc
 .end

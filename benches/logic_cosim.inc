@@ -50,16 +50,19 @@ a_level [seg0_bit seg1_bit seg2_bit seg3_bit seg4_bit seg5_bit seg6_bit seg7_bit
 + t_rise=100p t_fall=100p
 
 * ----------------------------------------------------------------------------
-* Kit buffers to the segment pins
+* Drive of the segment pins
 * ----------------------------------------------------------------------------
 
-xbuffer0 drive0 vss vss vdd vdd seg0 sky130_fd_sc_hd__buf_2
-xbuffer1 drive1 vss vss vdd vdd seg1 sky130_fd_sc_hd__buf_2
-xbuffer2 drive2 vss vss vdd vdd seg2 sky130_fd_sc_hd__buf_2
-xbuffer3 drive3 vss vss vdd vdd seg3 sky130_fd_sc_hd__buf_2
-xbuffer4 drive4 vss vss vdd vdd seg4 sky130_fd_sc_hd__buf_2
-xbuffer5 drive5 vss vss vdd vdd seg5 sky130_fd_sc_hd__buf_2
-xbuffer6 drive6 vss vss vdd vdd seg6 sky130_fd_sc_hd__buf_2
-xbuffer7 drive7 vss vss vdd vdd seg7 sky130_fd_sc_hd__buf_2
+* 100 ohm with 100 ps edges, as every other bench drives seg. Eight kit
+* buffers here held 48 of the 163 transistors of the whole-circuit run and
+* cost a quarter of its time, though they switch once in the run.
+rdrive0 drive0 seg0 100
+rdrive1 drive1 seg1 100
+rdrive2 drive2 seg2 100
+rdrive3 drive3 seg3 100
+rdrive4 drive4 seg4 100
+rdrive5 drive5 seg5 100
+rdrive6 drive6 seg6 100
+rdrive7 drive7 seg7 100
 
 .ends logic_cosim

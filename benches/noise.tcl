@@ -7,23 +7,23 @@
 # leaves out flicker noise converted up by the swing.
 source [file join [file dirname [info script]] lib pull.tcl]
 
-set count  7
 set code   4
 set offset 100e3
 set span   10e6
 
 if {[catch {
     oscbench::setup
+
+    # this corner's own stop count and its settled motional current
+    set walk [oscbench::walk $code]
+    set count [dict get $walk count]
+    set ipk [dict get $walk points $count amp]
     pull::figure count $count
     pull::figure code $code
+    pull::figure amp_ma [expr {$ipk * 1e3}]
     set f0      $oscbench::f0
     set kelvin  [expr {[oscbench::cfg TEMP] + 273.15}]
     set dir     [oscbench::cfg DIR]
-
-    # settled motional current
-    set point [pull::settle df $count $code]
-    set ipk [dict get $point amp]
-    pull::figure amp_ma [expr {$ipk * 1e3}]
 
     # AC and noise at the operating point
     # KLU gives wrong .noise results, so the Sparse solver is selected here.

@@ -3,22 +3,35 @@
 #------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pull.tcl]
 
-set count    7
 set code     4
 set supplies {1.62 1.98}
-set amps     {2.5e-3 3.5e-3 4.5e-3 5.5e-3}
+set ratios   {0.7 0.85 1.0 1.2}
 
 if {[catch {
     oscbench::setup
+
+    # this corner's own stop count
+    set walk [oscbench::walk $code]
+    set count [dict get $walk count]
+    set own [dict get $walk points $count]
     pull::figure count $count
     pull::figure code $code
 
     # settled point at each supply
+    # The walk's point stands where the corner's supply is one of the two.
     set points {}
     foreach supply $supplies {
         set tag [string map {. p} $supply]
-        set point [pull::settle df_$tag $count $code \
-            supply $supply vtune 0.9 amps $amps]
+        if {abs($supply - [oscbench::cfg VDD]) < 1e-6} {
+            set point $own
+        } else {
+            set amps {}
+            foreach ratio $ratios {
+                lappend amps [expr {$ratio * [dict get $own amp]}]
+            }
+            set point [pull::settle df_$tag $count $code \
+                supply $supply vtune 0.9 amps $amps]
+        }
         lappend points $point
         pull::figure amp_ma_$tag [expr {[dict get $point amp] * 1e3}]
         pull::figure x_ohm_$tag [dict get $point x]

@@ -10,6 +10,11 @@ set clock    50e-9
 set window   0.2e-6
 set settling 3.5
 
+# A first step that comes late, because amp_hi flickers near the threshold,
+# would make the run too short to settle. 0.5 us of slack spares a second
+# run for a step up to 10 clocks late.
+set slack    0.5e-6
+
 # Trapezoidal steps shift the envelope by about h squared. Against a 10 ps
 # reference, 40 ps loses 2% of amplitude in 3 us and 25 ps under 1%.
 set max_step 25e-12
@@ -66,6 +71,8 @@ proc whole_circuit {name istart stop cosim} {
         "crst rst_n 0 20f" \
         {*}$wires \
         "" \
+        "* KLU is about 8% faster here and agrees with Sparse within 0.2%." \
+        ".option klu" \
         ".control" \
         "* Any XSPICE device cuts trtol to 1 unless xtrtol is set." \
         "set xtrtol=7" \
@@ -119,12 +126,13 @@ if {[catch {
 
     # whole-circuit run
     # It lasts until the logic has held and 3.5 envelope time constants have
-    # passed since its last step. A part that steps at the second decision
-    # is run again for longer.
+    # passed since its last step. A part that steps later than the run
+    # allows is run again for longer.
     lassign [system::decision_times $reset_at $clock [expr {$IGNORE + $SYNC_STAGES}] \
         $START_COUNT $STEP_WAIT] earliest second
     set wait [expr {$STEP_WAIT * $clock}]
-    set stop [expr {max($second + 2 * $clock, $earliest + $settling * $tau)}]
+    set stop [expr {max($second + 2 * $clock, $earliest + $settling * $tau) + $slack}]
+    set long_enough 0
     for {set attempt 0} {$attempt <= 8 - $FLOOR} {incr attempt} {
         oscbench::run system [whole_circuit system $istart $stop $cosim]
         set data [measure::read_wrdata [file join $dir system.segments.txt]]
@@ -137,16 +145,17 @@ if {[catch {
         set steps [llength $times]
         set needed $stop
         if {$steps > 0} {
-            set needed [expr {max($earliest + $steps * $wait + 2 * $clock,
-                [lindex $times end] + $settling * $tau)}]
+            set needed [expr {[lindex $times end]
+                + max($wait + 2 * $clock, $settling * $tau)}]
         }
         if {$needed <= $stop} {
+            set long_enough 1
             break
         }
-        set stop $needed
+        set stop [expr {$needed + $slack}]
     }
-    if {$needed > $stop} {
-        error "the logic still stepped after [expr {$attempt}] longer runs"
+    if {!$long_enough} {
+        error "the logic still stepped after $attempt longer runs"
     }
     oscbench::figure run_us [expr {$stop * 1e6}]
 

@@ -3,27 +3,36 @@
 #------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib pull.tcl]
 
-set count 7
-set code  4
+set code 4
 
 # The bank is smallest at vtune = 0 V, where -Re(Zc) is largest and the
-# amplitude settles about 2 mA higher, so that end starts on its own list.
-set amps [dict create \
-    low  {4e-3 5e-3 6e-3 7e-3 8e-3} \
-    mid  {2.5e-3 3.5e-3 4.5e-3 5.5e-3} \
-    high {2.5e-3 3.5e-3 4.5e-3 5.5e-3}]
+# amplitude settles higher, so each end starts on its own list, in parts of
+# the settled amplitude at mid-range.
+set ratios [dict create \
+    low  {0.8 1.0 1.25 1.55} \
+    high {0.6 0.8 1.0 1.25}]
 
 if {[catch {
     oscbench::setup
+
+    # this corner's own stop count, settled at mid-range
+    set walk [oscbench::walk $code]
+    set count [dict get $walk count]
+    set mid [dict get $walk points $count]
     pull::figure count $count
     pull::figure code $code
+    pull::figure amp_ma_mid [expr {[dict get $mid amp] * 1e3}]
+    pull::figure x_ohm_mid [dict get $mid x]
 
-    # settled point at mid-range and both ends
-    set ends [dict create low 0.0 mid 0.9 high [oscbench::cfg VDD]]
-    set x [dict create]
+    # settled point at both ends
+    set ends [dict create low 0.0 high [oscbench::cfg VDD]]
+    set x [dict create mid [dict get $mid x]]
     dict for {end vtune} $ends {
-        set point [pull::settle df_$end $count $code vtune $vtune \
-            amps [dict get $amps $end]]
+        set amps {}
+        foreach ratio [dict get $ratios $end] {
+            lappend amps [expr {$ratio * [dict get $mid amp]}]
+        }
+        set point [pull::settle df_$end $count $code vtune $vtune amps $amps]
         dict set x $end [dict get $point x]
         pull::figure amp_ma_$end [expr {[dict get $point amp] * 1e3}]
         pull::figure x_ohm_$end [dict get $point x]

@@ -4,7 +4,7 @@ varactor_cv: varactor C and Q at 622.31 MHz against vtune
 * ============================================================================
 
 .param vgate = 0.38
-.param fixed = 0
+.param mode  = 2
 .param fosc  = 622.31e6
 .param swing = 0.06
 
@@ -21,10 +21,15 @@ rgat gsrc  gate 1k
 vsup sup   0 dc {vdd}
 rsup sup   0 100k
 
+* Bias block, for its vgate alone
+vbdd bdd   0 dc {vdd}
+ibrf bdd   biref 20u
+xbias bdd 0 biref bpbias bvgate bnbias bias
+
 * Gate bias mode
-* With fixed = 0 the sweeps run at the vgate that centers the curve, as a
-* tracking bias would give. Set fixed = 1 to hold vgate at its parameter.
-vmod mode  0 dc {fixed}
+* mode = 0 runs the sweeps at the vgate that centers the curve, mode = 1 at
+* the vgate parameter, and mode = 2 at the vgate of the bias block.
+vmod mode  0 dc {mode}
 rmod mode  0 100k
 
 .control
@@ -33,6 +38,9 @@ let w = 2*pi*622.31e6
 let top = @vsup[dc]
 let nominal = @vgat[dc]
 let hold = @vmod[dc]
+op
+let biased = v(bvgate)
+destroy
 save v(node) i(vsig)
 
 * ----------------------------------------------------------------------------
@@ -66,12 +74,45 @@ while n < 12
   let n = n + 1
 end
 let centered = (lower + upper)/2
+alter vgat dc = centered
 if hold gt 0.5
   alter vgat dc = nominal
-else
-  alter vgat dc = centered
+end
+if hold gt 1.5
+  alter vgat dc = biased
 end
 let used = @vgat[dc]
+
+* ----------------------------------------------------------------------------
+* C-V midpoint, where C is halfway between its minimum and its value at vdd
+* ----------------------------------------------------------------------------
+let sweep = vector(91)
+let k = 0
+while k < 91
+  let vt = k*0.02
+  alter vtun dc = vt
+  ac lin 1 622.31e6 622.31e6
+  let sweep[k] = imag(-i(vsig)/v(node))
+  destroy
+  let k = k + 1
+end
+alter vtun dc = top
+ac lin 1 622.31e6 622.31e6
+let highest = imag(-i(vsig)/v(node))
+destroy
+let half = (vecmin(sweep) + highest)/2
+let midpoint = -1
+let k = 1
+while k < 91
+  if midpoint lt 0
+    if sweep[k] ge half
+      if sweep[k-1] lt half
+        let midpoint = 0.02*(k - 1 + (half - sweep[k-1])/(sweep[k] - sweep[k-1]))
+      end
+    end
+  end
+  let k = k + 1
+end
 
 * ----------------------------------------------------------------------------
 * Small signal
@@ -171,7 +212,9 @@ let lup = l4 - l2
 let ldown = l2 - l0
 let smallest = vecmin(amplitude)
 echo "vgate_center_v = $&centered"
+echo "vgate_bias_v = $&biased"
 echo "vgate_v = $&used"
+echo "midpoint_v = $&midpoint"
 echo "c_0v0_pf = $&c0"
 echo "c_0v45_pf = $&c1"
 echo "c_0v9_pf = $&c2"

@@ -8,9 +8,11 @@ Design review
 1 Findings
 ----------
 
-The findings below come from the design review of the plan and its
-second review, which added case S1. Their failing cases were worked from
-the thesis equations and the SKY130 model cards. Each finding has its
+The findings below come from the design review of the plan, its second
+review, which added case S1, and the review of the first whole circuit,
+which added R12 to R18 and m13 to m18. The failing cases of the plan were worked from
+the thesis equations and the SKY130 model cards, those of the whole circuit
+from short ngspice runs of the schematic. Each finding has its
 failing case, its severity, the fix taken (or the reason for none) and the
 bench or run that covers it. Severity is S (serious) or m (minor).
 
@@ -135,8 +137,10 @@ bench or run that covers it. Severity is S (serious) or m (minor).
    * - m6
      - A short STEP_WAIT decides on a stale amplitude.
      - m
-     - STEP_WAIT of 400 clocks at 20 MHz.
-     - system runs until 2 us after the second decision.
+     - STEP_WAIT of 270 clocks at 20 MHz, 2.5 envelope time constants at
+       the slowest corner (R17).
+     - system runs until the decision after the last step and 3.5 envelope
+       time constants after that step (R15).
    * - m7
      - With the resonator attached the startup bench measures a running
        oscillator.
@@ -182,3 +186,95 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        at every corner.
      - backoff (all-on settled point and neg_re at every corner), stability
        at ff_cold. Open: listed as x_spread in signoff/pending.
+   * - R12
+     - Stability and kick were judged at vtune = 0.9 V only. At vtune = 0 V
+       each bank loses about 2.1 pF and the ss_cold margin falls from
+       1.76 dB to 0.35 dB.
+     - S
+     - Both benches run vtune at 0 V, 0.9 V and vdd, all segments on and at
+       the floor, every trim code, and print the worst case.
+     - stability and kick at every corner. FIGURE_R12
+   * - R13
+     - The count is held from power-up. A part that backs off to 5 segments
+       at ff_cold gives 46.1 ohm at 85 C, and the floor of 4 gives 31.6 ohm.
+     - S
+     - backoff prints -Re(Zc) at the stop count, the count below it and the
+       floor, and at 85 C with the count reached at the corner (row
+       hot_hold). Row stop_spread holds every corner within one count of
+       typical. FIGURE_R13_FIX
+     - backoff at every corner. FIGURE_R13
+   * - R14
+     - Pushing, tuning and noise judged 7 segments, a count that ss_hot and
+       ff_cold never hold.
+     - S
+     - Each of the three walks down from 8 segments to its own corner's
+       stop count, as backoff does, and judges there. No bench reads
+       another's results.
+     - pushing, tuning and noise print the count that they judge.
+   * - R15
+     - The system run ended 2 us after the second decision, before the
+       envelope settled after a later step.
+     - S
+     - The run lasts until the decision after the last step and 3.5
+       envelope time constants after that step, with the time constant
+       taken from the describing-function runs at 8 and 7 segments. A run
+       that steps later than planned is repeated for longer.
+     - system prints tau_us and run_us. FIGURE_R15
+   * - R16
+     - The 91 pF DC blocks exceed the kit's 30 um MIM and their bottom
+       plates are not modelled.
+     - S
+     - FIGURE_R16_FIX
+     - FIGURE_R16
+   * - R17
+     - CI took 114 of the 120 minutes that a landing allows.
+     - S
+     - Fewer transistors in the whole-circuit run (detector sources, kit
+       buffers on the segment pins), ngspice on one thread in each run
+       folder, STEP_WAIT from the envelope time constant, the 25 ps step
+       kept after a comparison with 10 ps (failure note on the system run
+       time).
+     - FIGURE_R17
+   * - R18
+     - vgate rose from 0.29 V to 0.37 V over a 16 us run at tt, because the
+       RF at the varactor gates is rectified onto it.
+     - S
+     - FIGURE_R18_FIX
+     - system prints vgate at its start and end. FIGURE_R18
+   * - m13
+     - The kick ratio compared two bias drifts, not ringing.
+     - m
+     - Each window has its least-squares parabola removed before its swing
+       is taken.
+     - kick. The measurement tests give an exponential tail with a decaying
+       sine, a plain decaying sine, a growing sine (above the limit) and a
+       ramp.
+   * - m14
+     - vgate follows the poly resistor corner, so the C-V midpoint moves.
+     - m
+     - FIGURE_M14_FIX
+     - FIGURE_M14
+   * - m15
+     - FLOOR was a literal 4 in three benches.
+     - m
+     - Every bench reads FLOOR and the other parameters from the RTL. The
+       decks include build/rtl/backoff_parameters.spice, which make writes
+       from rtl/backoff.sv.
+     - stability, kick, backoff, system.
+   * - m16
+     - amp_hi and the reset release reached the state machine without a
+       synchroniser.
+     - m
+     - Two flops for each, on the falling clock edge. Reset is asserted at
+       once and released through them.
+     - system (the RTL co-simulated). The logic testbench is not built yet.
+   * - m17
+     - Stale size comments in bias.spice and varactor.spice.
+     - m
+     - FIGURE_M17_FIX
+     - None needed.
+   * - m18
+     - No package model on vdd and vss, and no on-chip decoupling.
+     - m
+     - FIGURE_M18_FIX
+     - FIGURE_M18

@@ -24,28 +24,58 @@ xrpb dp pbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 * 24 pF holds pbias against the stage bias resistors
 xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=60 l=100
 
-* varactor gate bias: about 33 uA in 22 kohm sets vr near 0.72 V, then a
-* weakly inverted copy of one bank finger drops it by the bank threshold,
-* so the C-V midpoint sits near vtune = 0.9 V and tracks process and
-* temperature without following vdd
-* The sink is self-cascoded because its drain follows vdd. A single device
-* let vgate move 61 mV from 1.62 V to 1.98 V, most of the pushing.
-xmnv1 sc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+*---- varactor gate bias -----------------------------------------------------
+* vgate sits 1.35 replica thresholds below vr. The replica alone tracks only
+* about 85% of the bank's C-V step over process and temperature, and vr, an
+* nfet gate voltage, rises at the slow and cold corners, so the multiplied
+* replica holds the C-V midpoint within 0.03 V over the five corners. vr
+* follows neither the poly corner nor vdd.
+
+* pfet mirror, 7.5 uA a unit
+* The sink is self-cascoded because its drain follows vdd.
+xmnv1  sc    nbias vss   vss sky130_fd_pr__nfet_01v8     w=2   l=1      $ 7.5 uA unit from the 20 uA reference
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnv1c pm nbias sc vss sky130_fd_pr__nfet_01v8 w=16 l=1
+xmnv1c pm    nbias sc    vss sky130_fd_pr__nfet_01v8     w=16  l=1      $ cascode, holds the unit against vdd
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpv1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4
+xmpv1  pm    pm    vdd   vdd sky130_fd_pr__pfet_01v8     w=16  l=4      $ long for output resistance in the copies
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpv2 vr pm vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=4
-+ ad=33.06 as=33.06 pd=228.58 ps=228.58
-xrv vr vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-xmpv3 vgate vgate vr vr sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35
-+ ad=13.05 as=13.05 pd=90.58 ps=90.58
-* The pins' rise at power-up lifts the varactor gates through their 91 pF
-* blocking capacitors. 19 uA here brought vgate back within 20 us at ss_cold
-* while the replica sink was one device; 4 uA left it 223 mV high. The
-* self-cascoded replica sink now pulls vgate back as well.
-xmnv2 vgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+
+* reference and replica
+xmpv2  vr    pm    vdd   vdd sky130_fd_pr__pfet_01v8     w=64  l=4      $ 30 uA, 20 uA to xmnvr and 10 uA to the replica
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmnvr  vr    vr    vss   vss sky130_fd_pr__nfet_01v8     w=3.5 l=2      $ 0.86 V at 20 uA, 50 mV over the corners
++ ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmpv3  rep   tap   vr    vr  sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35   $ bank finger length, 9 uA in weak inversion
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrtop  vr    tap   vss sky130_fd_pr__res_high_po w=0.35 l=300           $ 300 kohm, 1 uA beside the replica
+xrbot  tap   rep   vss sky130_fd_pr__res_high_po w=0.35 l=105           $ 105 kohm, multiplies the replica by 1.35
+xmnv2  rep   nbias vss   vss sky130_fd_pr__nfet_01v8     w=3.5 l=1      $ 17.5 uA, replica and level shift
++ ad=1.02 as=1.02 pd=7.58 ps=7.58
+
+* vgate follower
+* xmnf repeats the level shift of xmnls at four times the current and width,
+* so vgate equals rep. xmns closes a flipped-follower loop that holds vgate
+* near 100 ohm up to 1 MHz. The 30 uA in xmnf sources the gate current when
+* the pins step at the start of a swing, and xmns sinks the charge that the
+* pins push onto the gates at power-up.
+xmpls  shift pm    vdd   vdd sky130_fd_pr__pfet_01v8     w=16  l=4      $ 7.5 uA, one unit
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnls  shift shift rep   vss sky130_fd_pr__nfet_01v8_lvt w=4   l=2      $ lvt keeps xmpls saturated at ff_hot and 1.62 V
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcvg vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmpf   fold  pm    vdd   vdd sky130_fd_pr__pfet_01v8     w=64  l=4      $ 30 uA, four units
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmnf   fold  shift vgate vss sky130_fd_pr__nfet_01v8_lvt w=16  l=2      $ four times xmnls, long for output resistance
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmns   vgate fold  vss   vss sky130_fd_pr__nfet_01v8     w=3   l=2      $ fold near 1 V keeps xmnf saturated at ff_hot
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcfold fold  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                   $ 0.2 pF, dominant pole of the loop
+xcvg   vgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   $ 0.8 pF, RF left on vgate
+
+* vgate damping
+* The loop output turns inductive above 1 MHz and rang near 40 MHz with the
+* bank filter capacitors. That path from xout to xin gave the sustaining loop
+* a zero-phase crossing at 41 MHz (stability bench, ss_cold), so the series RC
+* holds vgate resistive there.
+xrdamp vgate damp  vss sky130_fd_pr__res_high_po w=5.73 l=7.5           $ 500 ohm, near the loop impedance at 40 MHz
+xcdamp damp  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10 m=10     $ 18 pF, 220 ohm at 40 MHz
 .ends bias

@@ -5,43 +5,91 @@
 + trim2 trim1 trim0
 
 * stage 1, 450 uA
-* gm Rs near 1 on each leg, so the gain follows Rf1 over Rs
 xm1n n1 xin s1n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 + ad=4.35 as=5.8 pd=37.2 ps=44.6
-xr1n s1n vss vss sky130_fd_pr__res_high_po w=5.73 l=1.71
-* pfet mirrors pbias at 3x the unit current; long enough for supply rejection
+* 100 ohm source resistor, bypassed below
+xr1n s1n vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* The 2 pF source bypass puts a zero near 0.8 GHz. Its lead near the loop
+* crossing gives about 3 dB of gain margin, and since its RC tracks the
+* stage-2 phase pole over process it also narrows the spread of theta.
+xc1s0 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc1s1 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* pfet mirrors the 30 uA pbias reference 15 times
 xm1p n1 g1p s1p vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6
 + ad=4.35 as=5.8 pd=37.2 ps=44.6
 xr1p vdd s1p vss sky130_fd_pr__res_high_po w=5.73 l=1.06
 * gate coupling 5x the pfet gate capacitance, 34 ns with xr1b
 xc1p xin g1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr1b pbias g1p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
-* 7.5 kohm sets gain and self-bias; stage 2 input loads it
-xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=31.3
+* 1 kohm self-bias and load, low so that n1 has no pole near the crossing
+xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
-* stage 2, 450 uA, matched to stage 1 so the DC levels agree
-xm2n n2 n1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
-+ ad=4.35 as=5.8 pd=37.2 ps=44.6
-xr2n s2n vss vss sky130_fd_pr__res_high_po w=5.73 l=1.71
-xm2p n2 g2p s2p vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6
-+ ad=4.35 as=5.8 pd=37.2 ps=44.6
-xr2p vdd s2p vss sky130_fd_pr__res_high_po w=5.73 l=1.06
-xc2p n1 g2p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* stage 2, 900 uA
+* Only the nfet takes the signal. An AC-coupled pfet gate was most of the
+* load on n1.
+* L of 0.2 um raises the output resistance, which at 0.15 um set the
+* stage-2 pole and spread theta over the process corners. The longer device
+* sits n2 0.1 V to 0.4 V above n1, since the self-bias return is weak
+* against the stage-1 output.
+xm2n n2 n1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.2 nf=6
++ ad=8.7 as=11.58 pd=74.4 ps=89.4
+* 60 ohm, gm Rs near 0.8
+xr2n s2n vss vss sky130_fd_pr__res_high_po w=11.46 l=0.8
+* pfet mirrors the pbias reference 30 times, source resistor scaled with it
+xm2p n2 g2p s2p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6
++ ad=8.7 as=11.58 pd=74.4 ps=89.4
+xr2p vdd s2p vss sky130_fd_pr__res_high_po w=11.46 l=1.06
+* pfet gate held to vdd at RF
+xc2p vdd g2p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr2b pbias g2p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 
-* phase resistor: 4.4 kohm fixed, bits add 88k, 44k and 22k in parallel
-* code 4 gives 3.67 kohm; 3.26 to 4.4 kohm over the codes
-* switches are lvt for gate drive at 1.62 V; under 5% of their branch at ss_cold
-xr2f n2 n1 vss sky130_fd_pr__res_high_po w=1.41 l=17.89
-xr2t0 n2 t0 vss sky130_fd_pr__res_high_po w=0.35 l=93.8
-xs2t0 t0 trim0 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2t1 n2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=46.4
-xs2t1 t1 trim1 n1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2t2 n2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=22.7
-xs2t2 t2 trim2 n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* phase resistor
+* It loads stage 2 into the decoupled node m2 and sets the lag into the
+* stage-3 gates. As a feedback resistor from n2 to n1 it drew an inductive
+* current from n1, which peaked the stage-1 gain near 700 MHz and ate the
+* gain margin.
+* 7.5 kohm fixed, bits add 30k, 15k and 7.5k in parallel
+* code 4 gives 3.75 kohm; 2.73 to 7.5 kohm over the codes
+xr2f n2 m2 vss sky130_fd_pr__res_high_po w=1.41 l=31.31
+xr2t0 n2 t0 vss sky130_fd_pr__res_high_po w=0.69 l=62.49
+xr2t1 n2 t1 vss sky130_fd_pr__res_high_po w=0.69 l=30.69
+xr2t2 n2 t2 vss sky130_fd_pr__res_high_po w=0.69 l=14.79
+
+* trim switches
+* Transmission gates, because an nfet alone has almost no gate drive at
+* ss_cold with m2 near 0.93 V. Each is under 5% of its branch there.
+xs2t0 t0 trim0 m2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=11.45 ps=22.9
+xs2p0 t0 trimb0 m2 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2
++ ad=2.03 as=4.06 pd=15.45 ps=30.9
+xs2t1 t1 trim1 m2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=22.9 ps=34.35
+xs2p1 t1 trimb1 m2 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4
++ ad=4.06 as=6.09 pd=30.9 ps=46.35
+xs2t2 t2 trim2 m2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=45.8 ps=57.25
+xs2p2 t2 trimb2 m2 vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8
++ ad=8.12 as=10.15 pd=61.8 ps=77.25
+
+* trim bit inverters, minimum size
+xi2n0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi2p0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
++ ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi2n1 trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi2p1 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
++ ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi2n2 trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi2p2 trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
++ ad=0.38 as=0.38 pd=3.18 ps=3.18
+
+* self-bias return, 20 kohm, light on n1
+xr2g m2 n1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* m2 decoupling, 3.6 pF as two drawable units, 100 ns with the self-bias path
+xc2m0 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2m1 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 3 gate networks, shared by all segments and never switched
 * 1.25 pF couplings keep 90% of the stage-2 swing across the segment gates
@@ -51,7 +99,7 @@ xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 xr3b pbias g3p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 
-* stage 3, eight equal segments of 300 uA
+* stage 3, eight equal segments of 270 uA
 xseg7 g3n g3p xout vdd vss seg7 gain_segment
 xseg6 g3n g3p xout vdd vss seg6 gain_segment
 xseg5 g3n g3p xout vdd vss seg5 gain_segment
@@ -63,7 +111,8 @@ xseg0 g3n g3p xout vdd vss seg0 gain_segment
 
 * wire estimates
 cw1 n1 vss 15f
-cw2 n2 vss 25f
+cw2 n2 vss 40f
+cwm m2 vss 20f
 cw3n g3n vss 40f
 cw3p g3p vss 40f
 cwi xin vss 60f
@@ -74,18 +123,19 @@ cwo xout vss 80f
 * one stage-3 segment with source-leg enable switches
 *------------------------------------------------------------------------------
 .subckt gain_segment gn gp out vdd vss en
-* 300 uA at 15 uA/um; gm Rs near 0.6 flattens gm over temperature
-xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=24.32 ps=36.48
-xrn sn swn vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-* switch at the rail for full gate drive; 28 ohm of the 178 ohm leg
-xsn swn en vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2
-+ ad=2.03 as=4.06 pd=16.58 ps=33.16
-xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4
-+ ad=2.9 as=4.35 pd=24.32 ps=36.48
-xrp swp sp vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xsp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4
-+ ad=4.06 as=6.09 pd=32.16 ps=48.24
+* 270 uA at 15 uA/um; gm Rs near 0.6 flattens gm over temperature
+xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=4
++ ad=2.61 as=3.92 pd=21.9 ps=32.8
+xrn sn swn vss sky130_fd_pr__res_high_po w=5.16 l=1.36
+* switch at the rail for full gate drive; 31 ohm of the 197 ohm leg
+xsn swn en vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 nf=2
++ ad=1.83 as=3.65 pd=15 ps=29.9
+* pfet mirrors the pbias reference 9 times, source leg scaled with it
+xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=4
++ ad=2.61 as=3.92 pd=21.9 ps=32.8
+xrp swp sp vss sky130_fd_pr__res_high_po w=5.16 l=2.24
+xsp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=4
++ ad=3.65 as=5.48 pd=29 ps=43.4
 
 * enable inverter for the pfet switch
 xin_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,17 +1,18 @@
-* ============================================================================
-* load_caps.spice    fixed MIM load of both Pierce nodes
-* ============================================================================
+*------------------------------------------------------------------------------
+* load_caps.spice   fixed MIM load of both Pierce nodes
+*------------------------------------------------------------------------------
 
-* Each node totals 10.0 pF at vtune = 0.9 V and typical corner:
-*   MIM bank below           4.17 pF
-*   varactor at mid-range    4.34 pF
+* Each node totals 10.0 pF at vtune = 0.9 V and the typical corner:
+*   MIM load below           3.83 pF
+*   varactor at mid-range    4.71 pF  (bank and its block plate)
 *   pad and ESD              0.50 pF  (package model)
 *   board                    0.50 pF  (package model)
 *   devices and wiring       0.50 pF  (gain chain, buffer, detector)
+* The met3 bottom plates sit on vss, so they add nothing to the nodes.
 
 .subckt load_caps xin xout vss
 
-xin_bank  xin  vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF
-xout_bank xout vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF, same as xin
+xin_load  xin  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=21 mult=3 m=3   $ 3.83 pF, three generator units
+xout_load xout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=21 mult=3 m=3   $ same as xin
 
 .ends load_caps

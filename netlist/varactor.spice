@@ -1,29 +1,41 @@
-* ============================================================================
-* varactor.spice    pfet varactor bank of one Pierce node
-* ============================================================================
-
-* The C-V step of the bank follows the lvt pfet threshold, so vgate must
-* track it. The step moves by about 0.44 V between ss_cold and ff_hot.
-
+*------------------------------------------------------------------------------
+* varactor.spice   pfet varactor bank of one Pierce node
+*------------------------------------------------------------------------------
 .subckt varactor node vtune vgate vss
 
-* DC block and gate bias
-xblock  node   gate   sky130_fd_pr__cap_mim_m3_1  w=150 l=300            $ 91 pF, 12x bank Cox keeps the tuning ratio
-xgate   vgate  gate   vss sky130_fd_pr__res_high_po w=0.35 l=21            $ 22 kohm, gate bias loss under 1/300 of C
+*---- DC block ----------------------------------------------------------------
+* Stacked MIM: met3 and met5 plates on node, met4 on gate, so the met3 bottom
+* plate loads the low-impedance pin and not the gate. 12 units of 30 x 30 um
+* on each layer give 43.6 pF, 4.3 times the bank Cox.
+xblock_m3 gate node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
+xblock_m4 node gate sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
+* met3 plate of the 3 x 4 array, 11,700 um2, to substrate; an estimate that
+* the drawn cell replaces with its extraction
+cplate_block node vss 0.146p
 
-* Bank
+*---- gate bias ---------------------------------------------------------------
+* The gate network settles in 0.14 us through xgate and xfeed. xfilt shunts
+* the RF that passes xgate, so vgate sees under 1% of the gate swing.
+xgate   gate  filt  vss sky130_fd_pr__res_high_po w=1.41 l=9.2   $ 2.4 kohm, RF loss near 0.3 ohm at the pin
+xfilt   filt  vss       sky130_fd_pr__cap_mim_m3_1 w=30 l=30     $ 1.8 pF, 87 ohm at 622 MHz
+xfeed   vgate filt  vss sky130_fd_pr__res_high_po w=5.73 l=4     $ 300 ohm, splits the two banks
+
+*---- bank --------------------------------------------------------------------
 * The kit's own multiplier builds the bank: m copies the device and mult
-* gives its mismatch the area of all copies. The kit bins reject one 2.55 mm
+* gives its mismatch the area of all copies. The kit bins reject one 3.57 mm
 * device with nf.
-xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=255 m=255
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58                                           $ 7.3 pF Cox, shortest L for channel Q
+xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=357 m=357
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                                        $ 10.2 pF Cox, shortest L for channel Q
 
-* Return node
-xreturn return vss    sky130_fd_pr__cap_mim_m3_1  w=150 l=300            $ 91 pF, 12x bank Cox
-xtune   vtune  return vss sky130_fd_pr__res_high_po w=1 l=14.2             $ 5 kohm from vtune
+*---- return node -------------------------------------------------------------
+* Stacked as the block, met4 on return and the outer plates on vss, so no
+* bottom plate loads the return node.
+xreturn_m3 return vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
+xreturn_m4 vss return  sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
+xtune   vtune return vss sky130_fd_pr__res_high_po w=1 l=9.1         $ 3.3 kohm, 0.2 us with the 1 kohm loop filter
 
-* Wire estimates
-cwire_node node vss 20f                                                     $ wire, pin to bank
-cwire_gate gate vss 10f                                                     $ wire, gate strap
+*---- wire estimates ----------------------------------------------------------
+cwire_node node vss 20f
+cwire_gate gate vss 10f
 
 .ends varactor

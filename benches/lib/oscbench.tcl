@@ -127,6 +127,7 @@ proc oscbench::run {name text} {
 # The motional arm is replaced by a 622.31 MHz current across the resonator
 # terminals, stepped through amps (A peak), dwell seconds each. Zc is the
 # fundamental of the terminal voltage over the last cycles of each step.
+# KLU is about 8% faster than Sparse here and agrees within 0.2%.
 proc oscbench::df {name count code args} {
     variable f0
     set opt [dict merge {vtune 0.9 supply {vdd} dwell 0.25e-6 cycles 16
@@ -148,6 +149,7 @@ proc oscbench::df {name count code args} {
         "vclk clk 0 0" \
         "vamp amp 0 pwl([join $pwl])" \
         "bdrive bxout bxin i=v(amp)*sin([expr {2*acos(-1)*$f0}]*time)" \
+        ".option klu" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -270,6 +272,7 @@ proc oscbench::decision {name count code amp args} {
         "bdrive bxout bxin i=[format %.6e $amp]*sin([expr {2*acos(-1)*$f0}]*time)" \
         "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)" \
         "rclk clk_src clk 100" \
+        ".option klu" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -295,6 +298,30 @@ proc oscbench::decision {name count code amp args} {
     return [dict create high [expr {2 * $high > $samples}] \
         fraction [expr {double($high) / $samples}] \
         idd [mean_between $time [dict get $data ivdd] $t0 $t1]]
+}
+
+#---- back-off walk ----------------------------------------------------------------
+# Back-off as the logic takes it: from all segments on, the settled point of
+# each count and the comparator's decision there, down to the first count
+# whose decision finds the amplitude low, or to the floor, where the logic
+# takes no decision. The detector settled within 0.25 us of the drive at tt
+# and ff_cold, so 0.6 us decisions read their last 0.3 us settled.
+proc oscbench::walk {code} {
+    set floor [dict get [logic FLOOR] FLOOR]
+    set points [dict create]
+    set amp {}
+    for {set count 8} {$count >= $floor} {incr count -1} {
+        set point [settle_bracketed df_$count $count $code $amp]
+        set amp [dict get $point amp]
+        if {$count > $floor} {
+            dict set point verdict [decision dec_$count $count $code $amp length 0.6e-6]
+        }
+        dict set points $count $point
+        if {$count == $floor || ![dict get $point verdict high]} {
+            break
+        }
+    }
+    return [dict create count $count floor $floor points $points]
 }
 
 #---- small-signal Zc --------------------------------------------------------------

@@ -9,27 +9,75 @@ Failure
 -------
 
 The system bench (schematic, with the back-off logic co-simulated in Icarus)
-took 93 minutes at tt and up to 98 minutes at ff_cold in the full signoff run
-of 2026-12-25, with its five corners running side by side on 8 cores. It
-sets the length of the whole signoff run, 2 hours 20 minutes on 8 cores
-against the 25 minutes aimed at. The time-out of the bench is 150 minutes
-a corner.
+took 93 minutes at tt and up to 98 minutes at ff_cold in a full signoff run
+with its five corners side by side on 8 cores. The whole signoff run took
+2 hours 20 minutes, against 30 minutes on 8 cores and 180 CPU minutes in
+all.
 
 Cause
 -----
 
-The run already starts the motional current at the settled all-on
-amplitude, so no start-up time is spent. It must still reach the second
-decision of the logic (IGNORE and START_COUNT clocks, then STEP_WAIT = 400
-clocks of 50 ns) and hold 2 us after it, about 24 us of a 622 MHz carrier.
-The maximum time step is 25 ps, because trapezoidal steps shift the envelope
-by about the square of the step. Against a 10 ps reference, 40 ps lost 2% of
-the amplitude in 3 us and 25 ps less than 1%.
+The run must reach the decision after the last back-off step and then
+3.5 envelope time constants, about 20 us of a 622 MHz carrier at every
+corner, because the envelope time constant is 4 us to 5.5 us (2 Ls over
+Rs, 5.5 us, for a hard limiter). Three things made each time point slow.
+
+- The detector held 91 of about 200 transistors, 60 of them in stacked
+  current sources and mirror units.
+- Eight kit buffers (sky130_fd_sc_hd__buf_2) drove the segment pins. They
+  held 48 of the 163 transistors of the run and switch once in it.
+- ngspice took its default thread count when a command bench ran it from
+  the project's root, because .spiceinit is read from the working folder
+  only. Eight runs side by side then loaded the machine several times over.
 
 Fix
 ---
 
-None yet. A shorter STEP_WAIT would change the logic that the chip uses, so
-it is not an option for the bench alone. Shortening the run needs an
-envelope model that the transistor run only confirms over a few decisions.
-The run time is listed as ci_time in signoff/pending.
+The detector's stacked sources became single long devices (32
+transistors in all), the segment pins are driven through 100 ohm with
+100 ps edges as in every other bench, and the command benches run ngspice
+in their run folder. A whole-circuit time point now takes about 1.0 ms
+with every core busy (a 0.5 us run at tt, schematic).
+
+The maximum time step stays at 25 ps. The same 4.5 us of the whole
+circuit at tt (schematic, all segments on, started at 4.70 mA) was run at
+four steps. Trapezoidal steps lower the envelope by about the square of
+the step, and the error grows over the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Motional current at 1.5 us
+     - at 3.5 us
+     - at 4.4 us
+     - Error at 4.4 us
+     - Run time, machine busy
+   * - 10 ps (reference)
+     - 4.621 mA
+     - 4.506 mA
+     - 4.472 mA
+     - 0
+     - 414 s
+   * - 25 ps
+     - 4.603 mA
+     - 4.473 mA
+     - 4.435 mA
+     - -0.8%
+     - 196 s
+   * - 40 ps
+     - 4.573 mA
+     - 4.420 mA
+     - 4.375 mA
+     - -2.2%
+     - 148 s
+   * - 50 ps
+     - 4.544 mA
+     - 4.373 mA
+     - 4.320 mA
+     - -3.4%
+     - 138 s
+
+40 ps would save a quarter of the time but move the amplitude by 2% in
+4.4 us, a third of the 6% between the threshold and either settled
+amplitude at tt, so 25 ps is kept.
