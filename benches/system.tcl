@@ -175,14 +175,17 @@ if {[catch {
         error "a step at [lindex $times 0] s, before the logic can take one"
     }
 
-    # motional current and varactor gate bias at both ends of the run
+    # motional current at both ends of the run, and the varactor gate bias
+    # idle (operating point) and under the settled swing
+    # The pins kick vgate for about 1 us when the run starts at full swing,
+    # so its start is taken at the operating point.
     set data [measure::read_wrdata [file join $dir system.motional.txt]]
     set time [measure::column $data time]
     set imot [measure::column $data imot]
     set start [system::amplitude $time $imot 0 $window]
     set end [system::amplitude $time $imot [expr {$stop - $window}] $stop]
     set vgate [measure::column $data vgate]
-    set vgateStart [oscbench::mean_between $time $vgate 0 $window]
+    set vgateStart [lindex $vgate 0]
     set vgateEnd [oscbench::mean_between $time $vgate [expr {$stop - $window}] $stop]
 
     oscbench::figure backoff_steps $steps

@@ -95,8 +95,9 @@ xc2m1 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.25 pF couplings keep 90% of the stage-2 swing across the segment gates
 xc3n n2 g3n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 20 kohm from xout self-biases the nfet gates; 25 ns
-xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+* 10 kohm from xout self-biases the nfet gates; 12 ns
+* At 20 kohm this loop rang near 4 MHz with the xout load at ss_cold.
+xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=20.7
 xr3b pbias g3p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 
 * stage 3, eight equal segments of 270 uA
