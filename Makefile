@@ -71,8 +71,11 @@ signoff:
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
-	    verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "%e s wall, %U s user, %S s system" -o build/$$name.time \
+	        signoff run $$config -j $(JOBS) | tee build/$$name.signoff.log; \
+	    echo "== time of signoff run $$config: $$(cat build/$$name.time)"; \
+	    verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	    case "$$verdict" in \
 	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	        *) echo "$$config: $$verdict"; status=1 ;; \
