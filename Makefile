@@ -6,7 +6,7 @@ JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
 
-.PHONY: all rtl sim measure check signoff test clean
+.PHONY: all rtl layout picture sim measure check signoff test clean
 
 all: rtl
 
@@ -20,6 +20,25 @@ $(VVP): rtl/backoff.sv
 $(PARAMETERS): rtl/backoff.sv benches/lib/logic_parameters.tcl benches/lib/system.tcl
 	@mkdir -p $(dir $@)
 	tclsh benches/lib/logic_parameters.tcl $< $@
+
+#---- drawn core ------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+# Magic stays in its interpreter after a script error, so the GDS and the log
+# are checked here
+build/layout/core.gds: layout/core.tcl netlist/gain_chain.spice netlist/varactor.spice
+	@rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1
+	@if grep -q '^Error' build/layout.log || [ ! -s $@ ]; then \
+	    tail -n 20 build/layout.log; echo "make layout: Magic did not write $@"; exit 1; \
+	fi
+	@grep 'core bounding box' build/layout.log
+
+picture: build/layout/core.gds
+	klayout -b -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 #---- whole circuit at typical ---------------------------------------------------
 sim: rtl
@@ -37,7 +56,7 @@ measure:
 	tclsh benches/tests/all.tcl
 
 #---- the test command: measurements, then signoff on every configuration -------
-check: rtl measure signoff
+check: rtl layout measure signoff
 
 signoff:
 	@status=0; \

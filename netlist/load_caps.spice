@@ -11,7 +11,7 @@
 
 .subckt load_caps xin xout vss
 
-xin_bank  xin  vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF
-xout_bank xout vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=78.6 $ 4.17 pF, same as xin
+xin_bank  xin  vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 mult=3 m=3 $ 4.17 pF as 3 drawn units
+xout_bank xout vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 mult=3 m=3 $ same as xin
 
 .ends load_caps

@@ -8,7 +8,7 @@
 .subckt varactor node vtune vgate vss
 
 * DC block and gate bias
-xblock  node   gate   sky130_fd_pr__cap_mim_m3_1  w=150 l=300            $ 91 pF, 12x bank Cox keeps the tuning ratio
+xblock  node   gate   sky130_fd_pr__cap_mim_m3_1  w=30 l=30 mult=50 m=50   $ 91 pF as 50 drawn units, 12x bank Cox keeps the tuning ratio
 xgate   vgate  gate   vss sky130_fd_pr__res_high_po w=0.35 l=21            $ 22 kohm, gate bias loss under 1/300 of C
 
 * Bank
@@ -19,11 +19,7 @@ xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                                           $ 7.3 pF Cox, shortest L for channel Q
 
 * Return node
-xreturn return vss    sky130_fd_pr__cap_mim_m3_1  w=150 l=300            $ 91 pF, 12x bank Cox
+xreturn return vss    sky130_fd_pr__cap_mim_m3_1  w=30 l=30 mult=50 m=50   $ 91 pF as 50 drawn units, 12x bank Cox
 xtune   vtune  return vss sky130_fd_pr__res_high_po w=1 l=14.2             $ 5 kohm from vtune
-
-* Wire estimates
-cwire_node node vss 20f                                                     $ wire, pin to bank
-cwire_gate gate vss 10f                                                     $ wire, gate strap
 
 .ends varactor

@@ -1,0 +1,849 @@
+#------------------------------------------------------------------------------
+# core.tcl   Magic drawing of the oscillator core
+#------------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Writes build/layout/core.mag and build/layout/core.gds.
+
+#==============================================================================
+# Device table
+#==============================================================================
+# Sizes are read from the netlists at run time. Each layout device names the
+# subcircuit and instance that it draws, and the finger count of one drawn
+# unit. A device is drawn as w/nf-wide fingers grouped into units of
+# unit_fingers, so a change of w, l, nf or m in the netlist redraws itself.
+
+set netlists {netlist/gain_chain.spice netlist/varactor.spice}
+
+#    layout name  subcircuit    instance  unit_fingers
+set device_table {
+    stage1_n      gain_chain    xm1n      1
+    stage1_p      gain_chain    xm1p      1
+    stage1_rn     gain_chain    xr1n      -
+    stage1_rp     gain_chain    xr1p      -
+    stage1_c      gain_chain    xc1p      -
+    stage1_rb     gain_chain    xr1b      -
+    stage1_rf     gain_chain    xr1f      -
+    stage2_n      gain_chain    xm2n      1
+    stage2_p      gain_chain    xm2p      1
+    stage2_rn     gain_chain    xr2n      -
+    stage2_rp     gain_chain    xr2p      -
+    stage2_c      gain_chain    xc2p      -
+    stage2_rb     gain_chain    xr2b      -
+    phase_r       gain_chain    xr2f      -
+    trim0_r       gain_chain    xr2t0     -
+    trim0_s       gain_chain    xs2t0     1
+    trim1_r       gain_chain    xr2t1     -
+    trim1_s       gain_chain    xs2t1     1
+    trim2_r       gain_chain    xr2t2     -
+    trim2_s       gain_chain    xs2t2     1
+    stage3_cn     gain_chain    xc3n      -
+    stage3_cp     gain_chain    xc3p      -
+    stage3_rf     gain_chain    xr3f      -
+    stage3_rb     gain_chain    xr3b      -
+    segment_n     gain_segment  xmn       1
+    segment_rn    gain_segment  xrn       -
+    segment_sn    gain_segment  xsn       1
+    segment_p     gain_segment  xmp       1
+    segment_rp    gain_segment  xrp       -
+    segment_sp    gain_segment  xsp       1
+    segment_in    gain_segment  xin_n     1
+    segment_ip    gain_segment  xin_p     1
+    bank_block    varactor      xblock    -
+    bank_gate_r   varactor      xgate     -
+    bank          varactor      xbank     64
+    bank_return   varactor      xreturn   -
+    bank_tune_r   varactor      xtune     -
+}
+
+# MIM array columns of each varactor capacitor
+set block_columns   5
+set return_columns  5
+
+# Stage-3 segment order along a row. Each segment takes one place in every
+# half, mirrored, so that every segment has its centroid at the row centre.
+set segment_order {7 0 5 2 3 4 1 6}
+
+#==============================================================================
+# Geometry rules
+#==============================================================================
+set grid          0.005
+set stub_width    0.16
+set track_width   0.4
+set track_pitch   0.8
+set trunk_width   0.4
+set trunk_pitch   0.8
+set trunk_estimate 30.0
+set power_width   1.6
+set row_gap       0.6
+set device_gap    1.2
+
+#==============================================================================
+# Netlist reading
+#==============================================================================
+proc read_sizes {files} {
+    set sizes [dict create]
+    foreach file $files {
+        set handle [open $file]
+        set text [string map {"\n+" " "} [read $handle]]
+        close $handle
+        set subcircuit ""
+        foreach line [split $text \n] {
+            regsub {\$.*} $line {} line
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] == 0 || [string index $line 0] eq "*"} { continue }
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} { set subcircuit [lindex $words 1]; continue }
+            if {$first eq ".ends"} { set subcircuit ""; continue }
+            if {$subcircuit eq "" || [string index $first 0] ne "x"} { continue }
+            set values [dict create nf 1 m 1]
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set values [string tolower $key] $value
+                } else {
+                    lappend nodes $word
+                }
+            }
+            dict set values model [lindex $nodes end]
+            dict set values nodes [lrange $nodes 0 end-1]
+            dict set sizes $subcircuit [lindex $words 0] $values
+        }
+    }
+    return $sizes
+}
+
+set sizes [read_sizes $netlists]
+foreach {name subcircuit instance unit_fingers} $device_table {
+    set device($name) [dict get $sizes $subcircuit $instance]
+    dict set device($name) unit_fingers $unit_fingers
+}
+
+#==============================================================================
+# Paint primitives
+#==============================================================================
+proc to_grid {value} {
+    return [expr {round($value / $::grid)}]
+}
+
+# With ::dry set, nothing is painted or placed, so that an item can be
+# measured by drawing it once at the origin.
+set dry 0
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} { return }
+    box values [to_grid $x1] [to_grid $y1] [to_grid $x2] [to_grid $y2]
+    paint $layer
+}
+
+# Centred shapes are built in grid units from a snapped centre, so that a
+# via never loses a grid step to rounding and drops its cut.
+proc square {layer x y half_x half_y} {
+    if {$::dry} { return }
+    set cx [to_grid $x]
+    set cy [to_grid $y]
+    set hx [to_grid $half_x]
+    set hy [to_grid $half_y]
+    box values [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
+    paint $layer
+}
+
+# via1 pads are longer in y to give the one-sided enclosure
+proc via1 {x y} {
+    square m1 $x $y 0.13 0.19
+    square m2 $x $y 0.13 0.19
+    square via1 $x $y 0.13 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.19 0.19
+    square m3 $x $y 0.2 0.2
+    square via2 $x $y 0.14 0.14
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.25 0.25
+    square m4 $x $y 0.25 0.25
+    square via3 $x $y 0.16 0.16
+}
+
+#==============================================================================
+# Kit device cells
+#==============================================================================
+# Each generated cell is saved and its contacts read back from the .mag
+# file, which gives the terminal positions without knowing the generator.
+
+proc cell_rects {cell} {
+    set handle [open $cell.mag]
+    set layer ""
+    set rects {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects $layer [list [expr {$x1 * $::grid}] [expr {$y1 * $::grid}] \
+                                       [expr {$x2 * $::grid}] [expr {$y2 * $::grid}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+proc bounds {rects {layers {}}} {
+    set box {1e9 1e9 -1e9 -1e9}
+    foreach {layer rect} $rects {
+        if {$layer eq "checkpaint" || ($layers ne {} && [lsearch $layers $layer] < 0)} { continue }
+        lassign $rect x1 y1 x2 y2
+        lassign $box a b c d
+        set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    }
+    return $box
+}
+
+# the generator names a cell by a hash of its parameters, so each one is
+# made once and reused
+proc make_cell {model parameters} {
+    set key [list $model $parameters]
+    if {![info exists ::made($key)]} {
+        set cell [magic::gencell_makecell sky130::$model {*}$parameters]
+        load $cell
+        save $cell
+        set ::made($key) $cell
+    }
+    return $::made($key)
+}
+
+# one MOS unit: strips left to right, gate pads at the bottom
+proc mos_cell {model w l fingers} {
+    set cell [make_cell $model [list w $w l $l nf $fingers guard 0 topc 0 botc 1]]
+    set rects [cell_rects $cell]
+    set strips {}
+    set gates {}
+    foreach {layer rect} $rects {
+        if {$layer ne "viali"} { continue }
+        lassign $rect x1 y1 x2 y2
+        if {$y2 - $y1 > 0.5 * $w} {
+            lappend strips [list [expr {($x1 + $x2) / 2}] $y1 $y2]
+        } else {
+            lappend gates [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+        }
+    }
+    set well [expr {[string match *pfet* $model] ? "p" : "n"}]
+    return [dict create cell $cell kind mos well $well strips [lsort -real -index 0 $strips] \
+                gates [lsort -real -index 0 $gates] box [bounds $rects]]
+}
+
+proc resistor_cell {w l} {
+    set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    set model sky130_fd_pr__res_high_po_0p69
+    set parameters [list w $w l $l guard 0]
+    foreach {width suffix} $widths {
+        if {abs($w - $width) < 0.005} { set model sky130_fd_pr__res_high_po_$suffix }
+    }
+    # a width between the kit's fixed ones is drawn by the nearest generator
+    # with its width limit lifted; Magic extracts it as plain res_high_po
+    if {![string match *_$suffix $model] || abs($w - 0.69) >= 0.005} {
+        if {$model eq "sky130_fd_pr__res_high_po_0p69"} { lappend parameters wmax $w }
+    }
+    set cell [make_cell $model $parameters]
+    set rects [cell_rects $cell]
+    set ends {}
+    foreach {layer rect} $rects {
+        if {$layer eq "viali"} { lappend ends $rect }
+    }
+    return [dict create cell $cell kind resistor ends [lsort -real -index 1 $ends] box [bounds $rects]]
+}
+
+proc mim_cell {w l columns rows} {
+    set cell [make_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx $columns ny $rows]]
+    set rects [cell_rects $cell]
+    set plate 1e9
+    set strip 1e9
+    foreach {layer rect} $rects {
+        if {$layer eq "mimcapcontact"} { set plate [expr {min($plate, [lindex $rect 1])}] }
+        if {$layer eq "via3"} { set strip [expr {min($strip, [lindex $rect 1])}] }
+    }
+    return [dict create cell $cell kind mim rects $rects plate_bottom [list $plate $strip] \
+                box [bounds $rects {metal3 metal4 mimcap}]]
+}
+
+#==============================================================================
+# Rows and pins
+#==============================================================================
+# A row holds devices side by side. Every terminal ends in a pin at the
+# bottom of the row, on metal2. The channel below the row gives each net
+# one metal3 track, and every pin drops to its track on its own metal2 stub,
+# so no two nets can meet. Nets used in more than one channel, and the
+# ports, rise on metal4 trunks left of the rows.
+
+set rows {}
+set pins {}
+
+proc place {cell x y {orientation 0}} {
+    if {$::dry} { return }
+    box values [to_grid $x] [to_grid $y] [to_grid $x] [to_grid $y]
+    getcell $cell child 0 0 parent [to_grid $x] [to_grid $y] $orientation
+}
+
+proc pin {net x y} {
+    if {$::dry} { return }
+    lappend ::pins [list $net $x $y]
+}
+
+# MOS units: nets is a list of {source drain gate} per unit
+proc mos_row {info nets x y} {
+    set strips [dict get $info strips]
+    set gates [dict get $info gates]
+    lassign [dict get $info box] bx1 by1 bx2 by2
+    set gate_y [lindex $gates 0 1]
+    set first [lindex $strips 0 0]
+    set last [lindex $strips end 0]
+    set gate_x [expr {$first - 0.45}]
+    set pitch [expr {$last - $first + 0.45 + 0.26 + 0.25}]
+    set origin_y [expr {$y + 0.75 + 0.17 - $gate_y}]
+    set origin_x [expr {$x - $gate_x + 0.13}]
+
+    foreach unit $nets {
+        lassign $unit source drain gate
+        place [dict get $info cell] $origin_x $origin_y
+        set index 0
+        foreach strip $strips {
+            lassign $strip strip_x strip_y1
+            set net [expr {$index % 2 ? $drain : $source}]
+            set px [expr {$origin_x + $strip_x}]
+            set py [expr {$origin_y + $strip_y1 + 0.19}]
+            via1 $px $py
+            pin $net $px $py
+            incr index
+        }
+        set pad_y [expr {$origin_y + $gate_y}]
+        set bar_x1 [expr {$origin_x + $gate_x}]
+        set bar_x2 [expr {$origin_x + [lindex $gates end 0]}]
+        rect m1 [expr {$bar_x1 - 0.13}] [expr {$pad_y - 0.115}] [expr {$bar_x2 + 0.1}] [expr {$pad_y + 0.115}]
+        via1 $bar_x1 $pad_y
+        pin $gate $bar_x1 $pad_y
+        set origin_x [expr {$origin_x + $pitch}]
+    }
+    return [list [expr {$origin_x + $gate_x - 0.13 + 0.25}] \
+                 [expr {$origin_y + $by2}] [expr {$origin_y + $by1}]]
+}
+
+# Resistor laid on its side, so that both ends have their pins along the
+# foot of the row. Which end takes which net does not matter.
+proc resistor_place {info top bottom x y} {
+    lassign [dict get $info box] bx1 by1 bx2 by2
+    lassign [dict get $info ends] low high
+    set origin_x [expr {$x - $by1 + 0.3}]
+    set origin_y [expr {$y + 0.75 - $bx1}]
+    place [dict get $info cell] $origin_x $origin_y 90
+    foreach end [list $low $high] net [list $bottom $top] {
+        lassign $end x1 y1 x2 y2
+        set px [expr {$origin_x + ($y1 + $y2) / 2}]
+        via1 $px $origin_y
+        pin $net $px $origin_y
+    }
+    return [list [expr {$origin_x + $by2 + 0.3}] [expr {$origin_y + $bx2}] $y]
+}
+
+# MIM array: each column's lowest unit gets a metal4 tab from its top
+# plate and one from its bottom-plate strip, and the tabs are joined below
+proc mim_place {info top bottom x y} {
+    lassign [dict get $info box] bx1 by1 bx2 by2
+    set origin_x [expr {$x - $bx1 + 0.3}]
+    set origin_y [expr {$y + 3.4 - $by1}]
+    place [dict get $info cell] $origin_x $origin_y
+    set plates {}
+    set strips {}
+    foreach {layer rect} [dict get $info rects] {
+        lassign $rect x1 y1 x2 y2
+        if {$layer eq "mimcapcontact" && abs($y1 - [lindex [dict get $info plate_bottom] 0]) < 0.01} {
+            lappend plates [list [expr {$origin_x + ($x1 + $x2) / 2}] [expr {$origin_y + $y1}]]
+        }
+        if {$layer eq "via3" && abs($y1 - [lindex [dict get $info plate_bottom] 1]) < 0.01} {
+            lappend strips [list [expr {$origin_x + ($x1 + $x2) / 2}] [expr {$origin_y + $y1}]]
+        }
+    }
+    set edge [expr {$origin_y + $by1}]
+    set bar_y [expr {$edge - 0.9}]
+    set plate_y [expr {$edge - 2.4}]
+
+    # bottom plates
+    foreach strip $strips {
+        lassign $strip sx sy
+        rect m4 [expr {$sx - 0.24}] [expr {$bar_y - 0.25}] [expr {$sx + 0.24}] [expr {$sy + 0.2}]
+        via3 $sx $bar_y
+    }
+    set xs [lsort -real -index 0 $strips]
+    set first [lindex $xs 0 0]
+    rect m3 [expr {$first - 0.25}] [expr {$bar_y - 0.25}] [expr {[lindex $xs end 0] + 0.25}] [expr {$bar_y + 0.25}]
+    via2 $first $bar_y
+    rect m2 [expr {$first - 0.08}] [expr {$y + 0.2}] [expr {$first + 0.08}] $bar_y
+    pin $bottom $first [expr {$y + 0.3}]
+
+    # top plates
+    foreach plate $plates {
+        lassign $plate px py
+        rect m4 [expr {$px - 0.3}] [expr {$plate_y - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.5}]
+    }
+    set xs [lsort -real -index 0 $plates]
+    set first [lindex $xs 0 0]
+    rect m4 [expr {$first - 0.3}] [expr {$plate_y - 0.3}] [expr {[lindex $xs end 0] + 0.3}] [expr {$plate_y + 0.3}]
+    via3 $first $plate_y
+    via2 $first $plate_y
+    rect m2 [expr {$first - 0.08}] [expr {$y + 0.2}] [expr {$first + 0.08}] $plate_y
+    pin $top $first [expr {$y + 0.3}]
+    return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2}] $y]
+}
+
+#==============================================================================
+# Taps
+#==============================================================================
+# A strip of substrate or well ties along the foot of a row, with its pin
+# at the left end where no device has one.
+proc tap_strip {kind net x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $diffusion $x1 $y $x2 [expr {$y + 0.41}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    rect li $x1 [expr {$y + 0.04}] $x2 [expr {$y + 0.37}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    rect m1 $x1 [expr {$y + 0.06}] $x2 [expr {$y + 0.35}]
+    via1 [expr {$x1 + 0.3}] [expr {$y + 0.2}]
+    pin $net [expr {$x1 + 0.3}] [expr {$y + 0.2}]
+}
+
+#==============================================================================
+# Channels and trunks
+#==============================================================================
+proc channel {pins tracks trunk_x} {
+    global stub_width track_width
+    # stubs
+    foreach item $pins {
+        lassign $item net x y
+        set track_y [dict get $tracks $net]
+        rect m2 [expr {$x - $stub_width / 2}] $track_y [expr {$x + $stub_width / 2}] $y
+        via2 $x $track_y
+    }
+
+    # tracks, joining every pin of a net and its trunk
+    dict for {net track_y} $tracks {
+        set xs {}
+        foreach item $pins {
+            if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] }
+        }
+        if {[dict exists $trunk_x $net]} {
+            set tx [dict get $trunk_x $net]
+            lappend xs $tx
+            via3 $tx $track_y
+        }
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track_y - $track_width / 2}] \
+                [expr {[lindex $xs end] + 0.25}] [expr {$track_y + $track_width / 2}]
+    }
+
+    # neighbouring pads of one net closer than the metal2 space are bridged,
+    # where no stub of another net runs between them
+    dict for {net track_y} $tracks {
+        set crossing {}
+        foreach item $pins {
+            lassign $item other x
+            if {[dict get $tracks $other] <= $track_y} { lappend crossing [list $x $other] }
+        }
+        set crossing [lsort -real -index 0 $crossing]
+        for {set i 1} {$i < [llength $crossing]} {incr i} {
+            lassign [lindex $crossing [expr {$i - 1}]] x1 net1
+            lassign [lindex $crossing $i] x2 net2
+            if {$net1 eq $net && $net2 eq $net && $x2 - $x1 < 0.6} {
+                rect m2 $x1 [expr {$track_y - 0.19}] $x2 [expr {$track_y + 0.19}]
+            }
+        }
+    }
+}
+
+#==============================================================================
+# Row drawing
+#==============================================================================
+# An item is {mos INFO UNIT_NETS BODY}, {res INFO TOP BOTTOM},
+# {mim INFO TOP BOTTOM} or {cluster ITEMS}, which keeps its items side by side. A MOS item gets its own tap strip, with the pin at
+# its left end, and a p item its own n-well.
+proc item_nets {item} {
+    switch [lindex $item 0] {
+        cluster {
+            set nets {}
+            foreach part [lindex $item 1] { lappend nets {*}[item_nets $part] }
+            return $nets
+        }
+        mos     { return [concat {*}[lindex $item 2] [lindex $item 3]] }
+        res     -
+        mim     { return [lrange $item 2 3] }
+        default { return {} }
+    }
+}
+
+proc draw_item {item x y} {
+    lassign $item kind info
+    switch $kind {
+        cluster {
+            set top $y
+            foreach part $info {
+                lassign [draw_item $part $x $y] end part_top
+                set x [expr {$end + $::device_gap}]
+                set top [expr {max($top, $part_top)}]
+            }
+            set result [list [expr {$x - $::device_gap}] $top]
+        }
+        mos {
+            set result [mos_row $info [lindex $item 2] [expr {$x + 0.9}] $y]
+            lassign $result end top
+            tap_strip [dict get $info well] [lindex $item 3] $x $end $y
+            if {[dict get $info well] eq "p"} {
+                rect nwell [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$end + 0.2}] [expr {$top + 0.2}]
+                set result [list [expr {$end + 1.0}] [expr {$top + 0.2}]]
+            }
+        }
+        res { set result [resistor_place $info {*}[lrange $item 2 3] $x $y] }
+        mim { set result [mim_place $info {*}[lrange $item 2 3] $x $y] }
+    }
+    return [lrange $result 0 1]
+}
+
+proc measure {item} {
+    set ::dry 1
+    set result [draw_item $item 0 0]
+    set ::dry 0
+    return $result
+}
+
+# Items go into rows of at most the given width, tallest first, so that the
+# items of one row are of much the same height.
+proc pack {items width} {
+    set sized {}
+    foreach item $items {
+        lappend sized [list {*}[measure $item] $item]
+    }
+    set rows {}
+    set row {}
+    set used 0
+    foreach entry [lsort -real -decreasing -index 1 $sized] {
+        lassign $entry item_width item_height item
+        if {$row ne {} && $used + $item_width > $width} {
+            lappend rows $row
+            set row {}
+            set used 0
+        }
+        lappend row $item
+        set used [expr {$used + $item_width + $::device_gap}]
+    }
+    if {$row ne {}} { lappend rows $row }
+    return $rows
+}
+
+proc draw_rows {rows ports} {
+    global track_pitch row_gap device_gap trunk_pitch trunk_width power_width
+
+    # Trunks serve the ports and the nets that reach more than one channel.
+    # Nets whose rows do not overlap share a trunk column, as in left-edge
+    # channel routing.
+    set first [dict create]
+    set last [dict create]
+    set index 0
+    foreach row $rows {
+        foreach item $row {
+            foreach net [item_nets $item] {
+                if {![dict exists $first $net]} { dict set first $net $index }
+                dict set last $net $index
+            }
+        }
+        incr index
+    }
+    set trunk_x [dict create]
+    set trunk_w [dict create]
+    set x -1.5
+    foreach net {vss vdd} {
+        set x [expr {$x - $power_width / 2}]
+        dict set trunk_x $net $x
+        dict set trunk_w $net $power_width
+        set x [expr {$x - $power_width / 2 - ($trunk_pitch - $trunk_width)}]
+    }
+    set columns {}
+    set order {}
+    dict for {net row} $first {
+        if {$net in {vss vdd}} { continue }
+        if {[dict get $last $net] > $row || $net in $ports} { lappend order [list $net $row] }
+    }
+    foreach entry [lsort -integer -index 1 $order] {
+        set net [lindex $entry 0]
+        set column 0
+        while {$column < [llength $columns] && [lindex $columns $column] >= [dict get $first $net]} {
+            incr column
+        }
+        if {$column == [llength $columns]} { lappend columns 0 }
+        lset columns $column [dict get $last $net]
+        dict set trunk_x $net [expr {$x - $trunk_width / 2 - $column * $trunk_pitch}]
+        dict set trunk_w $net $trunk_width
+    }
+    puts "trunk columns: [llength $columns]"
+    set span [dict create]
+
+    set y 0.0
+    set right 0.0
+    foreach row $rows {
+        set nets {}
+        foreach item $row { lappend nets {*}[item_nets $item] }
+        set nets [lsort -unique $nets]
+        set tracks [dict create]
+        set row_y [expr {$y + [llength $nets] * $track_pitch + $row_gap}]
+        set index 0
+        foreach net $nets {
+            set track_y [expr {$row_y - $row_gap - 0.2 - $index * $track_pitch}]
+            dict set tracks $net $track_y
+            if {[dict exists $trunk_x $net]} {
+                dict lappend span $net $track_y
+            }
+            incr index
+        }
+
+        set ::pins {}
+        set x 0.0
+        set top $row_y
+        foreach item $row {
+            lassign [draw_item $item $x $row_y] end item_top
+            set x [expr {$end + $device_gap}]
+            set top [expr {max($top, $item_top)}]
+        }
+        channel $::pins $tracks $trunk_x
+        set right [expr {max($right, $x)}]
+        set y [expr {$top + $row_gap}]
+    }
+
+    # trunks and port labels
+    dict for {net tx} $trunk_x {
+        set ys [lsort -real [dict get $span $net]]
+        set half [expr {[dict get $trunk_w $net] / 2}]
+        set y1 [expr {[lindex $ys 0] - 0.3}]
+        set y2 [expr {max([lindex $ys end] + 0.3, $y1 + 2.0)}]
+        rect m4 [expr {$tx - $half}] $y1 [expr {$tx + $half}] $y2
+        if {$net in $ports} {
+            box values [to_grid [expr {$tx - $half}]] [to_grid $y1] [to_grid [expr {$tx + $half}]] [to_grid [expr {$y1 + 1.0}]]
+            label $net c metal4
+        }
+    }
+    return [list $right $y]
+}
+
+#==============================================================================
+# Device groups
+#==============================================================================
+proc finger_width {name} {
+    set values $::device($name)
+    return [expr {[dict get $values w] / [dict get $values nf]}]
+}
+
+proc finger_count {name} {
+    set values $::device($name)
+    return [expr {[dict get $values nf] * [dict get $values m]}]
+}
+
+proc unit {name {fingers {}}} {
+    set values $::device($name)
+    if {$fingers eq {}} { set fingers [dict get $values unit_fingers] }
+    return [mos_cell [dict get $values model] [finger_width $name] [dict get $values l] $fingers]
+}
+
+proc resistor {name} {
+    set values $::device($name)
+    return [resistor_cell [dict get $values w] [dict get $values l]]
+}
+
+proc capacitor {name columns} {
+    set values $::device($name)
+    set count [dict get $values m]
+    set columns [expr {min($columns, $count)}]
+    if {$count % $columns} {
+        error "$name: $count units do not fill $columns columns"
+    }
+    return [mim_cell [dict get $values w] [dict get $values l] $columns [expr {$count / $columns}]]
+}
+
+# interleaved finger order: the segment order and its mirror, alternately
+proc interleave {order fingers} {
+    set sequence {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend sequence {*}[expr {$i % 2 ? [lreverse $order] : $order}]
+    }
+    return $sequence
+}
+
+#==============================================================================
+# Floorplan
+#==============================================================================
+set root [pwd]
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+load core
+
+set ports {vdd vss xin xout pbias vgate vtune seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 trim2 trim1 trim0}
+
+# stage 3, one finger of every segment in turn
+foreach {name source drain gate} {
+    segment_n   sn   xout  g3n
+    segment_p   sp   xout  g3p
+    segment_sn  vss  swn   seg
+    segment_sp  vdd  swp   enb
+} {
+    set nets {}
+    foreach k [interleave $segment_order [finger_count $name]] {
+        set g [expr {$gate eq "seg" || $gate eq "enb" ? "$gate$k" : $gate}]
+        set s [expr {$source in {vss vdd} ? $source : "$source$k"}]
+        lappend nets [list $s [expr {$drain eq "xout" ? $drain : "$drain$k"}] $g]
+    }
+    set body [expr {[string match *_n $name] || [string match *_sn $name] ? "vss" : "vdd"}]
+    set group($name) [list mos [unit $name] $nets $body]
+}
+set nets_in {}
+set nets_ip {}
+foreach k $segment_order {
+    lappend nets_in [list vss enb$k seg$k]
+    lappend nets_ip [list vdd enb$k seg$k]
+}
+set group(segment_in) [list mos [unit segment_in] $nets_in vss]
+set group(segment_ip) [list mos [unit segment_ip] $nets_ip vdd]
+
+set resistors_n {}
+set resistors_p {}
+foreach k $segment_order {
+    lappend resistors_n [list res [resistor segment_rn] sn$k swn$k]
+    lappend resistors_p [list res [resistor segment_rp] swp$k sp$k]
+}
+
+# stages 1 and 2, common centroid ABBA
+set nets_n {}
+set nets_p {}
+foreach stage [interleave {1 2} [finger_count stage1_n]] {
+    set previous [expr {$stage == 1 ? "xin" : "n1"}]
+    lappend nets_n [list s${stage}n n$stage $previous]
+    lappend nets_p [list s${stage}p n$stage g${stage}p]
+}
+
+# trim switches side by side
+set trims {}
+foreach bit {0 1 2} {
+    set nets {}
+    for {set i 0} {$i < [finger_count trim${bit}_s]} {incr i} {
+        lappend nets [list n1 t$bit trim$bit]
+    }
+    lappend trims [list mos [unit trim${bit}_s] $nets vss]
+}
+
+# varactor banks, in units of unit_fingers
+proc bank_units {side} {
+    set total [finger_count bank]
+    set per_unit [dict get $::device(bank) unit_fingers]
+    set items {}
+    for {set done 0} {$done < $total} {incr done $fingers} {
+        set fingers [expr {min($per_unit, $total - $done)}]
+        lappend items [list mos [unit bank $fingers] \
+            [list [list return_$side return_$side gate_$side]] return_$side]
+    }
+    return $items
+}
+
+# Items are packed by group, bottom to top, so that the nets of a group
+# stay in its own channels.
+set groups [list \
+    capacitors [list \
+        [list mim [capacitor bank_block $block_columns] xin gate_in] \
+        [list mim [capacitor bank_return $return_columns] return_in vss] \
+        [list mim [capacitor bank_block $block_columns] xout gate_out] \
+        [list mim [capacitor bank_return $return_columns] return_out vss]] \
+    banks [list \
+        {*}[bank_units in] {*}[bank_units out] \
+        [list res [resistor bank_gate_r] vgate gate_in] \
+        [list res [resistor bank_gate_r] vgate gate_out] \
+        [list res [resistor bank_tune_r] vtune return_in] \
+        [list res [resistor bank_tune_r] vtune return_out]] \
+    stages [list \
+        [list res [resistor stage1_rb] pbias g1p] \
+        [list res [resistor stage2_rb] pbias g2p] \
+        [list res [resistor stage3_rb] pbias g3p] \
+        [list cluster [list \
+            [list res [resistor trim0_r] n2 t0] \
+            [list res [resistor trim1_r] n2 t1] \
+            [list res [resistor trim2_r] n2 t2]]] \
+        [list res [resistor phase_r] n2 n1] \
+        [list res [resistor stage1_rf] n1 xin] \
+        [list res [resistor stage3_rf] xout g3n] \
+        [list cluster [list \
+            [list res [resistor stage1_rn] s1n vss] \
+            [list res [resistor stage2_rn] s2n vss] \
+            [list res [resistor stage1_rp] vdd s1p] \
+            [list res [resistor stage2_rp] vdd s2p]]] \
+        [list mim [capacitor stage1_c 1] xin g1p] \
+        [list mim [capacitor stage2_c 1] n1 g2p] \
+        [list mim [capacitor stage3_cn 1] n2 g3n] \
+        [list mim [capacitor stage3_cp 1] n2 g3p] \
+        [list mos [unit stage1_n] $nets_n vss] \
+        [list cluster $trims] \
+        [list mos [unit stage1_p] $nets_p vdd]] \
+    segments [list \
+        [list cluster $resistors_n] \
+        [list cluster $resistors_p] \
+        $group(segment_n) $group(segment_sn) $group(segment_in) \
+        $group(segment_p) $group(segment_sp) $group(segment_ip)]]
+
+proc pack_groups {groups width} {
+    set rows {}
+    foreach {name items} $groups {
+        lappend rows {*}[pack $items $width]
+    }
+    return $rows
+}
+
+# Row width: of the candidates between the widest item and three times the
+# square root of the item area, the one that gives the smallest core,
+# estimated with the trunk columns.
+set area 0
+set widest 0
+foreach {name items} $groups {
+    foreach item $items {
+        lassign [measure $item] item_width item_height
+        set area [expr {$area + ($item_width + $device_gap) * $item_height}]
+        set widest [expr {max($widest, $item_width)}]
+    }
+}
+set best 1e12
+for {set step 0} {$step <= 40} {incr step} {
+    set width [expr {$widest + $step * (3 * sqrt($area) - $widest) / 40}]
+    set candidate [pack_groups $groups $width]
+    set height 0
+    set used 0
+    foreach row $candidate {
+        set tallest 0
+        set row_width 0
+        set nets {}
+        foreach item $row {
+            lassign [measure $item] item_width item_height
+            set tallest [expr {max($tallest, $item_height)}]
+            set row_width [expr {$row_width + $item_width + $device_gap}]
+            lappend nets {*}[item_nets $item]
+        }
+        set used [expr {max($used, $row_width)}]
+        set height [expr {$height + $tallest + 2 * $row_gap + [llength [lsort -unique $nets]] * $track_pitch}]
+    }
+    set used [expr {$used + $trunk_estimate}]
+    if {$used * $height < $best} {
+        set best [expr {$used * $height}]
+        set rows $candidate
+    }
+}
+
+load core
+lassign [draw_rows $rows $ports] width height
+select top cell
+puts "core bounding box [box values] (internal units of $grid um)"
+save core
+gds write core.gds
+cd $root
+quit -noprompt
