@@ -56,10 +56,6 @@ set device_table {
     bank_tune_r   varactor      xtune     -
 }
 
-# MIM array columns of each varactor capacitor
-set block_columns   5
-set return_columns  5
-
 # Stage-3 segment order along a row. Each segment takes one place in every
 # half, mirrored, so that every segment has its centroid at the row centre.
 set segment_order {7 0 5 2 3 4 1 6}
@@ -67,16 +63,16 @@ set segment_order {7 0 5 2 3 4 1 6}
 #==============================================================================
 # Geometry rules
 #==============================================================================
-set grid          0.005
-set stub_width    0.16
-set track_width   0.4
-set track_pitch   0.8
-set trunk_width   0.4
-set trunk_pitch   0.8
-set trunk_estimate 30.0
-set power_width   1.6
-set row_gap       0.6
-set device_gap    1.2
+set grid           0.005
+set stub_width     0.16
+set track_width    0.4
+set track_pitch    0.7
+set trunk_width    0.4
+set trunk_pitch    0.7
+set trunk_estimate 15.0
+set power_width    1.6
+set row_gap        0.6
+set device_gap     1.2
 
 #==============================================================================
 # Netlist reading
@@ -162,8 +158,8 @@ proc via2 {x y} {
 }
 
 proc via3 {x y} {
-    square m3 $x $y 0.25 0.25
-    square m4 $x $y 0.25 0.25
+    square m3 $x $y 0.2 0.2
+    square m4 $x $y 0.2 0.2
     square via3 $x $y 0.16 0.16
 }
 
@@ -232,17 +228,16 @@ proc mos_cell {model w l fingers} {
                 gates [lsort -real -index 0 $gates] box [bounds $rects]]
 }
 
+# A width between the kit's fixed ones is drawn by a fixed-width generator
+# with its width limit lifted. Magic extracts it as plain res_high_po.
 proc resistor_cell {w l} {
-    set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
     set model sky130_fd_pr__res_high_po_0p69
-    set parameters [list w $w l $l guard 0]
-    foreach {width suffix} $widths {
-        if {abs($w - $width) < 0.005} { set model sky130_fd_pr__res_high_po_$suffix }
-    }
-    # a width between the kit's fixed ones is drawn by the nearest generator
-    # with its width limit lifted; Magic extracts it as plain res_high_po
-    if {![string match *_$suffix $model] || abs($w - 0.69) >= 0.005} {
-        if {$model eq "sky130_fd_pr__res_high_po_0p69"} { lappend parameters wmax $w }
+    set parameters [list w $w l $l guard 0 wmax $w]
+    foreach {width suffix} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+        if {abs($w - $width) < 0.005} {
+            set model sky130_fd_pr__res_high_po_$suffix
+            set parameters [list w $w l $l guard 0]
+        }
     }
     set cell [make_cell $model $parameters]
     set rects [cell_rects $cell]
@@ -275,7 +270,6 @@ proc mim_cell {w l columns rows} {
 # so no two nets can meet. Nets used in more than one channel, and the
 # ports, rise on metal4 trunks left of the rows.
 
-set rows {}
 set pins {}
 
 proc place {cell x y {orientation 0}} {
@@ -285,7 +279,6 @@ proc place {cell x y {orientation 0}} {
 }
 
 proc pin {net x y} {
-    if {$::dry} { return }
     lappend ::pins [list $net $x $y]
 }
 
@@ -389,9 +382,12 @@ proc mim_place {info top bottom x y} {
     rect m4 [expr {$first - 0.3}] [expr {$plate_y - 0.3}] [expr {[lindex $xs end 0] + 0.3}] [expr {$plate_y + 0.3}]
     via3 $first $plate_y
     via2 $first $plate_y
+    square m3 $first $plate_y 0.25 0.25
     rect m2 [expr {$first - 0.08}] [expr {$y + 0.2}] [expr {$first + 0.08}] $plate_y
     pin $top $first [expr {$y + 0.3}]
-    return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2}] $y]
+
+    # metal3 of other nets keeps 1.34 um from the capacitor (capm.11)
+    return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2 + 1.2}] $y]
 }
 
 #==============================================================================
@@ -436,8 +432,10 @@ proc channel {pins tracks trunk_x} {
             via3 $tx $track_y
         }
         set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track_y - $track_width / 2}] \
-                [expr {[lindex $xs end] + 0.25}] [expr {$track_y + $track_width / 2}]
+        # 0.8 um at least, for the metal3 minimum area
+        set x1 [expr {[lindex $xs 0] - 0.25}]
+        set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 0.8)}]
+        rect m3 $x1 [expr {$track_y - $track_width / 2}] $x2 [expr {$track_y + $track_width / 2}]
     }
 
     # neighbouring pads of one net closer than the metal2 space are bridged,
@@ -507,9 +505,11 @@ proc draw_item {item x y} {
 }
 
 proc measure {item} {
+    set pins $::pins
     set ::dry 1
     set result [draw_item $item 0 0]
     set ::dry 0
+    set ::pins $pins
     return $result
 }
 
@@ -564,7 +564,30 @@ proc draw_rows {rows ports} {
         dict set trunk_w $net $power_width
         set x [expr {$x - $power_width / 2 - ($trunk_pitch - $trunk_width)}]
     }
+    # pin positions of every net, from a dry pass over the rows
+    set ::pins {}
+    set ::dry 1
+    set index 0
+    set capacitor_rows {}
+    foreach row $rows {
+        set at 0.0
+        foreach item $row {
+            set at [expr {[lindex [draw_item $item $at 0] 0] + $device_gap}]
+            if {[string match "*mim *" $item]} { lappend capacitor_rows $index }
+        }
+        incr index
+    }
+    set ::dry 0
+    set where [dict create]
+    foreach item $::pins {
+        dict lappend where [lindex $item 0] [lindex $item 1]
+    }
+
+    # A trunk stands over the rows, near the middle of its pins, unless a
+    # capacitor row lies in its span; then it goes to the column left of
+    # the rows.
     set columns {}
+    set above {}
     set order {}
     dict for {net row} $first {
         if {$net in {vss vdd}} { continue }
@@ -572,14 +595,38 @@ proc draw_rows {rows ports} {
     }
     foreach entry [lsort -integer -index 1 $order] {
         set net [lindex $entry 0]
+        set low [dict get $first $net]
+        set high [dict get $last $net]
+        set crossed 0
+        foreach row $capacitor_rows {
+            if {$row >= $low && $row <= $high} { set crossed 1 }
+        }
+        dict set trunk_w $net $trunk_width
+        if {!$crossed} {
+            set xs [dict get $where $net]
+            set mean [expr {([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
+            set home [expr {round($mean / $trunk_pitch)}]
+            for {set step 0} {$step < 400} {incr step} {
+                set slot [expr {$home + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+                if {$slot < 1} { continue }
+                set free 1
+                foreach other $above {
+                    lassign $other other_slot other_low other_high
+                    if {$other_slot == $slot && !($other_high < $low || $high < $other_low)} { set free 0 }
+                }
+                if {$free} { break }
+            }
+            lappend above [list $slot $low $high]
+            dict set trunk_x $net [expr {$slot * $trunk_pitch}]
+            continue
+        }
         set column 0
-        while {$column < [llength $columns] && [lindex $columns $column] >= [dict get $first $net]} {
+        while {$column < [llength $columns] && [lindex $columns $column] >= $low} {
             incr column
         }
         if {$column == [llength $columns]} { lappend columns 0 }
-        lset columns $column [dict get $last $net]
+        lset columns $column $high
         dict set trunk_x $net [expr {$x - $trunk_width / 2 - $column * $trunk_pitch}]
-        dict set trunk_w $net $trunk_width
     }
     puts "trunk columns: [llength $columns]"
     set span [dict create]
@@ -590,16 +637,50 @@ proc draw_rows {rows ports} {
         set nets {}
         foreach item $row { lappend nets {*}[item_nets $item] }
         set nets [lsort -unique $nets]
-        set tracks [dict create]
-        set row_y [expr {$y + [llength $nets] * $track_pitch + $row_gap}]
-        set index 0
+
+        # Tracks are shared, left-edge fashion, by nets whose pins do not
+        # overlap in x. A trunk net's track runs out to its trunk.
+        set ::pins {}
+        set ::dry 1
+        set x 0.0
+        foreach item $row {
+            set x [expr {[lindex [draw_item $item $x 0] 0] + $device_gap}]
+        }
+        set ::dry 0
+        set reach [dict create]
+        foreach item $::pins {
+            lassign $item net px
+            if {![dict exists $reach $net]} { dict set reach $net [list $px $px] }
+            lassign [dict get $reach $net] lo hi
+            dict set reach $net [list [expr {min($lo, $px)}] [expr {max($hi, $px)}]]
+        }
+        set order {}
         foreach net $nets {
-            set track_y [expr {$row_y - $row_gap - 0.2 - $index * $track_pitch}]
+            lassign [dict get $reach $net] lo hi
+            if {[dict exists $trunk_x $net]} {
+                set lo [expr {min($lo, [dict get $trunk_x $net])}]
+                set hi [expr {max($hi, [dict get $trunk_x $net])}]
+            }
+            lappend order [list $net $lo $hi]
+        }
+        set ends {}
+        set slot [dict create]
+        foreach entry [lsort -real -index 1 $order] {
+            lassign $entry net lo hi
+            set index 0
+            while {$index < [llength $ends] && [lindex $ends $index] + 0.8 > $lo} { incr index }
+            if {$index == [llength $ends]} { lappend ends 0 }
+            lset ends $index $hi
+            dict set slot $net $index
+        }
+        set row_y [expr {$y + [llength $ends] * $track_pitch + $row_gap}]
+        set tracks [dict create]
+        foreach net $nets {
+            set track_y [expr {$row_y - $row_gap - 0.2 - [dict get $slot $net] * $track_pitch}]
             dict set tracks $net $track_y
             if {[dict exists $trunk_x $net]} {
                 dict lappend span $net $track_y
             }
-            incr index
         }
 
         set ::pins {}
@@ -654,13 +735,13 @@ proc resistor {name} {
     return [resistor_cell [dict get $values w] [dict get $values l]]
 }
 
+# MIM array of the unit count of the netlist, in the largest number of
+# columns up to the one asked for that the count fills
 proc capacitor {name columns} {
     set values $::device($name)
     set count [dict get $values m]
     set columns [expr {min($columns, $count)}]
-    if {$count % $columns} {
-        error "$name: $count units do not fill $columns columns"
-    }
+    while {$count % $columns} { incr columns -1 }
     return [mim_cell [dict get $values w] [dict get $values l] $columns [expr {$count / $columns}]]
 }
 
@@ -752,12 +833,15 @@ proc bank_units {side} {
 
 # Items are packed by group, bottom to top, so that the nets of a group
 # stay in its own channels.
-set groups [list \
-    capacitors [list \
-        [list mim [capacitor bank_block $block_columns] xin gate_in] \
-        [list mim [capacitor bank_return $return_columns] return_in vss] \
-        [list mim [capacitor bank_block $block_columns] xout gate_out] \
-        [list mim [capacitor bank_return $return_columns] return_out vss]] \
+proc capacitor_group {columns} {
+    return [list capacitors [list \
+        [list mim [capacitor bank_block $columns] xin gate_in] \
+        [list mim [capacitor bank_return $columns] return_in vss] \
+        [list mim [capacitor bank_block $columns] xout gate_out] \
+        [list mim [capacitor bank_return $columns] return_out vss]]]
+}
+
+set other_groups [list \
     banks [list \
         {*}[bank_units in] {*}[bank_units out] \
         [list res [resistor bank_gate_r] vgate gate_in] \
@@ -801,25 +885,15 @@ proc pack_groups {groups width} {
     return $rows
 }
 
-# Row width: of the candidates between the widest item and three times the
-# square root of the item area, the one that gives the smallest core,
-# estimated with the trunk columns.
-set area 0
-set widest 0
-foreach {name items} $groups {
-    foreach item $items {
-        lassign [measure $item] item_width item_height
-        set area [expr {$area + ($item_width + $device_gap) * $item_height}]
-        set widest [expr {max($widest, $item_width)}]
-    }
-}
-set best 1e12
-for {set step 0} {$step <= 40} {incr step} {
-    set width [expr {$widest + $step * (3 * sqrt($area) - $widest) / 40}]
-    set candidate [pack_groups $groups $width]
+# Floorplan search: for each MIM array width and each row width between
+# the widest item and three times the square root of the item area, the
+# rows are packed and the core estimated with its trunk column. The
+# smallest estimate is drawn.
+proc estimate {rows} {
+    global device_gap row_gap track_pitch trunk_estimate
     set height 0
     set used 0
-    foreach row $candidate {
+    foreach row $rows {
         set tallest 0
         set row_width 0
         set nets {}
@@ -832,10 +906,31 @@ for {set step 0} {$step <= 40} {incr step} {
         set used [expr {max($used, $row_width)}]
         set height [expr {$height + $tallest + 2 * $row_gap + [llength [lsort -unique $nets]] * $track_pitch}]
     }
-    set used [expr {$used + $trunk_estimate}]
-    if {$used * $height < $best} {
-        set best [expr {$used * $height}]
-        set rows $candidate
+    return [expr {($used + $trunk_estimate) * $height}]
+}
+
+set best 1e12
+set units [dict get $device(bank_block) m]
+for {set columns 1} {$columns <= $units} {incr columns} {
+    if {$units % $columns} { continue }
+    set groups [concat [capacitor_group $columns] $other_groups]
+    set area 0
+    set widest 0
+    foreach {name items} $groups {
+        foreach item $items {
+            lassign [measure $item] item_width item_height
+            set area [expr {$area + ($item_width + $device_gap) * $item_height}]
+            set widest [expr {max($widest, $item_width)}]
+        }
+    }
+    for {set step 0} {$step <= 40} {incr step} {
+        set width [expr {$widest + $step * (3 * sqrt($area) - $widest) / 40}]
+        set candidate [pack_groups $groups $width]
+        set size [estimate $candidate]
+        if {$size < $best} {
+            set best $size
+            set rows $candidate
+        }
     }
 }
 
