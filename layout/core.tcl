@@ -1,9 +1,6 @@
 #------------------------------------------------------------------------------
 # core.tcl   Magic drawing of the oscillator core
 #------------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Writes build/layout/core.mag and build/layout/core.gds.
 
 #==============================================================================
 # Device table
@@ -56,8 +53,10 @@ set device_table {
     bank_tune_r   varactor      xtune     -
 }
 
-# Stage-3 segment order along a row. Each segment takes one place in every
-# half, mirrored, so that every segment has its centroid at the row centre.
+# Stage-3 segment order along a row. A device with an even finger count
+# takes this order and its mirror in turn, so that every segment has its
+# centroid at the row centre. Back-off turns seg7 off first, then seg6,
+# seg5 and seg4, and each pair it removes sits at mirrored places.
 set segment_order {7 0 5 2 3 4 1 6}
 
 #==============================================================================
@@ -461,8 +460,9 @@ proc channel {pins tracks trunk_x} {
 # Row drawing
 #==============================================================================
 # An item is {mos INFO UNIT_NETS BODY}, {res INFO TOP BOTTOM},
-# {mim INFO TOP BOTTOM} or {cluster ITEMS}, which keeps its items side by side. A MOS item gets its own tap strip, with the pin at
-# its left end, and a p item its own n-well.
+# {mim INFO TOP BOTTOM} or {cluster ITEMS}, which keeps its items side by
+# side. A MOS item gets its own tap strip, with the pin at its left end, and
+# a p item its own n-well.
 proc item_nets {item} {
     switch [lindex $item 0] {
         cluster {
@@ -541,8 +541,6 @@ proc draw_rows {rows ports} {
     global track_pitch row_gap device_gap trunk_pitch trunk_width power_width
 
     # Trunks serve the ports and the nets that reach more than one channel.
-    # Nets whose rows do not overlap share a trunk column, as in left-edge
-    # channel routing.
     set first [dict create]
     set last [dict create]
     set index 0
@@ -564,6 +562,7 @@ proc draw_rows {rows ports} {
         dict set trunk_w $net $power_width
         set x [expr {$x - $power_width / 2 - ($trunk_pitch - $trunk_width)}]
     }
+
     # pin positions of every net, from a dry pass over the rows
     set ::pins {}
     set ::dry 1
@@ -584,8 +583,8 @@ proc draw_rows {rows ports} {
     }
 
     # A trunk stands over the rows, near the middle of its pins, unless a
-    # capacitor row lies in its span; then it goes to the column left of
-    # the rows.
+    # capacitor row lies in its span. Then it goes to the column left of the
+    # rows, where nets whose rows do not overlap share a place.
     set columns {}
     set above {}
     set order {}
@@ -668,7 +667,7 @@ proc draw_rows {rows ports} {
         foreach entry [lsort -real -index 1 $order] {
             lassign $entry net lo hi
             set index 0
-            while {$index < [llength $ends] && [lindex $ends $index] + 0.8 > $lo} { incr index }
+            while {$index < [llength $ends] && [lindex $ends $index] + 1.2 > $lo} { incr index }
             if {$index == [llength $ends]} { lappend ends 0 }
             lset ends $index $hi
             dict set slot $net $index
@@ -701,10 +700,10 @@ proc draw_rows {rows ports} {
         set ys [lsort -real [dict get $span $net]]
         set half [expr {[dict get $trunk_w $net] / 2}]
         set y1 [expr {[lindex $ys 0] - 0.3}]
-        set y2 [expr {max([lindex $ys end] + 0.3, $y1 + 2.0)}]
+        set y2 [expr {max([lindex $ys end] + 0.3, $y1 + 0.8)}]
         rect m4 [expr {$tx - $half}] $y1 [expr {$tx + $half}] $y2
         if {$net in $ports} {
-            box values [to_grid [expr {$tx - $half}]] [to_grid $y1] [to_grid [expr {$tx + $half}]] [to_grid [expr {$y1 + 1.0}]]
+            box values [to_grid [expr {$tx - $half}]] [to_grid $y1] [to_grid [expr {$tx + $half}]] [to_grid $y2]
             label $net c metal4
         }
     }
@@ -799,7 +798,14 @@ foreach k $segment_order {
     lappend resistors_p [list res [resistor segment_rp] swp$k sp$k]
 }
 
-# stages 1 and 2, common centroid ABBA
+# stages 1 and 2, common centroid ABBA, drawn with the stage-1 unit
+foreach {one two} {stage1_n stage2_n stage1_p stage2_p} {
+    foreach key {w l nf m model} {
+        if {[dict get $device($one) $key] ne [dict get $device($two) $key]} {
+            error "$one and $two are drawn interleaved, so they must be equal ($key)"
+        }
+    }
+}
 set nets_n {}
 set nets_p {}
 foreach stage [interleave {1 2} [finger_count stage1_n]] {

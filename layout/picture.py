@@ -1,7 +1,6 @@
 #------------------------------------------------------------------------------
 # picture.py   PNG of the drawn core for the documents
 #------------------------------------------------------------------------------
-# klayout -b -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 import pya
 
 # layers shown, top to bottom: (GDS layer, datatype, colour)

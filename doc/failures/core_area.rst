@@ -1,0 +1,58 @@
+.. ---------------------------------------------------------------------------
+.. core_area.rst   drawn core over its area budget
+.. ---------------------------------------------------------------------------
+
+Drawn core over its area budget
+===============================
+
+Failure
+-------
+
+The first drawing of the core (``signoff run signoff/core.toml``, drawn
+from layout/core.tcl with the sizes of netlist/gain_chain.spice and
+netlist/varactor.spice) measures 266,587 um2 against the 100,000 um2 of the
+area row. Every other check of that configuration passes, the LVS match and
+both DRC decks included.
+
+Cause
+-----
+
+Each of the four varactor capacitors (the DC block and the return capacitor
+of both banks) is 91 pF, drawn as 50 units of 30 um by 30 um. The kit's
+generator places the units of an array at 33.06 um by 31.6 um, so the four
+arrays take 209,000 um2 on their own. The gain chain, the trim, both pfet
+banks and their wiring take the rest.
+
+Attempts
+--------
+
+The drawing reads the unit count from the netlist, so the count decides the
+area. The table gives the area that layout/core.tcl drew with the count of
+every varactor capacitor changed in a scratch copy of
+netlist/varactor.spice, all else as in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units in each capacitor
+     - Core area (um2)
+   * - 50
+     - 266,587
+   * - 20
+     - 132,226
+   * - 16
+     - 114,332
+   * - 14
+     - 105,385
+   * - 12
+     - 89,339
+   * - 10
+     - 85,726
+   * - 8
+     - 78,545
+
+At most 12 units (21.9 pF) in each capacitor fit the budget at the present
+drawing density. The capacitors must shrink, by a smaller block ratio or by
+MIM capacitors stacked on two metal levels, before the area row can pass.
+The drawing places cap_mim_m3_1 units only, so a stacked capacitor needs its
+second level added to layout/core.tcl.
