@@ -27,9 +27,11 @@ Attempts
 --------
 
 The drawing reads the unit count from the netlist, so the count decides the
-area. The table gives the area that layout/core.tcl drew with the count of
-every varactor capacitor changed in a scratch copy of
-netlist/varactor.spice, all else as in the project.
+area. The table gives the bounding box of the GDS that layout/core.tcl drew
+with the count of every varactor capacitor changed in a scratch copy of
+netlist/varactor.spice, all else as in the project. With 12 units the LVS
+check and both DRC decks of ``signoff run signoff/core.toml --only lvs,drc``
+passed on that copy as well.
 
 .. list-table::
    :header-rows: 1
@@ -39,19 +41,19 @@ netlist/varactor.spice, all else as in the project.
    * - 50
      - 266,587
    * - 20
-     - 132,226
+     - 132,240
    * - 16
-     - 114,332
+     - 114,346
    * - 14
-     - 105,385
+     - 105,399
    * - 12
-     - 89,339
+     - 89,465
    * - 10
-     - 85,726
+     - 85,814
    * - 8
-     - 78,545
+     - 78,559
 
-At most 12 units (21.9 pF) in each capacitor fit the budget at the present
+At most 12 units (about 22 pF) in each capacitor fit the budget at the present
 drawing density. The capacitors must shrink, by a smaller block ratio or by
 MIM capacitors stacked on two metal levels, before the area row can pass.
 The drawing places cap_mim_m3_1 units only, so a stacked capacitor needs its
