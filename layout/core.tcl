@@ -223,7 +223,7 @@ proc mos_cell {model w l fingers} {
         }
     }
     set well [expr {[string match *pfet* $model] ? "p" : "n"}]
-    return [dict create cell $cell kind mos well $well strips [lsort -real -index 0 $strips] \
+    return [dict create cell $cell well $well strips [lsort -real -index 0 $strips] \
                 gates [lsort -real -index 0 $gates] box [bounds $rects]]
 }
 
@@ -244,7 +244,7 @@ proc resistor_cell {w l} {
     foreach {layer rect} $rects {
         if {$layer eq "viali"} { lappend ends $rect }
     }
-    return [dict create cell $cell kind resistor ends [lsort -real -index 1 $ends] box [bounds $rects]]
+    return [dict create cell $cell ends [lsort -real -index 1 $ends] box [bounds $rects]]
 }
 
 proc mim_cell {w l columns rows} {
@@ -256,7 +256,7 @@ proc mim_cell {w l columns rows} {
         if {$layer eq "mimcapcontact"} { set plate [expr {min($plate, [lindex $rect 1])}] }
         if {$layer eq "via3"} { set strip [expr {min($strip, [lindex $rect 1])}] }
     }
-    return [dict create cell $cell kind mim rects $rects plate_bottom [list $plate $strip] \
+    return [dict create cell $cell rects $rects plate_bottom [list $plate $strip] \
                 box [bounds $rects {metal3 metal4 mimcap}]]
 }
 
@@ -315,8 +315,7 @@ proc mos_row {info nets x y} {
         pin $gate $bar_x1 $pad_y
         set origin_x [expr {$origin_x + $pitch}]
     }
-    return [list [expr {$origin_x + $gate_x - 0.13 + 0.25}] \
-                 [expr {$origin_y + $by2}] [expr {$origin_y + $by1}]]
+    return [list [expr {$origin_x + $gate_x - 0.13 + 0.25}] [expr {$origin_y + $by2}]]
 }
 
 # Resistor laid on its side, so that both ends have their pins along the
@@ -333,7 +332,7 @@ proc resistor_place {info top bottom x y} {
         via1 $px $origin_y
         pin $net $px $origin_y
     }
-    return [list [expr {$origin_x + $by2 + 0.3}] [expr {$origin_y + $bx2}] $y]
+    return [list [expr {$origin_x + $by2 + 0.3}] [expr {$origin_y + $bx2}]]
 }
 
 # MIM array: each column's lowest unit gets a metal4 tab from its top
@@ -386,7 +385,7 @@ proc mim_place {info top bottom x y} {
     pin $top $first [expr {$y + 0.3}]
 
     # metal3 of other nets keeps 1.34 um from the capacitor (capm.11)
-    return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2 + 1.2}] $y]
+    return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2 + 1.2}]]
 }
 
 #==============================================================================
@@ -501,7 +500,7 @@ proc draw_item {item x y} {
         res { set result [resistor_place $info {*}[lrange $item 2 3] $x $y] }
         mim { set result [mim_place $info {*}[lrange $item 2 3] $x $y] }
     }
-    return [lrange $result 0 1]
+    return $result
 }
 
 proc measure {item} {
