@@ -26,8 +26,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/core.gds
 
-# Magic stays in its interpreter after a script error, so the GDS and the log
-# are checked here
+# Magic exits with status 0 after a script error, so the log and the GDS are
+# checked here
 build/layout/core.gds: layout/core.tcl netlist/gain_chain.spice netlist/varactor.spice
 	@rm -rf build/layout
 	@mkdir -p build
