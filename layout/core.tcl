@@ -264,10 +264,10 @@ proc mim_cell {w l columns rows} {
 # Rows and pins
 #==============================================================================
 # A row holds devices side by side. Every terminal ends in a pin at the
-# bottom of the row, on metal2. The channel below the row gives each net
-# one metal3 track, and every pin drops to its track on its own metal2 stub,
-# so no two nets can meet. Nets used in more than one channel, and the
-# ports, rise on metal4 trunks left of the rows.
+# bottom of the row, on metal2. The channel below the row gives each net a
+# metal3 track, and every pin drops to its track on its own metal2 stub, so
+# no two nets can meet. Nets used in more than one channel, and the ports,
+# rise on metal4 trunks.
 
 set pins {}
 
