@@ -59,13 +59,24 @@ set device_table {
 # seg5 and seg4, and each pair it removes sits at mirrored places.
 set segment_order {7 0 5 2 3 4 1 6}
 
+# Nets of the gain chain by stage. Wires of different stages keep apart,
+# because a few femtofarads from a later stage back to an earlier one
+# change the loop phase and take most of -Re(Zc).
+set stage_of {
+    xin 0  g1p 0  s1n 0  s1p 0
+    n1  1  g2p 1  s2n 1  s2p 1
+    n2  2  g3n 2  g3p 2  t0 2  t1 2  t2 2
+    xout 3
+}
+set stage_space 4
+
 #==============================================================================
 # Geometry rules
 #==============================================================================
 set grid           0.005
 set stub_width     0.16
 set track_width    0.4
-set track_pitch    0.7
+set track_pitch    1.4
 set trunk_width    0.4
 set trunk_pitch    0.7
 set trunk_estimate 15.0
@@ -223,8 +234,10 @@ proc mos_cell {model w l fingers} {
         }
     }
     set well [expr {[string match *pfet* $model] ? "p" : "n"}]
+    set diffusion [bounds $rects {ndiff pdiff ndiffc pdiffc nmos pmos nmoslvt pmoslvt}]
     return [dict create cell $cell well $well strips [lsort -real -index 0 $strips] \
-                gates [lsort -real -index 0 $gates] box [bounds $rects]]
+                gates [lsort -real -index 0 $gates] box [bounds $rects] \
+                diffusion [list [lindex $diffusion 0] [lindex $diffusion 2]]]
 }
 
 # A width between the kit's fixed ones is drawn by a fixed-width generator
@@ -281,18 +294,29 @@ proc pin {net x y} {
     lappend ::pins [list $net $x $y]
 }
 
-# MOS units: nets is a list of {source drain gate} per unit
+# MOS units: nets is a list of {source drain gate} per unit. Units that all
+# share one gate net share one gate bar, with a single gate stub at the left
+# end, and stand at the diffusion space. Otherwise each unit gets its own bar
+# and stub.
 proc mos_row {info nets x y} {
     set strips [dict get $info strips]
     set gates [dict get $info gates]
     lassign [dict get $info box] bx1 by1 bx2 by2
+    lassign [dict get $info diffusion] dx1 dx2
     set gate_y [lindex $gates 0 1]
     set first [lindex $strips 0 0]
     set last [lindex $strips end 0]
     set gate_x [expr {$first - 0.45}]
-    set pitch [expr {$last - $first + 0.45 + 0.26 + 0.25}]
+    set shared [expr {[llength [lsort -unique [lmap unit $nets {lindex $unit 2}]]] == 1}]
+    if {$shared} {
+        set pitch [expr {max($dx2 - $dx1 + 0.3, $last - $first + 0.46)}]
+    } else {
+        set pitch [expr {$last - $first + 0.45 + 0.26 + 0.25}]
+    }
     set origin_y [expr {$y + 0.75 + 0.17 - $gate_y}]
     set origin_x [expr {$x - $gate_x + 0.13}]
+    set start_x $origin_x
+    set pad_y [expr {$origin_y + $gate_y}]
 
     foreach unit $nets {
         lassign $unit source drain gate
@@ -307,15 +331,22 @@ proc mos_row {info nets x y} {
             pin $net $px $py
             incr index
         }
-        set pad_y [expr {$origin_y + $gate_y}]
         set bar_x1 [expr {$origin_x + $gate_x}]
         set bar_x2 [expr {$origin_x + [lindex $gates end 0]}]
-        rect m1 [expr {$bar_x1 - 0.13}] [expr {$pad_y - 0.115}] [expr {$bar_x2 + 0.1}] [expr {$pad_y + 0.115}]
-        via1 $bar_x1 $pad_y
-        pin $gate $bar_x1 $pad_y
+        if {!$shared || $origin_x == $start_x} {
+            via1 $bar_x1 $pad_y
+            pin $gate $bar_x1 $pad_y
+        }
+        if {!$shared} {
+            rect m1 [expr {$bar_x1 - 0.13}] [expr {$pad_y - 0.115}] [expr {$bar_x2 + 0.1}] [expr {$pad_y + 0.115}]
+        }
         set origin_x [expr {$origin_x + $pitch}]
     }
-    return [list [expr {$origin_x + $gate_x - 0.13 + 0.25}] [expr {$origin_y + $by2}]]
+    if {$shared} {
+        rect m1 [expr {$start_x + $gate_x - 0.13}] [expr {$pad_y - 0.115}] [expr {$bar_x2 + 0.1}] [expr {$pad_y + 0.115}]
+    }
+    set end [expr {$origin_x - $pitch + max($dx2, $last + 0.13) + 0.25}]
+    return [list $end [expr {$origin_y + $by2}]]
 }
 
 # Resistor laid on its side, so that both ends have their pins along the
@@ -566,12 +597,13 @@ proc draw_rows {rows ports} {
     set ::pins {}
     set ::dry 1
     set index 0
-    set capacitor_rows {}
+    set blocked {}
     foreach row $rows {
         set at 0.0
         foreach item $row {
-            set at [expr {[lindex [draw_item $item $at 0] 0] + $device_gap}]
-            if {[string match "*mim *" $item]} { lappend capacitor_rows $index }
+            set end [lindex [draw_item $item $at 0] 0]
+            if {[string match "*mim *" $item]} { lappend blocked [list $index [expr {$at - 1.0}] [expr {$end + 1.0}]] }
+            set at [expr {$end + $device_gap}]
         }
         incr index
     }
@@ -581,11 +613,13 @@ proc draw_rows {rows ports} {
         dict lappend where [lindex $item 0] [lindex $item 1]
     }
 
-    # A trunk stands over the rows, near the middle of its pins, unless a
-    # capacitor row lies in its span. Then it goes to the column left of the
-    # rows, where nets whose rows do not overlap share a place.
+    # A trunk stands over the rows, near the middle of its pins, where no
+    # capacitor lies under it and no other trunk of overlapping rows stands.
+    # A trunk that finds no place goes to the column left of the rows, where
+    # nets whose rows do not overlap share a place.
     set columns {}
     set above {}
+    set above_nets {}
     set order {}
     dict for {net row} $first {
         if {$net in {vss vdd}} { continue }
@@ -595,29 +629,40 @@ proc draw_rows {rows ports} {
         set net [lindex $entry 0]
         set low [dict get $first $net]
         set high [dict get $last $net]
-        set crossed 0
-        foreach row $capacitor_rows {
-            if {$row >= $low && $row <= $high} { set crossed 1 }
-        }
         dict set trunk_w $net $trunk_width
-        if {!$crossed} {
-            set xs [dict get $where $net]
-            set mean [expr {([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
-            set home [expr {round($mean / $trunk_pitch)}]
-            for {set step 0} {$step < 400} {incr step} {
-                set slot [expr {$home + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
-                if {$slot < 1} { continue }
-                set free 1
-                foreach other $above {
-                    lassign $other other_slot other_low other_high
-                    if {$other_slot == $slot && !($other_high < $low || $high < $other_low)} { set free 0 }
-                }
-                if {$free} { break }
+        set xs [dict get $where $net]
+        set mean [expr {([tcl::mathop::+ {*}$xs]) / [llength $xs]}]
+        set home [expr {round($mean / $trunk_pitch)}]
+        set placed 0
+        for {set step 0} {$step < 400 && !$placed} {incr step} {
+            set slot [expr {$home + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+            set tx [expr {$slot * $trunk_pitch}]
+            if {$slot < 1} { continue }
+            set free 1
+            foreach other $above {
+                lassign $other other_slot other_low other_high
+                if {$other_slot == $slot && !($other_high < $low || $high < $other_low)} { set free 0 }
             }
-            lappend above [list $slot $low $high]
-            dict set trunk_x $net [expr {$slot * $trunk_pitch}]
-            continue
+            if {[dict exists $::stage_of $net]} {
+                foreach other $above_nets {
+                    lassign $other other_net other_slot other_low other_high
+                    if {[dict get $::stage_of $other_net] != [dict get $::stage_of $net]
+                            && abs($other_slot - $slot) < $::stage_space
+                            && !($other_high < $low || $high < $other_low)} { set free 0 }
+                }
+            }
+            foreach cap $blocked {
+                lassign $cap row x1 x2
+                if {$row >= $low && $row <= $high && $tx > $x1 && $tx < $x2} { set free 0 }
+            }
+            if {$free} {
+                lappend above [list $slot $low $high]
+                if {[dict exists $::stage_of $net]} { lappend above_nets [list $net $slot $low $high] }
+                dict set trunk_x $net $tx
+                set placed 1
+            }
         }
+        if {$placed} { continue }
         set column 0
         while {$column < [llength $columns] && [lindex $columns $column] >= $low} {
             incr column
@@ -661,15 +706,32 @@ proc draw_rows {rows ports} {
             }
             lappend order [list $net $lo $hi]
         }
+        set count [dict create]
+        foreach item $::pins { dict incr count [lindex $item 0] }
+        set ranked {}
+        foreach entry $order {
+            lappend ranked [list {*}$entry [dict get $count [lindex $entry 0]]]
+        }
         set ends {}
         set slot [dict create]
-        foreach entry [lsort -real -index 1 $order] {
+        set placed {}
+        foreach entry [lsort -integer -decreasing -index 3 [lsort -real -index 1 $ranked]] {
             lassign $entry net lo hi
-            set index 0
-            while {$index < [llength $ends] && [lindex $ends $index] + 1.2 > $lo} { incr index }
-            if {$index == [llength $ends]} { lappend ends 0 }
-            lset ends $index $hi
+            for {set index 0} {1} {incr index} {
+                set clash 0
+                foreach other $placed {
+                    lassign $other other_net other_index other_lo other_hi
+                    set apart [expr {$other_hi + 1.2 < $lo || $hi + 1.2 < $other_lo}]
+                    if {$other_index == $index && !$apart} { set clash 1 }
+                    if {[dict exists $::stage_of $net] && [dict exists $::stage_of $other_net]
+                            && [dict get $::stage_of $other_net] != [dict get $::stage_of $net]
+                            && abs($other_index - $index) < 2 && !$apart} { set clash 1 }
+                }
+                if {!$clash} { break }
+            }
+            while {$index >= [llength $ends]} { lappend ends 0 }
             dict set slot $net $index
+            lappend placed [list $net $index $lo $hi]
         }
         set row_y [expr {$y + [llength $ends] * $track_pitch + $row_gap}]
         set tracks [dict create]
@@ -797,20 +859,28 @@ foreach k $segment_order {
     lappend resistors_p [list res [resistor segment_rp] swp$k sp$k]
 }
 
-# stages 1 and 2, common centroid ABBA, drawn with the stage-1 unit
+# stages 1 and 2 side by side, each in one piece with one gate bar; their
+# fingers are not interleaved, because that lays the nets of two stages
+# next to each other
 foreach {one two} {stage1_n stage2_n stage1_p stage2_p} {
     foreach key {w l nf m model} {
         if {[dict get $device($one) $key] ne [dict get $device($two) $key]} {
-            error "$one and $two are drawn interleaved, so they must be equal ($key)"
+            error "$one and $two are drawn alike, so they must be equal ($key)"
         }
     }
 }
-set nets_n {}
-set nets_p {}
-foreach stage [interleave {1 2} [finger_count stage1_n]] {
+set stages_n {}
+set stages_p {}
+foreach stage {1 2} {
     set previous [expr {$stage == 1 ? "xin" : "n1"}]
-    lappend nets_n [list s${stage}n n$stage $previous]
-    lappend nets_p [list s${stage}p n$stage g${stage}p]
+    set nets_n {}
+    set nets_p {}
+    for {set i 0} {$i < [finger_count stage${stage}_n]} {incr i} {
+        lappend nets_n [list s${stage}n n$stage $previous]
+        lappend nets_p [list s${stage}p n$stage g${stage}p]
+    }
+    lappend stages_n [list mos [unit stage${stage}_n] $nets_n vss]
+    lappend stages_p [list mos [unit stage${stage}_p] $nets_p vdd]
 }
 
 # trim switches side by side
@@ -873,9 +943,9 @@ set other_groups [list \
         [list mim [capacitor stage2_c 1] n1 g2p] \
         [list mim [capacitor stage3_cn 1] n2 g3n] \
         [list mim [capacitor stage3_cp 1] n2 g3p] \
-        [list mos [unit stage1_n] $nets_n vss] \
+        {*}$stages_n \
         [list cluster $trims] \
-        [list mos [unit stage1_p] $nets_p vdd]] \
+        {*}$stages_p] \
     segments [list \
         [list cluster $resistors_n] \
         [list cluster $resistors_p] \
