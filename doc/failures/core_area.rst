@@ -8,9 +8,9 @@ Drawn core over its area budget
 Failure
 -------
 
-The first drawing of the core (``signoff run signoff/core.toml``, drawn
-from layout/core.tcl with the sizes of netlist/gain_chain.spice and
-netlist/varactor.spice) measures 266,587 um2 against the 100,000 um2 of the
+The drawing of the core (``signoff run signoff/core.toml``, drawn from
+layout/core.tcl with the sizes of netlist/gain_chain.spice and
+netlist/varactor.spice) measures 283,236 um2 against the 100,000 um2 of the
 area row. Every other check of that configuration passes, the LVS match and
 both DRC decks included.
 
@@ -29,7 +29,7 @@ Attempts
 The drawing reads the unit count from the netlist, so the count decides the
 area. The table gives the bounding box of the GDS that layout/core.tcl drew
 with the count of every varactor capacitor changed in a scratch copy of
-netlist/varactor.spice, all else as in the project. With 12 units the LVS
+netlist/varactor.spice, all else as in the project. With 10 units the LVS
 check and both DRC decks of ``signoff run signoff/core.toml --only lvs,drc``
 passed on that copy as well.
 
@@ -39,22 +39,24 @@ passed on that copy as well.
    * - Units in each capacitor
      - Core area (um2)
    * - 50
-     - 266,587
+     - 283,236
    * - 20
-     - 132,240
+     - 140,138
    * - 16
-     - 114,346
+     - 126,301
    * - 14
-     - 105,399
+     - 120,376
    * - 12
-     - 89,465
+     - 101,513
    * - 10
-     - 85,814
+     - 93,502
    * - 8
-     - 78,559
+     - 90,292
 
-At most 12 units (about 22 pF) in each capacitor fit the budget at the present
-drawing density. The capacitors must shrink, by a smaller block ratio or by
-MIM capacitors stacked on two metal levels, before the area row can pass.
-The drawing places cap_mim_m3_1 units only, so a stacked capacitor needs its
-second level added to layout/core.tcl.
+At most 10 units (about 18 pF) in each capacitor fit the budget at the present
+drawing density, which spaces the tracks of the gain chain 1.4 um apart (see
+the failure note on the negative resistance of the extracted core). The
+capacitors must shrink, by a smaller block ratio or by MIM capacitors stacked
+on two metal levels, before the area row can pass. The drawing places
+cap_mim_m3_1 units only, so a stacked capacitor needs its second level added
+to layout/core.tcl.

@@ -1,0 +1,105 @@
+.. ---------------------------------------------------------------------------
+.. core_coupling.rst   extracted core loses its negative resistance
+.. ---------------------------------------------------------------------------
+
+Extracted core loses its negative resistance
+============================================
+
+Failure
+-------
+
+With the first drawing of the core extracted, the backoff bench at tt
+stopped with "every point is below Rs = 12.89, so there is no start-up
+margin". The run used a scratch
+copy of the project whose benches/lib/oscbench.tcl probed the extracted name
+of g3n (see below). A small-signal run of the whole circuit at tt (8
+segments, trim code 4, vtune 0.9 V, motional arm removed, a 1 A AC current
+across the resonator terminals as in the small-signal run of
+benches/lib/oscbench.tcl) gave -Re(Zc) = 96.2 ohm on the schematic and
+-20.0 ohm on the first drawing of the core. Both runs were made with
+``signoff sim`` from a scratch configuration outside the project.
+
+Cause
+-----
+
+The coupling capacitance between signal nets of the gain chain. The same
+small-signal deck was run on edited copies of the extracted netlist of the
+first drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitors kept
+     - -Re(Zc) (ohm)
+   * - all
+     - -20.0
+   * - none
+     - 104.4
+   * - those to vdd and vss only
+     - 119.1
+   * - all, couplings between signal nets scaled by 0.25
+     - 4.8
+   * - no coupling in the gain chain
+     - 81.3
+   * - no coupling in the gain chain but n1 to xout (16 fF)
+     - 47.5
+   * - no coupling in the gain chain but g3n to xout (78 fF)
+     - 36.9
+   * - no coupling in the gain chain but n2 to xin (25 fF)
+     - 61.1
+
+A few femtofarads from a later stage back to an earlier one move the loop
+phase enough to take most of -Re(Zc). The trim does not bring it back: on
+the drawing that gave -2.5 ohm at code 4 below, code 0 gave -16.8 ohm and
+code 7 gave -11.2 ohm.
+
+Attempts
+--------
+
+Each change of the drawing was kept when it helped. The table gives the
+small-signal run at tt for each drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - -Re(Zc) (ohm)
+   * - first drawing
+     - -20.0
+   * - track and trunk pitch 1.4 um in place of 0.7 um (not kept)
+     - -23.6
+   * - one gate bar and one gate stub for units that share their gate
+     - -21.3
+   * - trunks over the rows near their pins, clear of the capacitors
+     - -11.9
+   * - tracks and trunks of different stages kept apart
+     - -9.9
+   * - stages 1 and 2 drawn in one piece each, not interleaved
+     - -4.3
+   * - nets with the most pins on the tracks next to the devices
+     - -2.5
+   * - track pitch 1.4 um
+     - 8.8
+   * - 2 um beside each MIM capacitor (not kept)
+     - 3.9
+
+On the kept drawing the couplings between signal nets scaled by 0.5 give
+57.6 ohm and by 0.25 give 87.2 ohm, and the capacitors to vdd and vss alone
+give 126.5 ohm. The largest couplings left are between the drain and source
+nets of stages 1 and 2 (n1 to s1n and s1p, n2 to s2n and s2p, 9 to 13 fF)
+and between the stage-3 gates and xout (4 to 7 fF). One stage-3 finger
+(w = 5 um) extracted alone has 0.83 fF between its source and drain strips,
+so much of this coupling comes with the devices. The row stays open: the
+gain chain needs margin against some tens of femtofarads of coupling, or the
+core a drawing with shields between the stages.
+
+Bench names
+-----------
+
+Once core has its layout key, signoff simulates the extracted netlist, in
+which the inner nets are named xgain_g3n where the schematic has
+xgain.g3n. benches/lib/oscbench.tcl probes v(xdut.xcore.xgain.g3n) and
+stopped the pushing bench with "no such vector". In the scratch copy, a
+probe name read from the netlist (xgain_g3n when it is there) let the
+describing-function runs of pushing and backoff go through. benches/startup.sp
+and benches/startup_post.tcl name the same nets and stopped the same way.
