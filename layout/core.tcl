@@ -313,10 +313,25 @@ proc mos_row {info nets x y} {
     } else {
         set pitch [expr {$last - $first + 0.45 + 0.26 + 0.25}]
     }
+
+    # A drain (or else source) net common to every unit is strapped along
+    # the top of strips longer than 1.5 um and dropped once at the right end,
+    # away from the gate stub, so that its stubs do not run beside the others
+    # down to the channel.
+    set strapped -1
+    set length [expr {[lindex $strips 0 2] - [lindex $strips 0 1]}]
+    foreach side {1 0} {
+        if {$strapped < 0 && $length > 1.5
+                && [llength [lsort -unique [lmap unit $nets {lindex $unit $side}]]] == 1} {
+            set strapped $side
+        }
+    }
+
     set origin_y [expr {$y + 0.75 + 0.17 - $gate_y}]
     set origin_x [expr {$x - $gate_x + 0.13}]
     set start_x $origin_x
     set pad_y [expr {$origin_y + $gate_y}]
+    set strap_y [expr {$origin_y + [lindex $strips 0 2] - 0.19}]
 
     foreach unit $nets {
         lassign $unit source drain gate
@@ -326,9 +341,13 @@ proc mos_row {info nets x y} {
             lassign $strip strip_x strip_y1
             set net [expr {$index % 2 ? $drain : $source}]
             set px [expr {$origin_x + $strip_x}]
-            set py [expr {$origin_y + $strip_y1 + 0.19}]
-            via1 $px $py
-            pin $net $px $py
+            if {$strapped == ($index % 2 ? 1 : 0)} {
+                via1 $px $strap_y
+            } else {
+                set py [expr {$origin_y + $strip_y1 + 0.19}]
+                via1 $px $py
+                pin $net $px $py
+            }
             incr index
         }
         set bar_x1 [expr {$origin_x + $gate_x}]
@@ -346,6 +365,15 @@ proc mos_row {info nets x y} {
         rect m1 [expr {$start_x + $gate_x - 0.13}] [expr {$pad_y - 0.115}] [expr {$bar_x2 + 0.1}] [expr {$pad_y + 0.115}]
     }
     set end [expr {$origin_x - $pitch + max($dx2, $last + 0.13) + 0.25}]
+    if {$strapped >= 0} {
+        set drop_x [expr {$end + 0.35}]
+        set net [lindex $nets 0 $strapped]
+        rect m2 [expr {$start_x + $first - 0.13}] [expr {$strap_y - 0.13}] [expr {$drop_x + 0.13}] [expr {$strap_y + 0.13}]
+        rect m2 [expr {$drop_x - 0.08}] [expr {$pad_y - 0.3}] [expr {$drop_x + 0.08}] $strap_y
+        square m2 $drop_x [expr {$pad_y - 0.3}] 0.13 0.19
+        pin $net $drop_x [expr {$pad_y - 0.3}]
+        set end [expr {$drop_x + 0.4}]
+    }
     return [list $end [expr {$origin_y + $by2}]]
 }
 

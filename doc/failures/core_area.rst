@@ -10,7 +10,7 @@ Failure
 
 The drawing of the core (``signoff run signoff/core.toml``, drawn from
 layout/core.tcl with the sizes of netlist/gain_chain.spice and
-netlist/varactor.spice) measures 283,236 um2 against the 100,000 um2 of the
+netlist/varactor.spice) measures 283,635 um2 against the 100,000 um2 of the
 area row. Every other check of that configuration passes, the LVS match and
 both DRC decks included.
 
@@ -39,19 +39,19 @@ passed on that copy as well.
    * - Units in each capacitor
      - Core area (um2)
    * - 50
-     - 283,236
+     - 283,635
    * - 20
-     - 140,138
+     - 143,182
    * - 16
-     - 126,301
+     - 127,252
    * - 14
-     - 120,376
+     - 119,537
    * - 12
-     - 101,513
+     - 101,615
    * - 10
-     - 93,502
+     - 93,759
    * - 8
-     - 90,292
+     - 90,531
 
 At most 10 units (about 18 pF) in each capacitor fit the budget at the present
 drawing density, which spaces the tracks of the gain chain 1.4 um apart (see

@@ -82,14 +82,25 @@ small-signal run at tt for each drawing.
      - 8.8
    * - 2 um beside each MIM capacitor (not kept)
      - 3.9
+   * - a drain or source net common to a group strapped along the top of
+       its strips and dropped once at the left
+     - 15.8
+   * - drain and source both strapped (not kept)
+     - 8.4
+   * - the strap dropped at the right end, away from the gate stub
+     - 17.8
+   * - the nets of the stages first on the tracks next to the devices (not
+       kept)
+     - 13.3
 
-On the kept drawing the couplings between signal nets scaled by 0.5 give
-57.6 ohm and by 0.25 give 87.2 ohm, and the capacitors to vdd and vss alone
-give 126.5 ohm. The largest couplings left are between the drain and source
-nets of stages 1 and 2 (n1 to s1n and s1p, n2 to s2n and s2p, 9 to 13 fF)
-and between the stage-3 gates and xout (4 to 7 fF). One stage-3 finger
-(w = 5 um) extracted alone has 0.83 fF between its source and drain strips,
-so much of this coupling comes with the devices. The row stays open: the
+On the kept drawing (17.8 ohm at code 4) the trim gives 7.7 ohm at code 0
+and -3.3 ohm at code 7. The couplings between signal nets scaled by 0.5
+give 65.6 ohm and by 0.25 give 92.0 ohm, and the capacitors to vdd and vss
+alone give 127.9 ohm. The largest couplings left are between the stage-3
+gates and xout (g3n 11.0 fF, g3p 6.4 fF) and from xin to n2 and g3n (5.3 fF
+and 4.8 fF). One stage-3 finger (w = 5 um) extracted alone has 0.83 fF
+between its source and drain strips and 0.08 fF between its gate and drain,
+so part of this coupling comes with the devices. The row stays open: the
 gain chain needs margin against some tens of femtofarads of coupling, or the
 core a drawing with shields between the stages.
 
