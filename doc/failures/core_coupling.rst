@@ -10,9 +10,8 @@ Failure
 
 With the first drawing of the core extracted, the backoff bench at tt
 stopped with "every point is below Rs = 12.89, so there is no start-up
-margin". The run used a scratch
-copy of the project whose benches/lib/oscbench.tcl probed the extracted name
-of g3n (see below). A small-signal run of the whole circuit at tt (8
+margin". The run used a scratch copy of the project whose
+benches/lib/oscbench.tcl probed the extracted name of g3n (see below). A small-signal run of the whole circuit at tt (8
 segments, trim code 4, vtune 0.9 V, motional arm removed, a 1 A AC current
 across the resonator terminals as in the small-signal run of
 benches/lib/oscbench.tcl) gave -Re(Zc) = 96.2 ohm on the schematic and
@@ -56,7 +55,8 @@ code 7 gave -11.2 ohm.
 Attempts
 --------
 
-Each change of the drawing was kept when it helped. The table gives the
+The changes were tried in the order of the table below, each on the drawing
+above it, and those marked "not kept" were undone. The table gives the
 small-signal run at tt for each drawing.
 
 .. list-table::
@@ -78,7 +78,7 @@ small-signal run at tt for each drawing.
      - -4.3
    * - nets with the most pins on the tracks next to the devices
      - -2.5
-   * - track pitch 1.4 um
+   * - track pitch 1.4 um, trunk pitch kept at 0.7 um
      - 8.8
    * - 2 um beside each MIM capacitor (not kept)
      - 3.9
