@@ -887,16 +887,9 @@ foreach k $segment_order {
     lappend resistors_p [list res [resistor segment_rp] swp$k sp$k]
 }
 
-# stages 1 and 2 side by side, each in one piece with one gate bar; their
+# Stages 1 and 2 are drawn each in one piece with one gate bar. Their
 # fingers are not interleaved, because that lays the nets of two stages
-# next to each other
-foreach {one two} {stage1_n stage2_n stage1_p stage2_p} {
-    foreach key {w l nf m model} {
-        if {[dict get $device($one) $key] ne [dict get $device($two) $key]} {
-            error "$one and $two are drawn alike, so they must be equal ($key)"
-        }
-    }
-}
+# side by side.
 set stages_n {}
 set stages_p {}
 foreach stage {1 2} {
@@ -905,6 +898,8 @@ foreach stage {1 2} {
     set nets_p {}
     for {set i 0} {$i < [finger_count stage${stage}_n]} {incr i} {
         lappend nets_n [list s${stage}n n$stage $previous]
+    }
+    for {set i 0} {$i < [finger_count stage${stage}_p]} {incr i} {
         lappend nets_p [list s${stage}p n$stage g${stage}p]
     }
     lappend stages_n [list mos [unit stage${stage}_n] $nets_n vss]
