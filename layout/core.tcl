@@ -18,6 +18,8 @@ set device_table {
     stage1_p      gain_chain    xm1p      1
     stage1_rn     gain_chain    xr1n      -
     stage1_rp     gain_chain    xr1p      -
+    stage1_cs0    gain_chain    xc1s0     -
+    stage1_cs1    gain_chain    xc1s1     -
     stage1_c      gain_chain    xc1p      -
     stage1_rb     gain_chain    xr1b      -
     stage1_rf     gain_chain    xr1f      -
@@ -27,13 +29,25 @@ set device_table {
     stage2_rp     gain_chain    xr2p      -
     stage2_c      gain_chain    xc2p      -
     stage2_rb     gain_chain    xr2b      -
+    stage2_rg     gain_chain    xr2g      -
+    stage2_cm0    gain_chain    xc2m0     -
+    stage2_cm1    gain_chain    xc2m1     -
     phase_r       gain_chain    xr2f      -
     trim0_r       gain_chain    xr2t0     -
-    trim0_s       gain_chain    xs2t0     1
+    trim0_n       gain_chain    xs2t0     1
+    trim0_p       gain_chain    xs2p0     1
+    trim0_in      gain_chain    xi2n0     1
+    trim0_ip      gain_chain    xi2p0     1
     trim1_r       gain_chain    xr2t1     -
-    trim1_s       gain_chain    xs2t1     1
+    trim1_n       gain_chain    xs2t1     1
+    trim1_p       gain_chain    xs2p1     1
+    trim1_in      gain_chain    xi2n1     1
+    trim1_ip      gain_chain    xi2p1     1
     trim2_r       gain_chain    xr2t2     -
-    trim2_s       gain_chain    xs2t2     1
+    trim2_n       gain_chain    xs2t2     1
+    trim2_p       gain_chain    xs2p2     1
+    trim2_in      gain_chain    xi2n2     1
+    trim2_ip      gain_chain    xi2p2     1
     stage3_cn     gain_chain    xc3n      -
     stage3_cp     gain_chain    xc3p      -
     stage3_rf     gain_chain    xr3f      -
@@ -46,10 +60,14 @@ set device_table {
     segment_sp    gain_segment  xsp       1
     segment_in    gain_segment  xin_n     1
     segment_ip    gain_segment  xin_p     1
-    bank_block    varactor      xblock    -
+    bank_block    varactor      xblock_m3 -
+    bank_block2   varactor      xblock_m4 -
     bank_gate_r   varactor      xgate     -
-    bank          varactor      xbank     64
-    bank_return   varactor      xreturn   -
+    bank_filt_c   varactor      xfilt     -
+    bank_feed_r   varactor      xfeed     -
+    bank          varactor      xbank     60
+    bank_return   varactor      xreturn_m3 -
+    bank_return2  varactor      xreturn_m4 -
     bank_tune_r   varactor      xtune     -
 }
 
@@ -65,7 +83,7 @@ set segment_order {7 0 5 2 3 4 1 6}
 set stage_of {
     xin 0  g1p 0  s1n 0  s1p 0
     n1  1  g2p 1  s2n 1  s2p 1
-    n2  2  g3n 2  g3p 2  t0 2  t1 2  t2 2
+    n2  2  m2  2  g3n 2  g3p 2  t0 2  t1 2  t2 2
     xout 3
 }
 set stage_space 4
@@ -76,7 +94,8 @@ set stage_space 4
 set grid           0.005
 set stub_width     0.16
 set track_width    0.4
-set track_pitch    1.4
+set track_pitch    1.2
+set tight_pitch    0.7
 set trunk_width    0.4
 set trunk_pitch    0.7
 set trunk_estimate 15.0
@@ -243,6 +262,9 @@ proc mos_cell {model w l fingers} {
 # A width between the kit's fixed ones is drawn by a fixed-width generator
 # with its width limit lifted. Magic extracts it as plain res_high_po.
 proc resistor_cell {w l} {
+    # The generator draws the body 0.16 um shorter than l, so l under
+    # 0.51 um fails P+poly.1a. It is drawn as the netlist has it, for LVS.
+    if {$l < 0.51} { puts "resistor w=$w l=$l is under the drawable length" }
     set model sky130_fd_pr__res_high_po_0p69
     set parameters [list w $w l $l guard 0 wmax $w]
     foreach {width suffix} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
@@ -447,6 +469,69 @@ proc mim_place {info top bottom x y} {
     return [list [expr {$origin_x + $bx2 + 0.3}] [expr {$origin_y + $by2 + 1.2}]]
 }
 
+# Stacked MIM array, drawn here because the kit has no stacked generator.
+# Each unit is a capm of w by l on a shared metal3 plate and a capm2 of the
+# same size on the shared metal4 plate, shifted 0.8 um to the right so that
+# the capm contact strip at the left lies outside the capm2 (cap2m.8). The
+# metal5 plates are one sheet, tied to the metal3 plate at the right end.
+proc stack_cell {w l columns rows} {
+    return [dict create w $w l $l columns $columns rows $rows \
+                pitch_x [expr {$w + 0.9}] pitch_y [expr {$l + 0.9}]]
+}
+
+proc stack_place {info top bottom x y} {
+    dict with info {}
+    set ox [expr {$x + 0.5}]
+    set oy [expr {$y + 2.6}]
+    set right3 [expr {$ox + ($columns - 1) * $pitch_x + $w}]
+    set right4 [expr {$right3 + 0.8}]
+    set high [expr {$oy + ($rows - 1) * $pitch_y + $l}]
+
+    # units
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set x1 [expr {$ox + $column * $pitch_x}]
+            set y1 [expr {$oy + $row * $pitch_y}]
+            rect mimcap $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $l}]
+            rect mimcapcontact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + 0.6}] [expr {$y1 + $l - 0.2}]
+            rect mimcap2 [expr {$x1 + 0.8}] $y1 [expr {$x1 + 0.8 + $w}] [expr {$y1 + $l}]
+            rect mimcap2contact [expr {$x1 + 1.0}] [expr {$y1 + 0.2}] [expr {$x1 + 0.6 + $w}] [expr {$y1 + $l - 0.2}]
+        }
+    }
+
+    # plates
+    rect m3 [expr {$ox - 0.14}] [expr {$oy - 0.14}] [expr {$right4 + 3.1}] [expr {$high + 0.14}]
+    rect m4 [expr {$ox - 0.14}] [expr {$oy - 0.14}] [expr {$right4 + 0.14}] [expr {$high + 0.14}]
+    rect m5 [expr {$ox + 0.88}] [expr {$oy + 0.08}] [expr {$right4 - 0.08}] [expr {$high - 0.08}]
+
+    # metal5 to metal3 at the right, clear of the capm2 by the 1.34 um of cap2m.11
+    set tie_y [expr {($oy + $high) / 2}]
+    set tie_x [expr {$right4 + 2.2}]
+    rect m4 [expr {$right4 + 1.4}] [expr {$tie_y - 1.6}] [expr {$right4 + 3.0}] [expr {$tie_y + 1.6}]
+    rect m5 [expr {$right4 - 1.0}] [expr {$tie_y - 0.1}] [expr {$right4 + 3.1}] [expr {$tie_y + 1.5}]
+    square via4 $tie_x [expr {$tie_y + 0.7}] 0.59 0.59
+    via3 $tie_x [expr {$tie_y - 0.9}]
+
+    # bottom pin from the metal3 plate
+    set bx [expr {$ox + 1.0}]
+    rect m3 [expr {$bx - 0.4}] [expr {$oy - 1.6}] [expr {$bx + 0.4}] $oy
+    via2 $bx [expr {$oy - 1.2}]
+    rect m2 [expr {$bx - 0.08}] [expr {$y + 0.2}] [expr {$bx + 0.08}] [expr {$oy - 1.2}]
+    pin $bottom $bx [expr {$y + 0.3}]
+
+    # top pin from the metal4 plate
+    set tx [expr {$ox + 6.0}]
+    set ty [expr {$oy - 1.8}]
+    rect m4 [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] $oy
+    via3 $tx $ty
+    via2 $tx $ty
+    square m3 $tx $ty 0.25 0.25
+    rect m2 [expr {$tx - 0.08}] [expr {$y + 0.2}] [expr {$tx + 0.08}] $ty
+    pin $top $tx [expr {$y + 0.3}]
+
+    return [list [expr {$right4 + 4.6}] [expr {$high + 0.8}]]
+}
+
 #==============================================================================
 # Taps
 #==============================================================================
@@ -517,6 +602,16 @@ proc channel {pins tracks trunk_x} {
 #==============================================================================
 # Row drawing
 #==============================================================================
+# Channels that carry an inner net of the gain chain keep the wide track
+# pitch against coupling. The others, which hold only the pins, the bias and
+# the varactor nets, are drawn at the tight pitch.
+proc row_pitch {nets} {
+    foreach net $nets {
+        if {[dict exists $::stage_of $net] && $net ni {xin xout}} { return $::track_pitch }
+    }
+    return $::tight_pitch
+}
+
 # An item is {mos INFO UNIT_NETS BODY}, {res INFO TOP BOTTOM},
 # {mim INFO TOP BOTTOM} or {cluster ITEMS}, which keeps its items side by
 # side. A MOS item gets its own tap strip, with the pin at its left end, and
@@ -530,7 +625,8 @@ proc item_nets {item} {
         }
         mos     { return [concat {*}[lindex $item 2] [lindex $item 3]] }
         res     -
-        mim     { return [lrange $item 2 3] }
+        mim     -
+        stack   { return [lrange $item 2 3] }
         default { return {} }
     }
 }
@@ -558,6 +654,7 @@ proc draw_item {item x y} {
         }
         res { set result [resistor_place $info {*}[lrange $item 2 3] $x $y] }
         mim { set result [mim_place $info {*}[lrange $item 2 3] $x $y] }
+        stack { set result [stack_place $info {*}[lrange $item 2 3] $x $y] }
     }
     return $result
 }
@@ -571,27 +668,29 @@ proc measure {item} {
     return $result
 }
 
-# Items go into rows of at most the given width, tallest first, so that the
-# items of one row are of much the same height.
+# Items go into rows of at most the given width, tallest first, each into
+# the first row that has room for it, so that the items of one row are of
+# much the same height.
 proc pack {items width} {
     set sized {}
     foreach item $items {
         lappend sized [list {*}[measure $item] $item]
     }
     set rows {}
-    set row {}
-    set used 0
+    set used {}
     foreach entry [lsort -real -decreasing -index 1 $sized] {
         lassign $entry item_width item_height item
-        if {$row ne {} && $used + $item_width > $width} {
-            lappend rows $row
-            set row {}
-            set used 0
+        set index 0
+        while {$index < [llength $rows] && [lindex $used $index] + $item_width > $width} {
+            incr index
         }
-        lappend row $item
-        set used [expr {$used + $item_width + $::device_gap}]
+        if {$index == [llength $rows]} {
+            lappend rows {}
+            lappend used 0
+        }
+        lset rows $index [concat [lindex $rows $index] [list $item]]
+        lset used $index [expr {[lindex $used $index] + $item_width + $::device_gap}]
     }
-    if {$row ne {}} { lappend rows $row }
     return $rows
 }
 
@@ -630,7 +729,7 @@ proc draw_rows {rows ports} {
         set at 0.0
         foreach item $row {
             set end [lindex [draw_item $item $at 0] 0]
-            if {[string match "*mim *" $item]} { lappend blocked [list $index [expr {$at - 1.0}] [expr {$end + 1.0}]] }
+            if {[lindex $item 0] in {mim stack}} { lappend blocked [list $index [expr {$at - 1.0}] [expr {$end + 1.0}]] }
             set at [expr {$end + $device_gap}]
         }
         incr index
@@ -761,10 +860,11 @@ proc draw_rows {rows ports} {
             dict set slot $net $index
             lappend placed [list $net $index $lo $hi]
         }
-        set row_y [expr {$y + [llength $ends] * $track_pitch + $row_gap}]
+        set pitch [row_pitch $nets]
+        set row_y [expr {$y + [llength $ends] * $pitch + $row_gap}]
         set tracks [dict create]
         foreach net $nets {
-            set track_y [expr {$row_y - $row_gap - 0.2 - [dict get $slot $net] * $track_pitch}]
+            set track_y [expr {$row_y - $row_gap - 0.2 - [dict get $slot $net] * $pitch}]
             dict set tracks $net $track_y
             if {[dict exists $trunk_x $net]} {
                 dict lappend span $net $track_y
@@ -781,6 +881,7 @@ proc draw_rows {rows ports} {
         }
         channel $::pins $tracks $trunk_x
         set right [expr {max($right, $x)}]
+        puts "row [format %.1f $y] tracks [llength $ends] channel [format %.1f [expr {$row_y - $y}]] devices [format %.1f [expr {$top - $row_y}]] width [format %.1f $x] items [llength $row]"
         set y [expr {$top + $row_gap}]
     }
 
@@ -804,7 +905,7 @@ proc draw_rows {rows ports} {
 #==============================================================================
 proc finger_width {name} {
     set values $::device($name)
-    return [expr {[dict get $values w] / [dict get $values nf]}]
+    return [expr {double([dict get $values w]) / [dict get $values nf]}]
 }
 
 proc finger_count {name} {
@@ -825,12 +926,16 @@ proc resistor {name} {
 
 # MIM array of the unit count of the netlist, in the largest number of
 # columns up to the one asked for that the count fills
-proc capacitor {name columns} {
+proc capacitor {name columns {stacked 0}} {
     set values $::device($name)
     set count [dict get $values m]
     set columns [expr {min($columns, $count)}]
     while {$count % $columns} { incr columns -1 }
-    return [mim_cell [dict get $values w] [dict get $values l] $columns [expr {$count / $columns}]]
+    set rows [expr {$count / $columns}]
+    if {$stacked} {
+        return [stack_cell [dict get $values w] [dict get $values l] $columns $rows]
+    }
+    return [mim_cell [dict get $values w] [dict get $values l] $columns $rows]
 }
 
 # interleaved finger order: the segment order and its mirror, alternately
@@ -855,15 +960,26 @@ load core
 
 set ports {vdd vss xin xout pbias vgate vtune seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 trim2 trim1 trim0}
 
-# stage 3, one finger of every segment in turn
-foreach {name source drain gate} {
-    segment_n   sn   xout  g3n
-    segment_p   sp   xout  g3p
-    segment_sn  vss  swn   seg
-    segment_sp  vdd  swp   enb
+# Stage 3
+# The amplifying fingers take one finger of every segment in turn. The
+# enable switches only carry the leg current, so each keeps its fingers
+# together, which lets the switch nets of different segments share tracks.
+proc grouped {order fingers} {
+    set sequence {}
+    foreach k $order {
+        lappend sequence {*}[lrepeat $fingers $k]
+    }
+    return $sequence
+}
+
+foreach {name source drain gate order} {
+    segment_n   sn   xout  g3n  interleave
+    segment_p   sp   xout  g3p  interleave
+    segment_sn  vss  swn   seg  grouped
+    segment_sp  vdd  swp   enb  grouped
 } {
     set nets {}
-    foreach k [interleave $segment_order [finger_count $name]] {
+    foreach k [$order $segment_order [finger_count $name]] {
         set g [expr {$gate eq "seg" || $gate eq "enb" ? "$gate$k" : $gate}]
         set s [expr {$source in {vss vdd} ? $source : "$source$k"}]
         lappend nets [list $s [expr {$drain eq "xout" ? $drain : "$drain$k"}] $g]
@@ -906,17 +1022,79 @@ foreach stage {1 2} {
     lappend stages_p [list mos [unit stage${stage}_p] $nets_p vdd]
 }
 
-# trim switches side by side
-set trims {}
-foreach bit {0 1 2} {
-    set nets {}
-    for {set i 0} {$i < [finger_count trim${bit}_s]} {incr i} {
-        lappend nets [list n1 t$bit trim$bit]
+# Trim branches
+# The switch fingers of the three bits share one row in a mirrored order,
+# each bit with its centroid at the row centre, so that the binary ratio
+# holds against a gradient. The nfet and pfet rows of the transmission
+# gates use the same order.
+proc centroid_order {counts} {
+    set places {}
+    foreach {bit count} $counts {
+        set half [expr {$count / 2}]
+        for {set i 0} {$i < $half} {incr i} {
+            lappend places [list $bit [expr {($i + 0.5) / $half}]]
+        }
     }
-    lappend trims [list mos [unit trim${bit}_s] $nets vss]
+    set half [lmap place [lsort -real -index 1 [lsort -integer -decreasing -index 0 $places]] {lindex $place 0}]
+    return [concat $half [lreverse $half]]
 }
 
-# varactor banks, in units of unit_fingers
+foreach {half gate body} {n trim vss p trimb vdd} {
+    set counts {}
+    foreach bit {0 1 2} { lappend counts $bit [finger_count trim${bit}_$half] }
+    set nets {}
+    foreach bit [centroid_order $counts] {
+        lappend nets [list m2 t$bit $gate$bit]
+    }
+    set trim_switches($half) [list mos [unit trim0_$half] $nets $body]
+    foreach bit {0 1 2} {
+        if {[finger_width trim${bit}_$half] != [finger_width trim0_$half]
+                || [dict get $device(trim${bit}_$half) l] != [dict get $device(trim0_$half) l]} {
+            error "trim switch fingers of one row must be alike (trim${bit}_$half)"
+        }
+    }
+}
+set inverters_n {}
+set inverters_p {}
+foreach bit {0 1 2} {
+    lappend inverters_n [list vss trimb$bit trim$bit]
+    lappend inverters_p [list vdd trimb$bit trim$bit]
+}
+
+# Varactor banks
+# Net names of the varactor subcircuit for the bank on one side
+proc bank_net {net side} {
+    if {$net eq "node"} { return x$side }
+    if {$net in {vss vtune vgate}} { return $net }
+    return ${net}_$side
+}
+
+proc bank_item {kind name side {columns 1} {stacked 0}} {
+    set nodes [dict get $::device($name) nodes]
+    set top [bank_net [lindex $nodes 0] $side]
+    set bottom [bank_net [lindex $nodes 1] $side]
+    if {$kind eq "res"} { return [list res [resistor $name] $top $bottom] }
+    if {$stacked} { return [list stack [capacitor $name $columns 1] $top $bottom] }
+    return [list mim [capacitor $name $columns] $top $bottom]
+}
+
+# The metal4 capacitor of a stacked pair is drawn over the metal3 one, so
+# it must be of the same size and count, with its plates the other way round.
+foreach {lower upper} {bank_block bank_block2 bank_return bank_return2} {
+    foreach key {w l m} {
+        if {[dict get $device($lower) $key] ne [dict get $device($upper) $key]} {
+            error "$upper is stacked on $lower, so they must be equal ($key)"
+        }
+    }
+    if {[dict get $device($upper) nodes] ne [lreverse [dict get $device($lower) nodes]]} {
+        error "$upper must have the plates of $lower the other way round"
+    }
+    if {[dict get $device($upper) model] ne "sky130_fd_pr__cap_mim_m3_2"} {
+        error "$upper must be a metal4 MIM capacitor"
+    }
+}
+
+# varactor pfets, in units of unit_fingers
 proc bank_units {side} {
     set total [finger_count bank]
     set per_unit [dict get $::device(bank) unit_fingers]
@@ -932,20 +1110,25 @@ proc bank_units {side} {
 # Items are packed by group, bottom to top, so that the nets of a group
 # stay in its own channels.
 proc capacitor_group {columns} {
-    return [list capacitors [list \
-        [list mim [capacitor bank_block $columns] xin gate_in] \
-        [list mim [capacitor bank_return $columns] return_in vss] \
-        [list mim [capacitor bank_block $columns] xout gate_out] \
-        [list mim [capacitor bank_return $columns] return_out vss]]]
+    set items {}
+    foreach side {in out} {
+        lappend items [bank_item mim bank_block $side $columns 1]
+        lappend items [bank_item mim bank_return $side $columns 1]
+    }
+    return [list capacitors $items]
+}
+
+set bank_items {}
+foreach side {in out} {
+    lappend bank_items {*}[bank_units $side]
+    foreach name {bank_gate_r bank_feed_r bank_tune_r} {
+        lappend bank_items [bank_item res $name $side]
+    }
+    lappend bank_items [bank_item mim bank_filt_c $side]
 }
 
 set other_groups [list \
-    banks [list \
-        {*}[bank_units in] {*}[bank_units out] \
-        [list res [resistor bank_gate_r] vgate gate_in] \
-        [list res [resistor bank_gate_r] vgate gate_out] \
-        [list res [resistor bank_tune_r] vtune return_in] \
-        [list res [resistor bank_tune_r] vtune return_out]] \
+    banks $bank_items \
     stages [list \
         [list res [resistor stage1_rb] pbias g1p] \
         [list res [resistor stage2_rb] pbias g2p] \
@@ -954,7 +1137,8 @@ set other_groups [list \
             [list res [resistor trim0_r] n2 t0] \
             [list res [resistor trim1_r] n2 t1] \
             [list res [resistor trim2_r] n2 t2]]] \
-        [list res [resistor phase_r] n2 n1] \
+        [list res [resistor phase_r] n2 m2] \
+        [list res [resistor stage2_rg] m2 n1] \
         [list res [resistor stage1_rf] n1 xin] \
         [list res [resistor stage3_rf] xout g3n] \
         [list cluster [list \
@@ -963,17 +1147,25 @@ set other_groups [list \
             [list res [resistor stage1_rp] vdd s1p] \
             [list res [resistor stage2_rp] vdd s2p]]] \
         [list mim [capacitor stage1_c 1] xin g1p] \
-        [list mim [capacitor stage2_c 1] n1 g2p] \
+        [list mim [capacitor stage2_c 1] vdd g2p] \
         [list mim [capacitor stage3_cn 1] n2 g3n] \
         [list mim [capacitor stage3_cp 1] n2 g3p] \
+        [list mim [capacitor stage1_cs0 1] s1n vss] \
+        [list mim [capacitor stage1_cs1 1] s1n vss] \
+        [list mim [capacitor stage2_cm0 1] m2 vss] \
+        [list mim [capacitor stage2_cm1 1] m2 vss] \
         {*}$stages_n \
-        [list cluster $trims] \
-        {*}$stages_p] \
+        $trim_switches(n) \
+        [list mos [unit trim0_in] $inverters_n vss] \
+        {*}$stages_p \
+        $trim_switches(p) \
+        [list mos [unit trim0_ip] $inverters_p vdd]] \
     segments [list \
         [list cluster $resistors_n] \
         [list cluster $resistors_p] \
-        $group(segment_n) $group(segment_sn) $group(segment_in) \
-        $group(segment_p) $group(segment_sp) $group(segment_ip)]]
+        $group(segment_n) $group(segment_p) \
+        [list cluster [list $group(segment_sn) $group(segment_in)]] \
+        [list cluster [list $group(segment_sp) $group(segment_ip)]]]]
 
 proc pack_groups {groups width} {
     set rows {}
@@ -1002,7 +1194,8 @@ proc estimate {rows} {
             lappend nets {*}[item_nets $item]
         }
         set used [expr {max($used, $row_width)}]
-        set height [expr {$height + $tallest + 2 * $row_gap + [llength [lsort -unique $nets]] * $track_pitch}]
+        set nets [lsort -unique $nets]
+        set height [expr {$height + $tallest + 2 * $row_gap + [llength $nets] * [row_pitch $nets]}]
     }
     return [expr {($used + $trunk_estimate) * $height}]
 }

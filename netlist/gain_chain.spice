@@ -108,15 +108,6 @@ xseg3 g3n g3p xout vdd vss seg3 gain_segment
 xseg2 g3n g3p xout vdd vss seg2 gain_segment
 xseg1 g3n g3p xout vdd vss seg1 gain_segment
 xseg0 g3n g3p xout vdd vss seg0 gain_segment
-
-* wire estimates
-cw1 n1 vss 15f
-cw2 n2 vss 40f
-cwm m2 vss 20f
-cw3n g3n vss 40f
-cw3p g3p vss 40f
-cwi xin vss 60f
-cwo xout vss 80f
 .ends gain_chain
 
 *------------------------------------------------------------------------------

@@ -9,9 +9,6 @@
 * on each layer give 43.6 pF, 4.3 times the bank Cox.
 xblock_m3 gate node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 xblock_m4 node gate sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
-* met3 plate of the 3 x 4 array, 11,700 um2, to substrate; an estimate that
-* the drawn cell replaces with its extraction
-cplate_block node vss 0.146p
 
 *---- gate bias ---------------------------------------------------------------
 * The gate network settles in 0.14 us through xgate and xfeed. xfilt shunts
@@ -33,9 +30,5 @@ xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=3
 xreturn_m3 return vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 xreturn_m4 vss return  sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
 xtune   vtune return vss sky130_fd_pr__res_high_po w=1 l=9.1         $ 3.3 kohm, 0.2 us with the 1 kohm loop filter
-
-*---- wire estimates ----------------------------------------------------------
-cwire_node node vss 20f
-cwire_gate gate vss 10f
 
 .ends varactor
