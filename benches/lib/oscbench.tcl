@@ -50,6 +50,19 @@ proc oscbench::cfg {key} {
     return [dict get $env $key]
 }
 
+# Inner net of the oscillator as the netlist names it: xdut.xcore.xgain.g3n
+# in the schematic, xdut.xcore.xgain_g3n once the core is extracted flat.
+proc oscbench::net {path} {
+    set fh [open [cfg NETLIST]]
+    set text [read $fh]
+    close $fh
+    lassign [split $path .] instance name
+    if {[regexp "(?i)\\m${instance}_${name}\\M" $text]} {
+        return xdut.xcore.${instance}_$name
+    }
+    return xdut.xcore.$path
+}
+
 #---- logic parameters -----------------------------------------------------------
 proc oscbench::logic {names} {
     variable root
@@ -142,6 +155,7 @@ proc oscbench::df {name count code args} {
         lappend pwl [format %.6e $t] $a
     }
     set out [file join [cfg DIR] $name.txt]
+    set g3n v([net xgain.g3n])
     set text [join [list \
         [deck_head "describing function, count $count, code $code"] \
         [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
@@ -153,10 +167,10 @@ proc oscbench::df {name count code args} {
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "save v(bxin) v(bxout) v(xin) v(xdut.xcore.xgain.g3n) i(vdd) v(amp)" \
+        "save v(bxin) v(bxout) v(xin) $g3n i(vdd) v(amp)" \
         "tran 40p [format %.6e $t] 0 40p" \
         "let ivdd = -i(vdd)" \
-        "wrdata $out v(bxin) v(bxout) v(xin) v(xdut.xcore.xgain.g3n) ivdd" \
+        "wrdata $out v(bxin) v(bxout) v(xin) $g3n ivdd" \
         ".endc" ".end"] \n]
     run $name $text
     set data [measure::read_wrdata $out]
@@ -175,7 +189,7 @@ proc oscbench::df {name count code args} {
         # i = a sin(wt) is the phasor -j a
         set z [measure::cdiv $v [list 0.0 [expr {-$a}]]]
         set g [measure::cdiv \
-            [measure::fundamental $time [dict get $data v(xdut.xcore.xgain.g3n)] $f0 $t0 $t1] \
+            [measure::fundamental $time [dict get $data $g3n] $f0 $t0 $t1] \
             [measure::fundamental $time [dict get $data v(xin)] $f0 $t0 $t1]]
         dict lappend result negre [expr {-[lindex $z 0]}]
         dict lappend result x [lindex $z 1]
