@@ -88,12 +88,16 @@ set stage_of {
 }
 set stage_space 4
 
+# Nets of one stage that still take no neighbouring tracks. Coupling from n2
+# to m2 bypasses the phase resistor.
+set kept_apart {{m2 n2}}
+
 #==============================================================================
 # Geometry rules
 #==============================================================================
 set grid           0.005
 set stub_width     0.16
-set track_width    0.4
+set track_width    0.3
 set track_pitch    1.2
 set tight_pitch    0.7
 set trunk_width    0.4
@@ -574,9 +578,9 @@ proc channel {pins tracks trunk_x} {
             via3 $tx $track_y
         }
         set xs [lsort -real $xs]
-        # 0.8 um at least, for the metal3 minimum area
+        # 1 um at least, for the metal3 minimum area
         set x1 [expr {[lindex $xs 0] - 0.25}]
-        set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 0.8)}]
+        set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 1.0)}]
         rect m3 $x1 [expr {$track_y - $track_width / 2}] $x2 [expr {$track_y + $track_width / 2}]
     }
 
@@ -852,6 +856,8 @@ proc draw_rows {rows ports} {
                     if {$other_index == $index && !$apart} { set clash 1 }
                     if {[dict exists $::stage_of $net] && [dict exists $::stage_of $other_net]
                             && [dict get $::stage_of $other_net] != [dict get $::stage_of $net]
+                            && abs($other_index - $index) < 2 && !$apart} { set clash 1 }
+                    if {[lsort [list $net $other_net]] in $::kept_apart
                             && abs($other_index - $index) < 2 && !$apart} { set clash 1 }
                 }
                 if {!$clash} { break }
