@@ -44,16 +44,43 @@ xpin_a xin  bxin  0 pin_package
 xpin_b xout bxout 0 pin_package
 xres   bxin bxout saw_static
 
+*---- probes of the core's inner nets ----------------------------------------
+* The core's inner nets are xdut.xcore.xgain.n1 in the schematic and
+* xdut.xcore.xgain_n1 once the core is extracted flat. Each probe adds the
+* two names. The name that the netlist lacks becomes a node of its own, held
+* at 0 V by its 1 Tohm, which loads the real net by nothing measurable.
+rn1_h   xdut.xcore.xgain.n1    0 1T
+rn1_f   xdut.xcore.xgain_n1    0 1T
+bn1     probe_n1   0 v=v(xdut.xcore.xgain.n1)+v(xdut.xcore.xgain_n1)
+rn2_h   xdut.xcore.xgain.n2    0 1T
+rn2_f   xdut.xcore.xgain_n2    0 1T
+bn2     probe_n2   0 v=v(xdut.xcore.xgain.n2)+v(xdut.xcore.xgain_n2)
+rg1p_h  xdut.xcore.xgain.g1p   0 1T
+rg1p_f  xdut.xcore.xgain_g1p   0 1T
+bg1p    probe_g1p  0 v=v(xdut.xcore.xgain.g1p)+v(xdut.xcore.xgain_g1p)
+rg2p_h  xdut.xcore.xgain.g2p   0 1T
+rg2p_f  xdut.xcore.xgain_g2p   0 1T
+bg2p    probe_g2p  0 v=v(xdut.xcore.xgain.g2p)+v(xdut.xcore.xgain_g2p)
+rg3p_h  xdut.xcore.xgain.g3p   0 1T
+rg3p_f  xdut.xcore.xgain_g3p   0 1T
+bg3p    probe_g3p  0 v=v(xdut.xcore.xgain.g3p)+v(xdut.xcore.xgain_g3p)
+rg3n_h  xdut.xcore.xgain.g3n   0 1T
+rg3n_f  xdut.xcore.xgain_g3n   0 1T
+bg3n    probe_g3n  0 v=v(xdut.xcore.xgain.g3n)+v(xdut.xcore.xgain_g3n)
+rgate_h xdut.xcore.xvar_in.gate 0 1T
+rgate_f xdut.xcore.xvar_in_gate 0 1T
+bgate   probe_gate 0 v=v(xdut.xcore.xvar_in.gate)+v(xdut.xcore.xvar_in_gate)
+
 .control
 set wr_singlescale
 set wr_vecnames
-set nodes = ( v(xin) v(xdut.xcore.xgain.n1) v(xdut.xcore.xgain.n2) v(xout)
-+ v(xdut.xcore.xgain.g1p) v(xdut.xcore.xgain.g2p) v(xdut.xcore.xgain.g3p)
-+ v(xdut.xcore.xgain.g3n) v(xdut.xbuf.gate) v(xdut.xbuf.stage1)
+set nodes = ( v(xin) v(probe_n1) v(probe_n2) v(xout)
++ v(probe_g1p) v(probe_g2p) v(probe_g3p)
++ v(probe_g3n) v(xdut.xbuf.gate) v(xdut.xbuf.stage1)
 + v(xdut.xdet.hold_signal) v(xdut.xdet.hold_replica) v(xdut.xdet.gate_signal)
 + v(xdut.xdet.gate_replica) v(xdut.xdet.bias_signal) v(xdut.xdet.bias_replica)
 + v(xdut.xdet.level) v(xdut.xdet.pmirror) v(xdut.pbias) v(xdut.vgate)
-+ v(xdut.nbias) v(amp_hi) v(ck_out) v(xdut.xcore.xvar_in.gate) )
++ v(xdut.nbias) v(amp_hi) v(ck_out) v(probe_gate) )
 save $nodes
 
 * operating point with the supply settled and clk low

@@ -6,13 +6,13 @@ source [file join [file dirname [info script]] lib loop.tcl]
 # self-biased nodes, in the order of worst_node
 set nodes {
     v(xin)
-    v(xdut.xcore.xgain.n1)
-    v(xdut.xcore.xgain.n2)
+    v(probe_n1)
+    v(probe_n2)
     v(xout)
-    v(xdut.xcore.xgain.g1p)
-    v(xdut.xcore.xgain.g2p)
-    v(xdut.xcore.xgain.g3p)
-    v(xdut.xcore.xgain.g3n)
+    v(probe_g1p)
+    v(probe_g2p)
+    v(probe_g3p)
+    v(probe_g3n)
     v(xdut.xbuf.gate)
     v(xdut.xbuf.stage1)
     v(xdut.xdet.hold_signal)
@@ -67,7 +67,7 @@ if {[catch {
     report bias_err_mv $worst
     report worst_node $index
     report amp_hi_v [lindex [measure::column $run v(amp_hi)] end]
-    foreach name {ck_out varactor_gate} node {v(ck_out) v(xdut.xcore.xvar_in.gate)} {
+    foreach name {ck_out varactor_gate} node {v(ck_out) v(probe_gate)} {
         set settledValue [loop::window_mean $times [measure::column $run $node] $start $end]
         report ${name}_err_mv [expr {1e3 * abs($settledValue - [single $op $node])}]
     }
