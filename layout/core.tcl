@@ -97,7 +97,7 @@ set kept_apart {{m2 n2}}
 #==============================================================================
 set grid           0.005
 set stub_width     0.16
-set track_width    0.3
+set track_width    0.4
 set track_pitch    1.2
 set tight_pitch    0.7
 set trunk_width    0.4
@@ -578,9 +578,11 @@ proc channel {pins tracks trunk_x} {
             via3 $tx $track_y
         }
         set xs [lsort -real $xs]
-        # 1 um at least, for the metal3 minimum area
-        set x1 [expr {[lindex $xs 0] - 0.25}]
-        set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 1.0)}]
+        # 1 um at least, for the metal3 minimum area, grown on both sides so
+        # that a track sharing the slot keeps its 0.3 um
+        set grow [expr {max(0.25, (1.0 - [lindex $xs end] + [lindex $xs 0]) / 2)}]
+        set x1 [expr {[lindex $xs 0] - $grow}]
+        set x2 [expr {[lindex $xs end] + $grow}]
         rect m3 $x1 [expr {$track_y - $track_width / 2}] $x2 [expr {$track_y + $track_width / 2}]
     }
 
