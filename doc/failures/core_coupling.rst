@@ -8,6 +8,9 @@ Extracted core loses its negative resistance
 Failure
 -------
 
+First circuit
+~~~~~~~~~~~~~
+
 With the first drawing of the core extracted, the backoff bench at tt
 stopped with "every point is below Rs = 12.89, so there is no start-up
 margin". The run used a scratch copy of the project whose
@@ -17,6 +20,39 @@ across the resonator terminals as in the small-signal run of
 benches/lib/oscbench.tcl) gave -Re(Zc) = 96.2 ohm on the schematic and
 -20.0 ohm on the first drawing of the core. Both runs were made with
 ``signoff sim`` from a scratch configuration outside the project.
+
+Reworked circuit
+~~~~~~~~~~~~~~~~
+
+The reworked gain chain and varactor (phase resistor into m2, transmission
+gate trims, stacked MIM capacitors) were drawn anew. The small-signal run of
+the whole circuit at tt (8 segments, trim code 4, vtune 0.9 V, motional arm
+removed, 1 A AC across the resonator terminals) gave -Re(Zc) = 93.5 ohm on
+the schematic without its wire estimates and 71.9 ohm on the first drawing,
+both from ``signoff sim`` of a scratch configuration outside the project. The
+same run at the other corners gave the figures of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (ohm)
+     - First drawing, extracted (ohm)
+   * - tt
+     - 93.5
+     - 71.9
+   * - ss_hot
+     - 83.7
+     - 20.6
+   * - ss_cold
+     - 95.2
+     - 75.9
+   * - ff_hot
+     - 88.4
+     - 61.1
+   * - ff_cold
+     - 62.0
+     - 118.3
 
 Cause
 -----
@@ -52,8 +88,46 @@ phase enough to take most of -Re(Zc). The trim does not bring it back: on
 the drawing that gave -2.5 ohm at code 4 below, code 0 gave -16.8 ohm and
 code 7 gave -11.2 ohm.
 
+In the first drawing of the reworked circuit the couplings between signal
+nets again take the most. The same small-signal run at tt on edited copies
+of its extracted netlist gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitors kept
+     - -Re(Zc) (ohm)
+   * - all
+     - 71.9
+   * - those to vdd and vss only
+     - 105.9
+   * - all, couplings between signal nets scaled by 0.5
+     - 93.3
+   * - no coupling between nets of the gain chain, xin and xout
+     - 99.1
+   * - no coupling to a varactor net
+     - 81.3
+   * - no coupling to m2, t0, t1 or t2
+     - 79.6
+   * - no coupling from g3n, g3p or xout to an earlier net of the gain chain
+     - 79.2
+   * - all but m2 to n2 (15.8 fF)
+     - 77.1
+   * - all but the varactor gate to its return node (0.30 pF and 0.33 pF)
+     - 78.9
+   * - all but g3n and g3p to n2 (71 fF and 56 fF, beside the coupling
+       capacitors)
+     - 71.6
+
+The gate-to-return coupling of each bank comes with its 357 pfet fingers,
+and the m2-to-t couplings with the fingers of the trim switches, so part of
+the loss is in the devices rather than in the wiring.
+
 Attempts
 --------
+
+First circuit
+~~~~~~~~~~~~~
 
 The changes were tried in the order of the table below, each on the drawing
 above it, and those marked "not kept" were undone. The table gives the
@@ -100,17 +174,99 @@ alone give 127.9 ohm. The largest couplings left are between the stage-3
 gates and xout (g3n 11.0 fF, g3p 6.4 fF) and from xin to n2 and g3n (5.3 fF
 and 4.8 fF). One stage-3 finger (w = 5 um) extracted alone has 0.83 fF
 between its source and drain strips and 0.08 fF between its gate and drain,
-so part of this coupling comes with the devices. The row stays open: the
-gain chain needs margin against some tens of femtofarads of coupling, or the
-core a drawing with shields between the stages.
+so part of this coupling comes with the devices.
+
+Reworked circuit
+~~~~~~~~~~~~~~~~
+
+The drawings below were tried in this order, each on the kept drawing above
+it. Each figure is the small-signal run at tt on the extracted layout, made
+with ``signoff sim`` of the scratch configuration, and each area is the
+bounding box that ``make layout`` printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - -Re(Zc) (ohm)
+     - Area (um2)
+   * - first drawing of the reworked circuit
+     - 71.9
+     - 97,874
+   * - m2 a group of its own for tracks and trunks (not kept)
+     - 70.6
+     - 100,357
+   * - channel tracks 0.3 um wide in place of 0.4 um (not kept)
+     - 73.2
+     - 97,874
+   * - m2 and n2 never on neighbouring tracks
+     - 73.7
+     - 98,041
+   * - the m2 decoupling moved to the varactor group (not kept)
+     - 64.8
+     - 103,606
+   * - tracks back to 0.4 um, m2 and n2 still apart (kept)
+     - 72.7
+     - 98,041
+
+The 0.3 um tracks were undone because the via2 pads, 0.4 um wide, stood out
+of them, and two pads 0.1 um apart on one track left a notch that both DRC
+decks refused (met3.2).
+
+Every kept figure is above the 65 ohm of the specification at 8 segments and tt,
+but the backoff bench, which stops at 7 segments, misses it on the extracted
+core (see the table of section Bench names). Each change of the floorplan
+moves many couplings at once, and the area budget leaves about 2,000 um2 for
+shields or wider spacing.
 
 Bench names
 -----------
 
 Once core has its layout key, signoff simulates the extracted netlist, in
 which the inner nets are named xgain_g3n where the schematic has
-xgain.g3n. benches/lib/oscbench.tcl probes v(xdut.xcore.xgain.g3n) and
-stopped the pushing bench with "no such vector". In the scratch copy, a
-probe name read from the netlist (xgain_g3n when it is there) let the
-describing-function runs of pushing and backoff go through. benches/startup.sp
-and benches/startup_post.tcl name the same nets and stopped the same way.
+xgain.g3n. benches/lib/oscbench.tcl now reads the name of g3n from the
+netlist that the bench simulates. benches/startup.sp probes each inner net
+through a B source that adds its schematic and its extracted name, and
+benches/startup_post.tcl reads those probes. The startup bench at tt gave
+a bias error of 0.963 mV on the schematic, with the deck before and after the
+change, and 0.952 mV on the extracted core.
+
+The table gives the backoff bench (``signoff sim signoff/morrow_pierce.toml
+backoff --corner tt --samples 0 -j 1``) on the schematic and on the merged
+extraction that make extracted writes. Run times are wall-clock times on a
+machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the core
+     - Stop count
+     - neg_re_ohm
+     - hot_neg_re_ohm
+     - Run time (s)
+   * - schematic
+     - 7
+     - 93.1
+     - 86.9
+     - 68
+   * - first drawing, Magic's extraction as signoff writes it
+     - 7
+     - 51.5
+     - 28.1
+     - 764
+   * - first drawing, merged extraction
+     - 7
+     - 51.6
+     - 28.0
+     - 102
+   * - kept drawing, merged extraction
+     - 7
+     - 52.1
+     - 28.5
+     - 93
+
+The merged extraction agrees with Magic's own within 0.1 ohm and runs eight
+times faster, because the parallel fingers (the 714 of the varactor banks
+among them) become single instances with m and mult, 212 device lines in
+place of 1,042. On the extracted core the bench misses the
+neg_re row (65 ohm) and the hot_hold row (65 ohm) at tt. The row stays open.
