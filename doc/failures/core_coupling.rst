@@ -119,6 +119,15 @@ of its extracted netlist gave the figures below.
        capacitors)
      - 71.6
 
+On the kept drawing (72.7 ohm) the same run with one coupling removed at a
+time moved the figure by less than 0.7 ohm for each of the largest ones
+(xin to the gate and the return of its bank, xin to g1p, m2 to t1 and t2,
+g3n to g3p), and by 2.6 ohm and 3.2 ohm for n2 to s2n (15.9 fF) and n2 to
+s2p (13.6 fF), which lie mostly between the drain and source strips of the
+stage-2 fingers. The trim codes 0 to 7 gave 69.6 to 74.6 ohm at 8 segments
+and 49.5 to 53.6 ohm at 7 segments. The loss is spread over many couplings,
+so no single change of the drawing recovers it.
+
 The gate-to-return coupling of each bank comes with its 357 pfet fingers,
 and the m2-to-t couplings with the fingers of the trim switches, so part of
 the loss is in the devices rather than in the wiring.
