@@ -1,10 +1,6 @@
 #------------------------------------------------------------------------------
 # merge.tcl   parallel fingers of the extracted core merged
 #------------------------------------------------------------------------------
-# Devices with the same model, nodes and sizes become one instance with
-# m and mult set to their count, as the schematic writes the varactor bank.
-# mult keeps the mismatch of the merged fingers at the area of all of them.
-# Capacitors and every other line are kept as extracted.
 lassign $argv source target
 
 set channel [open $source]
@@ -30,6 +26,9 @@ foreach line [split $text \n] {
     dict incr count $key
 }
 
+# Fingers with the same model, nodes and sizes become one instance. mult,
+# as in the schematic's varactor bank, gives the copies the mismatch of
+# their whole area, where m alone would give them one finger's.
 set merged 0
 set channel [open $target w]
 set index 0
