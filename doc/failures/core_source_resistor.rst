@@ -19,11 +19,10 @@ The kit's generator draws the resistor body 0.16 um shorter than l, so
 l = 0.5 um gives a body of 0.34 um. Magic extracts the drawn resistor as
 l = 0.5 um, so the drawing matches the schematic and only DRC fails.
 
-Attempts
---------
+Fix
+---
 
 The same resistor drawn at l = 0.51 um passed DRC, and the LVS check then
 failed with "xgain/xr1n is res_high_po W=5.73 L=0.5 in the schematic and
-W=5.73 L=0.51 in the layout". The drawing keeps the netlist's size. The
-netlist needs l of at least 0.51 um for xr1n (about 0.6 ohm more), or the same
-resistance in a longer, wider device, before the core can pass DRC.
+W=5.73 L=0.51 in the layout". The netlist now gives xr1n l = 0.51 um (about
+1 ohm more in 100 ohm), and the drawing follows it.
