@@ -15,9 +15,10 @@ set settling 3.5
 # run for a step up to 10 clocks late.
 set slack    0.5e-6
 
-# Trapezoidal steps shift the envelope by about h squared. Against a 10 ps
-# reference, 40 ps loses 2% of amplitude in 3 us and 25 ps under 1%.
-set max_step 25e-12
+# Trapezoidal steps lower the envelope by about h squared. Against a 10 ps
+# reference, 40 ps loses 2.5% of amplitude in 4.4 us and 25 ps 0.9%; 40 ps
+# is kept for the run time (failure note on the system run time).
+set max_step 40e-12
 
 #---- whole-circuit deck -------------------------------------------------------
 proc whole_circuit {name istart stop cosim} {

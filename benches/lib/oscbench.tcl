@@ -73,14 +73,15 @@ proc oscbench::logic {names} {
 }
 
 #---- deck text ----------------------------------------------------------------
-# The deck holds the corner header, the listed leaf cells, the parents and the
-# fixture, then one instance of the oscillator with its pins brought out.
+# The deck holds the corner header, the listed cells (the core among them, as
+# signoff gives it), the top cell and the fixture, then one instance of the
+# oscillator with its pins brought out.
 proc oscbench::deck_head {title} {
     variable root
     set lines [list "* $title"]
     lappend lines ".include [cfg HEADER]"
     lappend lines ".include [cfg NETLIST]"
-    foreach file {netlist/core.spice netlist/saw_oscillator.spice benches/lib/fixture.spice} {
+    foreach file {netlist/saw_oscillator.spice benches/lib/fixture.spice} {
         lappend lines ".include [file join $root $file]"
     }
     return [join $lines \n]

@@ -39,9 +39,64 @@ transistors in all), the segment pins are driven through 100 ohm with
 in their run folder. A whole-circuit time point now takes about 1.0 ms
 with every core busy (a 0.5 us run at tt, schematic).
 
-The maximum time step stays at 25 ps. The same 4.5 us of the whole
-circuit at tt (schematic, all segments on, started at 4.70 mA) was run at
-four steps. Trapezoidal steps lower the envelope by about the square of
+The drawn core made each time point dearer again. A 0.4 us run of the
+whole circuit at tt took 0.83 ms a point with the schematic core and
+0.99 ms with the merged extraction of the drawn core, on a lightly loaded
+machine. The same short run with one block replaced at a time puts about
+0.15 ms a point in the logic co-simulation, 0.15 ms in the detector and
+0.06 ms in the buffer. ngspice's reltol at 2e-3 saved nothing. The
+whole-circuit run at tt with the extracted core and 25 ps steps took 814 s
+of analysis for 862,000 points.
+
+The maximum time step was then compared again. The same 4.5 us of the
+whole circuit at tt (extracted core, all segments on, started at the
+describing-function amplitude of 3.93 mA) was run at three steps on a
+lightly loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Motional current at 1.5 us
+     - at 3.5 us
+     - at 4.4 us
+     - Error at 4.4 us
+     - Points
+     - Run time
+   * - 10 ps (reference)
+     - 3.906 mA
+     - 3.780 mA
+     - 3.735 mA
+     - 0
+     - 451,093
+     - 351 s
+   * - 25 ps
+     - 3.890 mA
+     - 3.750 mA
+     - 3.701 mA
+     - -0.9%
+     - 186,706
+     - 154 s
+   * - 40 ps
+     - 3.864 mA
+     - 3.700 mA
+     - 3.643 mA
+     - -2.5%
+     - 129,401
+     - 118 s
+
+The system bench now runs at 40 ps. Its rows judge whether the logic takes
+its step and whether the amplitude holds above 0.7 of its start, and a
+2.5% low envelope moves neither unless the settled amplitude sits within
+2.5% of the detector threshold, which is inside the comparator offset
+budget anyway. The describing-function benches, which give neg_re, keep
+their own steps.
+
+Earlier comparison
+------------------
+
+Before the core was drawn, the same 4.5 us of the whole circuit at tt
+(schematic, all segments on, started at 4.70 mA) was run at four steps. Trapezoidal steps lower the envelope by about the square of
 the step, and the error grows over the run.
 
 .. list-table::
@@ -80,4 +135,5 @@ the step, and the error grows over the run.
 
 40 ps would save a quarter of the time but move the amplitude by 2% in
 4.4 us, a third of the 6% between the threshold and either settled
-amplitude at tt, so 25 ps is kept.
+amplitude at tt, so 25 ps was kept until the extracted core made the run
+too long.
