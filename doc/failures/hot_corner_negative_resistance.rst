@@ -49,6 +49,37 @@ gives the bench's figures with FLOOR at 7.
      - 103.0 ohm
      - 67.9 ohm
 
+The varactor bank then grew to 10.2 pF of gate oxide, and the same bench
+gave the figures below, again with FLOOR at 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stop count
+     - -Re(Zc) at the stop count
+     - At 85 C with this count
+   * - tt
+     - 7
+     - 90.7 ohm
+     - 62.0 ohm
+   * - ss_hot
+     - 8
+     - 52.7 ohm
+     - 52.7 ohm
+   * - ss_cold
+     - 7
+     - 95.7 ohm
+     - 40.4 ohm
+   * - ff_hot
+     - 7
+     - 77.6 ohm
+     - 77.6 ohm
+   * - ff_cold
+     - 7
+     - 96.4 ohm
+     - 77.6 ohm
+
 Cause
 -----
 
@@ -61,6 +92,39 @@ allows, where vtune = 0 V raises the loop gain about 5 dB over 0.9 V and the
 margin is 6.36 dB against 6 dB. The hot corners are then left with a loop
 gain of 0.63 (ss_hot) and 0.67 (ff_hot) at 7 segments, where -Re(Zc) is
 below 70 ohm.
+
+Part of the loss at ss_hot came with the larger bank. At ss_hot and
+vtune = 0.9 V the bank holds 4.73 pF against 3.73 pF before, while the MIM
+load was cut by only 0.34 pF, so each Pierce node carries 0.66 pF more. The
+table gives -Re(Zc) at ss_hot and 8 segments, with the stage bias of the
+time, from an AC deck of the schematic that repeats the backoff bench's
+small-signal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Varactor and load
+     - -Re(Zc)
+   * - current bank and MIM load
+     - 52.7 ohm
+   * - earlier bank (7.3 pF Cox, 91 pF blocks) and its 4.17 pF load
+     - 67.8 ohm
+   * - current bank, MIM load cut by 0.66 pF a node
+     - 70.0 ohm
+
+The loss is the added node capacitance and not the bank's Q, which fell from
+330 to 62 at 622 MHz but adds only 0.3 mS against the 39 mS susceptance of
+each node.
+
+The stage bias alone cannot give 65 ohm at ss_hot. An ideal current added to
+the pbias reference leg in the same AC deck (-9 uA to +12 uA on 31 uA)
+raises -Re(Zc) at ss_hot and 8 segments to at most 64.4 ohm, near +8 uA, and
+it falls again above that. The limit is headroom at 1.62 V. With the stage
+bias of the fix below, the stage-2 pfet (xm2p) sits 43 mV above its Vdsat at
+ss_hot, and its 0.83 mS of output conductance loads n2 more than the
+3.75 kohm phase resistor does. At 1.98 V the same corner gives 86.7 ohm with
+the fixed current and 112.6 ohm with 12 uA added. Trim codes 2 and 3 give
+63.7 ohm and 64.0 ohm, so the trim code does not help either.
 
 FLOOR is 7. No count below 8 gives 70 ohm at ss_hot, and 7 is the count
 whose floor figure is highest while the typical part can still take its one
@@ -101,15 +165,98 @@ over ss_hot.
      - 75.8 ohm
      - 56.9 ohm
      - 1.44 (AC deck)
+     - kept
+   * - stage bias rising with temperature, a 68 uA sink less a Vsg/R return
+       (backoff at ss_hot and ss_cold, schematic)
+     - 64.2 ohm
+     - 51.2 ohm
+     - not run
+     - not kept, the leg current moved 4.4% over the supply
+   * - as above with the sink self-cascoded (backoff at ss_hot and ss_cold,
+       schematic)
+     - 64.2 ohm
+     - 51.1 ohm
+     - not run
      - kept, best figure
 
 Degeneration lowered the loop gain at both ends of the range and left the
-ratio where it was.
+ratio where it was. The third attempt was measured before the bank grew.
+With the current bank and the fixed stage bias the same chain gives
+52.7 ohm and 40.4 ohm.
+
+Fix
+---
+
+The pbias reference leg now takes a 72 uA sink, mirrored from iref, less a
+current that xmpc2 returns into the leg. That return is the weak-inversion
+Vsg of xmpc1 across a 12.4 kohm poly resistor. It falls about 0.35%/K, so
+the leg current rises from 23.3 uA at -30 C to 38.8 uA at 85 C at tt and
+stays at 31.1 uA at 27 C (31.4 uA before). At ss it runs from 23.5 uA to
+37.3 uA and at ff from 22.7 uA to 40.1 uA (operating points of the AC deck,
+schematic). A delta-Vgs over poly was not
+taken, because it falls with the high resistors of ss, where the gain is
+shortest. The leg current moves 0.9% from 1.62 V to 1.98 V at tt.
+
+The table gives the backoff and stability benches (``signoff sim``,
+schematic, trim code 4) with this bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stop count
+     - -Re(Zc) at the stop count
+     - At the count below
+     - At 85 C with this count
+     - Gain margin
+   * - tt
+     - 7
+     - 89.5 ohm
+     - 89.5 ohm
+     - 78.8 ohm
+     - 8.66 dB
+   * - ss_hot
+     - 8
+     - 64.2 ohm
+     - 51.1 ohm
+     - 64.2 ohm
+     - 10.64 dB
+   * - ss_cold
+     - 8
+     - 81.1 ohm
+     - 60.5 ohm
+     - 64.2 ohm
+     - 8.72 dB
+   * - ff_hot
+     - 7
+     - 88.6 ohm
+     - 88.6 ohm
+     - 88.6 ohm
+     - 9.04 dB
+   * - ff_cold
+     - 7
+     - 90.8 ohm
+     - 90.8 ohm
+     - 88.6 ohm
+     - 8.87 dB
+
+The current bench gives 4.85 mA of core current and 5.19 mA in all at tt.
+ss_cold now keeps all 8 segments, because its lower current leaves the
+amplitude below the threshold, so its held count gives 64.2 ohm at 85 C
+against 40.4 ohm before. The specification's 65 ohm is still missed by
+0.8 ohm at ss_hot, and the 80 ohm rules of the architecture at ss_hot and
+at the count below the stop at ss_cold.
 
 Next step
 ---------
 
-A stage bias that rises with temperature (a constant-gm or PTAT reference
-in the bias block) would hold gm rather than current. A smaller rise of the
-loop gain at vtune = 0 V at ff_cold would let the chain carry more gain at
-every corner.
+The remaining shortfall is in the gain chain and the node capacitance, not
+in the bias. The changes below would each raise the ss_hot figure, and
+either must be checked against the ff_cold gain margin:
+
+- Give the stage-2 pfet more headroom at 1.62 V, for example by setting n2
+  lower or by a lower current density in xm2p with the mirror ratio kept.
+  The 1.98 V figures above show what the headroom is worth.
+- Cut the MIM load by the 0.66 pF a node that the larger bank added. With
+  this bias the AC deck then gives 78.1 ohm at ss_hot and 106.4 ohm at
+  ss_cold with 8 segments, and 63.4 ohm at ss_hot with 7.
