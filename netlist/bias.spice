@@ -21,17 +21,17 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * sink
 * Self-cascoded, because the leg current is the difference of two larger ones
 * and the plain sink moved it 4.4% over the supply.
-xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=17   l=1      $ 72 uA from the 20 uA reference
-+ ad=4.93 as=4.93 pd=34.58 ps=34.58
-xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=136  l=1      $ eight times xmnp, the cascode
-+ ad=39.44 as=39.44 pd=272.58 ps=272.58
+xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=15   l=1      $ 64 uA from the 20 uA reference
++ ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=120  l=1      $ eight times xmnp, the cascode
++ ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * temperature-falling return
 xmnc  cb    nbias vss vss sky130_fd_pr__nfet_01v8     w=1    l=1      $ 5 uA into xmpc1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc1 cb    ca    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20   l=1      $ weak inversion, Vsg falls 1.6 mV/K
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=11.5         $ 12.4 kohm, 41 uA at tt and 27 C
+xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=15           $ 15.9 kohm, 32 uA at tt and 27 C
 xmpc2 dp    cb    ca  ca  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.5    $ wide, so cb keeps xmnc saturated at ss_cold
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xccb  cb    vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ 0.2 pF, dominant pole of the xmpc loop

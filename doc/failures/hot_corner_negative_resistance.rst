@@ -120,11 +120,11 @@ The stage bias alone cannot give 65 ohm at ss_hot. An ideal current added to
 the pbias reference leg in the same AC deck (-9 uA to +12 uA on 31 uA)
 raises -Re(Zc) at ss_hot and 8 segments to at most 64.4 ohm, near +8 uA, and
 it falls again above that. The limit is headroom at 1.62 V. With the stage
-bias of the fix below, the stage-2 pfet (xm2p) sits 43 mV above its Vdsat at
-ss_hot, and its 0.83 mS of output conductance loads n2 more than the
+bias of the fix below, the stage-2 pfet (xm2p) sits 56 mV above its Vdsat at
+ss_hot, and its 0.78 mS of output conductance loads n2 more than the
 3.75 kohm phase resistor does. At 1.98 V the same corner gives 86.7 ohm with
 the fixed current and 112.6 ohm with 12 uA added. Trim codes 2 and 3 give
-63.7 ohm and 64.0 ohm, so the trim code does not help either.
+62.9 ohm and 63.3 ohm, so the trim code does not help either.
 
 FLOOR is 7. No count below 8 gives 70 ohm at ss_hot, and 7 is the count
 whose floor figure is highest while the typical part can still take its one
@@ -177,27 +177,58 @@ over ss_hot.
      - 64.2 ohm
      - 51.1 ohm
      - not run
-     - kept, best figure
+     - not kept, pushing at ff_cold rose from 4.3 to 23.8 ppm/V (pushing,
+       schematic), and the count below the stop at ss_cold gave 60.5 ohm
+   * - as above with a 64 uA sink and a 15.9 kohm return resistor, so the
+       cold current falls less (backoff at every corner, schematic)
+     - 63.6 ohm
+     - 50.3 ohm
+     - not run
+     - kept, 0.6 ohm below the row above at ss_hot, with 17.6 ppm/V at
+       ff_cold and 74.0 ohm at the count below the stop at ss_cold
 
 Degeneration lowered the loop gain at both ends of the range and left the
-ratio where it was. The third attempt was measured before the bank grew.
-With the current bank and the fixed stage bias the same chain gives
-52.7 ohm and 40.4 ohm.
+ratio where it was. The attempt with the lead in stage 1 was measured
+before the bank grew. With the current bank and the fixed stage bias the
+same chain gives 52.7 ohm and 40.4 ohm.
 
 Fix
 ---
 
-The pbias reference leg now takes a 72 uA sink, mirrored from iref, less a
+The pbias reference leg now takes a 64 uA sink, mirrored from iref, less a
 current that xmpc2 returns into the leg. That return is the weak-inversion
-Vsg of xmpc1 across a 12.4 kohm poly resistor. It falls about 0.35%/K, so
-the leg current rises from 23.3 uA at -30 C to 38.8 uA at 85 C at tt and
-stays at 31.1 uA at 27 C (31.4 uA before). At ss it runs from 23.5 uA to
-37.3 uA and at ff from 22.7 uA to 40.1 uA (operating points of the AC deck,
-schematic). A delta-Vgs over poly was not
-taken, because it falls with the high resistors of ss, where the gain is
-shortest. The leg current moves 0.9% from 1.62 V to 1.98 V at tt.
+Vsg of xmpc1 across a 15.9 kohm poly resistor. It falls about 0.36%/K, so the
+leg current rises with temperature and holds the stage gm as the part warms.
+A delta-Vgs over poly was not taken, because it falls with the high resistors
+of ss, where the gain is shortest. The sink is self-cascoded, because the leg
+current is the difference of two larger ones. The leg moves 0.9% from
+1.62 V to 1.98 V at tt, against 2.3% with the fixed mirror.
 
-The table gives the backoff and stability benches (``signoff sim``,
+The table gives the leg current from operating points of the schematic (AC
+deck). It was 31.4 uA at tt with the fixed mirror, and 30.9 uA to 31.9 uA
+over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -30 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 25.5 uA
+     - 31.5 uA
+     - 37.5 uA
+   * - ss
+     - 25.7 uA
+     - 31.0 uA
+     - 36.4 uA
+   * - ff
+     - 25.0 uA
+     - 31.8 uA
+     - 38.5 uA
+
+The second table gives the backoff and stability benches (``signoff sim``,
 schematic, trim code 4) with this bias.
 
 .. list-table::
@@ -211,41 +242,52 @@ schematic, trim code 4) with this bias.
      - Gain margin
    * - tt
      - 7
-     - 89.5 ohm
-     - 89.5 ohm
-     - 78.8 ohm
-     - 8.66 dB
+     - 90.9 ohm
+     - 90.9 ohm
+     - 77.4 ohm
+     - 8.63 dB
    * - ss_hot
      - 8
-     - 64.2 ohm
-     - 51.1 ohm
-     - 64.2 ohm
-     - 10.64 dB
+     - 63.6 ohm
+     - 50.3 ohm
+     - 63.6 ohm
+     - 10.55 dB
    * - ss_cold
      - 8
-     - 81.1 ohm
-     - 60.5 ohm
-     - 64.2 ohm
-     - 8.72 dB
+     - 96.6 ohm
+     - 74.0 ohm
+     - 63.6 ohm
+     - 8.49 dB
    * - ff_hot
      - 7
-     - 88.6 ohm
-     - 88.6 ohm
-     - 88.6 ohm
-     - 9.04 dB
+     - 88.5 ohm
+     - 88.5 ohm
+     - 88.5 ohm
+     - 9.10 dB
    * - ff_cold
      - 7
-     - 90.8 ohm
-     - 90.8 ohm
-     - 88.6 ohm
-     - 8.87 dB
+     - 98.5 ohm
+     - 98.5 ohm
+     - 88.5 ohm
+     - 8.50 dB
 
-The current bench gives 4.85 mA of core current and 5.19 mA in all at tt.
-ss_cold now keeps all 8 segments, because its lower current leaves the
-amplitude below the threshold, so its held count gives 64.2 ohm at 85 C
-against 40.4 ohm before. The specification's 65 ohm is still missed by
-0.8 ohm at ss_hot, and the 80 ohm rules of the architecture at ss_hot and
-at the count below the stop at ss_cold.
+The current bench gives 4.90 mA of core current and 5.24 mA in all at tt
+(4.85 mA and 5.19 mA with the fixed mirror). ss_cold now keeps all 8
+segments, because its lower current leaves the amplitude below the
+threshold, so its held count gives 63.6 ohm at 85 C against 40.4 ohm
+before. Its comparator read high on 1 of 6 clocks at 8 segments, so an
+offset can still take it to 7 segments, where it gives 74.0 ohm cold and
+50.3 ohm at 85 C. The specification's 65 ohm is still missed by 1.4 ohm at
+ss_hot, and so is the project's 65 ohm at 85 C after a cold back-off at
+ss_cold. The 80 ohm rules of the architecture are missed at ss_hot and at
+the count below the stop at ss_cold.
+
+The lower cold current costs supply pushing at the cold corners, because
+theta at 1.62 V and 1.98 V drifts apart by about 2 degrees there. The
+pushing bench gives 17.6 ppm/V at ff_cold and 10.8 ppm/V at ss_cold
+(4.3 ppm/V and 6.4 ppm/V with the fixed mirror), against the
+specification's 25 ppm/V. The tuning bench gives 21.2 ppm at ss_cold, and
+the startup bench 0.69 mV of bias error there.
 
 Next step
 ---------
@@ -258,5 +300,5 @@ either must be checked against the ff_cold gain margin:
   lower or by a lower current density in xm2p with the mirror ratio kept.
   The 1.98 V figures above show what the headroom is worth.
 - Cut the MIM load by the 0.66 pF a node that the larger bank added. With
-  this bias the AC deck then gives 78.1 ohm at ss_hot and 106.4 ohm at
-  ss_cold with 8 segments, and 63.4 ohm at ss_hot with 7.
+  this bias the AC deck then gives 78.4 ohm at ss_hot and 118.5 ohm at
+  ss_cold with 8 segments, and 63.0 ohm and 95.7 ohm with 7.
