@@ -13,14 +13,14 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 *---- stage bias -------------------------------------------------------------
 * The pbias leg takes the sink current less what xmpc2 returns into dp.
 * xmpc2 holds the weak-inversion Vsg of xmpc1 across xrc, so the return falls
-* about 0.35%/K and the stage currents rise with temperature, which holds the
+* about 0.36%/K and the stage currents rise with temperature, which holds the
 * stage gm as the part warms. The return is a Vsg over poly rather than a
 * delta-Vgs over poly, because the latter falls with the high resistors of
 * ss, where the loop gain is shortest.
 
 * sink
 * Self-cascoded, because the leg current is the difference of two larger ones
-* and the plain sink moved it 4.4% over the supply.
+* and a plain sink moved it about 4% over the supply.
 xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=15   l=1      $ 64 uA from the 20 uA reference
 + ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=120  l=1      $ eight times xmnp, the cascode
