@@ -289,6 +289,10 @@ pushing bench gives 17.6 ppm/V at ff_cold and 10.8 ppm/V at ss_cold
 specification's 25 ppm/V. The tuning bench gives 21.2 ppm at ss_cold, and
 the startup bench 0.69 mV of bias error there.
 
+The kick bench misses its 0.1 at the cold corners with either bias, worst
+with vtune at the supply. It gives 0.245 at ss_cold and 0.112 at ff_cold,
+against 0.348 and 0.124 with the fixed mirror (kick, schematic).
+
 Next step
 ---------
 
