@@ -113,8 +113,10 @@ bench or run that covers it. Severity is S (serious) or m (minor).
    * - m2
      - The shared pbias node forms a loop through the stage bias resistors.
      - m
-     - pbias decoupled by 24 pF.
-     - stability prints the pbias loop margin.
+     - pbias decoupled by 12 pF, less than the 20 pF that the review
+       asked, because the loop keeps over 40 dB of margin with it. An
+       earlier size comment gave 24 pF.
+     - stability prints the pbias loop margin (pbias_margin_db).
    * - m3
      - A 10 mV trip-point mismatch moves the xout DC level by 50 to 80 mV.
      - m
@@ -224,8 +226,13 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - The 91 pF DC blocks exceed the kit's 30 um MIM and their bottom
        plates are not modelled.
      - S
-     - FIGURE_R16_FIX
-     - FIGURE_R16
+     - Each DC block is 12 units of 30 um by 30 um on met3 and 12 stacked on
+       met4, 43.6 pF, with the met3 bottom plate on the low-impedance pin.
+       Each return capacitor is drawn the same way with its outer plates on
+       vss. The load MIM is a few 30 um wide units. The drawn core holds
+       the arrays as written, and its area row holds 0.1 mm2.
+     - backoff, tuning and stability on the extracted core; lvs and the
+       area row of signoff/core.toml (FIGURE_AREA um2 in the CI run).
    * - R17
      - CI took 114 of the 120 minutes that a landing allows.
      - S
@@ -239,7 +246,11 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - vgate rose from 0.29 V to 0.37 V over a 16 us run at tt, because the
        RF at the varactor gates is rectified onto it.
      - S
-     - FIGURE_R18_FIX
+     - vgate is driven by a flipped follower that holds it near 100 ohm
+       up to 1 MHz. Each bank's gate network is 2.4 kohm into a 1.8 pF
+       filter, fed from vgate through 300 ohm, so vgate sees under 1% of
+       the gate swing and no bias node of the core settles slower than
+       0.2 us.
      - system prints vgate at its start and end. FIGURE_R18
    * - m13
      - The kick ratio compared two bias drifts, not ringing.
@@ -252,8 +263,12 @@ bench or run that covers it. Severity is S (serious) or m (minor).
    * - m14
      - vgate follows the poly resistor corner, so the C-V midpoint moves.
      - m
-     - FIGURE_M14_FIX
-     - FIGURE_M14
+     - vgate is 1.35 lvt replica thresholds below an nfet gate voltage,
+       and neither follows the poly resistor corner. The C-V midpoint sits
+       at 0.90 V to 0.93 V over the five corners (failure note on varactor
+       tuning).
+     - tuning at every corner. benches/varactor_cv.sp gives the C-V
+       curve of one bank and is not part of CI.
    * - m15
      - FLOOR was a literal 4 in three benches.
      - m
@@ -271,10 +286,14 @@ bench or run that covers it. Severity is S (serious) or m (minor).
    * - m17
      - Stale size comments in bias.spice and varactor.spice.
      - m
-     - FIGURE_M17_FIX
+     - The size comments of both netlists were written again with the
+       devices that they describe.
      - None needed.
    * - m18
      - No package model on vdd and vss, and no on-chip decoupling.
      - m
-     - FIGURE_M18_FIX
-     - FIGURE_M18
+     - None yet. The benches feed vdd and vss from ideal sources. The
+       supply comes through the host chip's grid and decoupling, so the
+       host's chip-level run carries the package. README section 6 says what
+       is assumed.
+     - Not covered. Listed as supply_package in signoff/pending.

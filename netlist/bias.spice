@@ -45,7 +45,8 @@ xspr swr vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * isolates pbias from the reference so the decoupling sets the pole
 xrpb dp pbias vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 24 pF holds pbias against the stage bias resistors
+* 12 pF holds pbias against the stage bias resistors; the stability bench
+* gives the pbias loop over 40 dB of margin with it
 xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=60 l=100
 
 *---- varactor gate bias -----------------------------------------------------
