@@ -287,7 +287,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - Stale size comments in bias.spice and varactor.spice.
      - m
      - The size comments of both netlists were written again with the
-       devices that they describe.
+       devices that they describe, and the pbias decoupling comment, which
+       gave 24 pF for a 12 pF device, was corrected.
      - None needed.
    * - m18
      - No package model on vdd and vss, and no on-chip decoupling.
