@@ -13,9 +13,10 @@ A trimmed resistor in the second stage sets the phase lag that lifts
 stage-3 segments while the peak detector still sees amplitude, which sets the
 current and the resonator drive level.
 
-Every figure below comes from the schematic. The core is not drawn yet, so
-no figure comes from an extracted layout, and the envelope model, the logic
-testbench and the logic flow are not built yet.
+The core (the gain chain, its trim and both varactor banks) is drawn in
+Magic, and every row of the specification is judged with the core taken
+from its extracted layout and the other blocks from their schematics. The
+envelope model, the logic testbench and the logic flow are not built yet.
 
 ## 1 Block diagram
 
@@ -39,9 +40,9 @@ shown below.
                                           drives seg[7:0]
 ```
 
-The gain chain, the trim and both varactor banks form the core that will be
-drawn. The top cell saw_oscillator adds the load capacitors, the bias, the
-detector and the buffer.
+The gain chain, the trim and both varactor banks form the drawn core. The
+top cell saw_oscillator adds the load capacitors, the bias, the detector
+and the buffer.
 
 ## 2 Pins
 
@@ -146,16 +147,29 @@ none is copied into the repository.
 | signoff                | sign-off of every row, the lock and the planted faults      |
 | ngspice 45             | every bench, with d_cosim for the logic in the system run   |
 | Icarus Verilog 13      | the back-off logic, compiled to vvp for d_cosim             |
-| tclsh 8.6 and tcltest  | bench commands, measurements and their tests                |
+| Magic 8.3              | the drawn core (layout/core.tcl) and its extraction         |
+| Netgen and KLayout     | LVS and the KLayout DRC deck, as signoff runs them          |
+| tclsh 8.6 and tcltest  | bench commands, measurements, scripts and their tests       |
 | SKY130 PDK             | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)     |
 | make                   | the build and test targets                                  |
+| GNU time               | the wall and CPU time of each signoff run in CI             |
 
 signoff is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, so the IP is not signed off yet. CI fails on SIGNOFF FAIL and
 SIGNOFF ERROR.
 
-## 6 Set-up and test
+## 6 Supply
+
+Every bench feeds vdd, vddck and vss from ideal sources, with no package
+and no on-chip decoupling. The oscillator is a macro inside the host chip,
+so its supply arrives through the host's grid and decoupling, and the
+package belongs to the host's chip-level run. The pushing row covers a slow
+change of the supply. The supply impedance that the core can stand at
+622 MHz, which the stage-3 current draws from vdd, has not been simulated,
+and supply_package in signoff/pending keeps it open.
+
+## 7 Set-up and test
 
 Two commands set up and test the project from a clean clone.
 
@@ -190,17 +204,18 @@ every core was busy.
 The whole signoff run took 2 hours 20 minutes, most of it in the system
 bench (failure note on the system run time).
 
-## 7 Repository layout
+## 8 Repository layout
 
 The repository is laid out as follows.
 
 | Path              | Contents                                                        |
 |-------------------|-----------------------------------------------------------------|
 | netlist/          | one SPICE subcircuit a block, and the parents core and top cell |
+| layout/           | Magic script of the drawn core, finger merge and PNG writer     |
 | rtl/              | back-off logic in SystemVerilog                                 |
 | benches/          | ngspice decks and Tcl bench commands, one a row                 |
 | benches/lib/      | resonator fixture, deck writers and measurements                |
 | benches/tests/    | tcltest tests of the measurements                               |
-| signoff/          | configuration, the locked limits and the pending list           |
-| tests/faults/     | planted circuit faults as patches                               |
-| doc/              | design review table and failure notes                           |
+| signoff/          | configurations, the locked limits and the pending list          |
+| tests/faults/     | planted circuit and layout faults as patches                    |
+| doc/              | design review table, failure notes, crossings and core picture  |
