@@ -61,6 +61,7 @@ foreach t 0 0.9 $&supply
       reset
       tran 40p 330n 0 40p
       wrdata kick_t{$&end}_n{$n}_c{$c}.txt v(xout)
+      destroy all
     end
   end
   let end = end + 1

@@ -102,6 +102,8 @@ set wr_vecnames
 * while every segment is on
 * The bond wire and board capacitance resonate near 8 GHz with a Q of about
 * 400, so the grid is fine enough to follow its phase.
+* Each AC run keeps every node of the extracted core, about 60 MB, so the
+* plots are destroyed once written.
 save v(bres) v(bxin) i(vreturn) i(vinject)
 let end = 0
 foreach t 0 0.9 $&supply
@@ -115,18 +117,20 @@ foreach t 0 0.9 $&supply
       reset
       ac dec 1500 20meg 20g
       wrdata loop_v_t{$&end}_n{$n}_c{$c}.txt v(bres) v(bxin)
+      destroy all
       alterparam inject_v=0
       alterparam inject_i=1
       reset
       ac dec 1500 20meg 20g
       wrdata loop_i_t{$&end}_n{$n}_c{$c}.txt i(vreturn) i(vinject)
+      destroy all
     end
   end
   let end = end + 1
 end
 alterparam tune=0.9
 
-* pbias loop, from below the 24 pF pole
+* pbias loop, from below the 12 pF pole
 alterparam inject_i=0
 alterparam pbias_v=1
 reset
