@@ -21,8 +21,10 @@ xr1p vdd s1p vss sky130_fd_pr__res_high_po w=5.73 l=1.06
 * gate coupling 5x the pfet gate capacitance, 34 ns with xr1b
 xc1p xin g1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr1b pbias g1p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
-* 1 kohm self-bias and load, low so that n1 has no pole near the crossing
-xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.13
+* 1.05 kohm self-bias and load. The drawn core lost about 3 dB of loop gain
+* to its wiring, which this load and the shorter source legs below return.
+* Above 1.3 kohm the n1 pole takes the gain margin at ss_cold.
+xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 
 * stage 2, 900 uA
 * Only the nfet takes the signal. An AC-coupled pfet gate was most of the
@@ -33,8 +35,8 @@ xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 * against the stage-1 output.
 xm2n n2 n1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.2 nf=6
 + ad=8.7 as=11.58 pd=74.4 ps=89.4
-* 60 ohm, gm Rs near 0.8
-xr2n s2n vss vss sky130_fd_pr__res_high_po w=11.46 l=0.8
+* about 40 ohm, the shortest body that DRC allows
+xr2n s2n vss vss sky130_fd_pr__res_high_po w=11.46 l=0.51
 * pfet mirrors the pbias reference 30 times, source resistor scaled with it
 xm2p n2 g2p s2p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6
 + ad=8.7 as=11.58 pd=74.4 ps=89.4
@@ -92,9 +94,13 @@ xc2m0 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2m1 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 3 gate networks, shared by all segments and never switched
-* 1.25 pF couplings keep 90% of the stage-2 swing across the segment gates
+* 1.25 pF keeps 90% of the stage-2 swing on the nfet gates
 xc3n n2 g3n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* The pfet gates take about 40% of the swing through 0.3 pF. Fully coupled,
+* they were most of the load on n2 and set its lag on the drawn core. Held
+* at vdd, the segments ran class A and the tt swing at xout fell below the
+* detector threshold.
+xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * 10 kohm from xout self-biases the nfet gates; 12 ns
 * At 20 kohm this loop rang near 4 MHz with the xout load at ss_cold.
 xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=20.7
@@ -115,11 +121,13 @@ xseg0 g3n g3p xout vdd vss seg0 gain_segment
 * one stage-3 segment with source-leg enable switches
 *------------------------------------------------------------------------------
 .subckt gain_segment gn gp out vdd vss en
-* 270 uA at 15 uA/um; gm Rs near 0.6 flattens gm over temperature
-xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=4
-+ ad=2.61 as=3.92 pd=21.9 ps=32.8
-xrn sn swn vss sky130_fd_pr__res_high_po w=5.16 l=1.36
-* switch at the rail for full gate drive; 31 ohm of the 197 ohm leg
+* 270 uA at 22 uA/um, narrow for a light load on g3n
+xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
++ ad=1.74 as=2.61 pd=15.9 ps=23.8
+* The bias now rises with temperature, so the leg is cut to the shortest body
+* that DRC allows for gain rather than flatness.
+xrn sn swn vss sky130_fd_pr__res_high_po w=5.16 l=0.51
+* switch at the rail for full gate drive; 31 ohm of the 93 ohm leg
 xsn swn en vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 nf=2
 + ad=1.83 as=3.65 pd=15 ps=29.9
 * pfet mirrors the pbias reference 9 times, source leg scaled with it
