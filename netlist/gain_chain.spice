@@ -23,7 +23,7 @@ xc1p xin g1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr1b pbias g1p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 * 1.05 kohm self-bias and load. The drawn core lost about 3 dB of loop gain
 * to its wiring, which this load and the shorter source legs below return.
-* Above 1.3 kohm the n1 pole takes the gain margin at ss_cold.
+* At 1.3 kohm the n1 pole left 5.6 dB of gain margin at ss_cold.
 xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 
 * stage 2, 900 uA
@@ -96,14 +96,16 @@ xc2m1 m2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * stage 3 gate networks, shared by all segments and never switched
 * 1.25 pF keeps 90% of the stage-2 swing on the nfet gates
 xc3n n2 g3n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* The pfet gates take about 40% of the swing through 0.3 pF. Fully coupled,
+* The pfet gates take about half of the swing through 0.3 pF. Fully coupled,
 * they were most of the load on n2 and set its lag on the drawn core. Held
 * at vdd, the segments ran class A and the tt swing at xout fell below the
 * detector threshold.
 xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 10 kohm from xout self-biases the nfet gates; 12 ns
-* At 20 kohm this loop rang near 4 MHz with the xout load at ss_cold.
-xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=20.7
+* 5 kohm from xout self-biases the nfet gates; 6 ns
+* This loop rings after a kick when it is slow. At 20 kohm it rang near 4 MHz
+* at ss_cold, and at 10 kohm with the lighter pfet coupling it failed the
+* kick bench at tt.
+xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=10.35
 xr3b pbias g3p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 
 * stage 3, eight equal segments of 270 uA
@@ -124,8 +126,8 @@ xseg0 g3n g3p xout vdd vss seg0 gain_segment
 * 270 uA at 22 uA/um, narrow for a light load on g3n
 xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
 + ad=1.74 as=2.61 pd=15.9 ps=23.8
-* The bias now rises with temperature, so the leg is cut to the shortest body
-* that DRC allows for gain rather than flatness.
+* The stage bias rises with temperature, so the leg is cut to the shortest
+* body that DRC allows, for gain rather than flatness.
 xrn sn swn vss sky130_fd_pr__res_high_po w=5.16 l=0.51
 * switch at the rail for full gate drive; 31 ohm of the 93 ohm leg
 xsn swn en vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 nf=2
