@@ -34,3 +34,8 @@ The resistor from xout to g3n is 10 kohm (12 ns with the g3n capacitance).
 The kick bench at ss_cold then gives 0.061, the stability bench 8.36 dB
 against 8.16 dB before, and the backoff bench at ss_hot 52.9 ohm against
 52.7 ohm (``signoff sim``, schematic, one corner a run).
+
+With the stage-3 pfet gates later coupled through 0.3 pF in place of
+1.25 pF, the same loop at 10 kohm gave 0.108 at tt on the extracted core,
+and the resistor is now 5 kohm. The figures are in the failure note on the
+gain chain short of negative resistance on the extracted core.
