@@ -6,9 +6,11 @@
 // the 1 s default.
 `timescale 1ns / 1ps
 
-// STEP_WAIT spans 2.5 envelope time constants at the slowest corner (5.34 us
-// at ff_cold, 7 segments, in the schematic backoff run), so each decision
-// sees 92% of the amplitude change of the step before it.
+// STEP_WAIT spans 2.7 envelope time constants at the slowest corner that
+// takes a step (4.97 us at tt, 8 segments, extracted core, backoff bench),
+// so each decision sees 93% of the amplitude change of the step before it.
+// The ss corners hold all 8 segments, where the time constant is 6.8 us to
+// 7.5 us, and take no step.
 module backoff #(
     parameter int START_COUNT = 8,
     parameter int STEP_WAIT   = 270,
