@@ -55,8 +55,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        the counts and the oscillation stops after back-off.
      - S
      - Series switches in both source legs, gate networks never switched.
-     - backoff prints theta at every count it visits (0.398 pi at 8 and
-       0.392 pi at 7 segments, tt, full signoff run of 2026-12-25).
+     - backoff prints theta at every count it visits (0.354 pi at 8 and
+       0.359 pi at 7 segments, tt, extracted core, one signoff sim run).
    * - R5
      - Class-AB stages draw 1.1 to 2.1 times their DC current when
        oscillating.
@@ -102,9 +102,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Mismatch at tt only, four amplitudes in one transient per count, only
        the counts the logic visits, 0.8 us decisions.
-     - Bench run times at tt in the README. backoff took 8.8 minutes at
-       tt in the full signoff run of 2026-12-25, with every core busy
-       (failure note on the backoff run time).
+     - Bench run times at tt in the README, from the CI run (failure note
+       on the backoff run time).
    * - m1
      - amp_hi sampled on the rising edge that starts the next comparison.
      - m
@@ -164,8 +163,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        4.4 mA.
      - m
      - One step at tt and all-on core current budgeted at 5 mA.
-     - backoff.core_ma (stretch, 4.24 mA at tt in the full signoff run of
-       2026-12-25, listed as open).
+     - backoff.core_ma (stretch, 4.21 mA at tt, extracted core, one
+       signoff sim run, listed as open).
    * - m11
      - No budget for resonator power and noise factor.
      - m
@@ -195,7 +194,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Both benches run vtune at 0 V, 0.9 V and vdd, all segments on and at
        the floor, every trim code, and print the worst case.
-     - stability and kick at every corner. FIGURE_R12
+     - stability and kick at every corner. Worst gain margin 7.31 dB (tt), 8.36 dB (ss_hot), 6.91 dB
+       (ss_cold), 8.19 dB (ff_hot) and 7.64 dB (ff_cold), and worst kick
+       ratio 0.013 (tt), (extracted core, one signoff sim run a corner).
    * - R13
      - The count is held from power-up. A part that backs off to 5 segments
        at ff_cold gives 46.1 ohm at 85 C, and the floor of 4 gives 31.6 ohm.
@@ -203,8 +204,13 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - backoff prints -Re(Zc) at the stop count, the count below it and the
        floor, and at 85 C with the count reached at the corner (row
        hot_hold). Row stop_spread holds every corner within one count of
-       typical. FIGURE_R13_FIX
-     - backoff at every corner. FIGURE_R13
+       typical. FLOOR is 7. tt and both ff corners stop at 7 after one step, and
+       both ss corners hold 8.
+     - backoff at every corner. -Re(Zc) at the stop count 90.9 ohm (tt), 73.8 (ss_hot), 105.1
+       (ss_cold), 80.5 (ff_hot) and 85.9 (ff_cold); at 85 C with the count
+       reached cold, 73.8 ohm (ss) and 80.5 ohm (ff) (extracted core, one signoff sim run a corner). The
+       architecture's 80 ohm and 70 ohm rules are missed at the ss corners
+       (backoff_rules in signoff/pending).
    * - R14
      - Pushing, tuning and noise judged 7 segments, a count that ss_hot and
        ff_cold never hold.
@@ -221,7 +227,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        envelope time constants after that step, with the time constant
        taken from the describing-function runs at 8 and 7 segments. A run
        that steps later than planned is repeated for longer.
-     - system prints tau_us and run_us. FIGURE_R15
+     - system prints tau_us and run_us. tau_us and run_us are 4.97 and 20.5 (tt), 6.78 and 26.8 (ss_hot),
+       7.46 and 29.2 (ss_cold), 3.94 and 16.9 (ff_hot), 4.55 and 19.0
+       (ff_cold) (extracted core, one signoff sim run a corner).
    * - R16
      - The 91 pF DC blocks exceed the kit's 30 um MIM and their bottom
        plates are not modelled.
@@ -238,9 +246,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Fewer transistors in the whole-circuit run (detector sources, kit
        buffers on the segment pins), ngspice on one thread in each run
-       folder, STEP_WAIT from the envelope time constant, the 25 ps step
-       kept after a comparison with 10 ps (failure note on the system run
-       time).
+       folder, STEP_WAIT from the envelope time constant, a 40 ps step after
+       a comparison with 10 ps on the extracted core, and the finger-merged
+       extraction of the core (failure note on the system run time).
      - FIGURE_R17
    * - R18
      - vgate rose from 0.29 V to 0.37 V over a 16 us run at tt, because the
@@ -251,7 +259,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        filter, fed from vgate through 300 ohm, so vgate sees under 1% of
        the gate swing and no bias node of the core settles slower than
        0.2 us.
-     - system prints vgate at its start and end. FIGURE_R18
+     - system prints vgate at its start and end. vgate moved by 0.03 mV to 0.05 mV between its operating point and
+       the end of the run at every corner (extracted core, one signoff sim run a corner).
    * - m13
      - The kick ratio compared two bias drifts, not ringing.
      - m
