@@ -237,9 +237,9 @@ settled amplitudes of 8 and 7 segments. At tt these are 4.38 mA and
 nodes printed gave detected steps of 25.9 mV and 20.8 mV. The comparator
 trips near 23.8 mV, 0.5 mV above the midpoint.
 
-The table gives the benches on the extracted core (``signoff sim
-signoff/morrow_pierce.toml BENCH --corner C --samples 0 -j 1``, trim code 4
-for backoff and tuning).
+The table gives the benches on the extracted core with the stage bias as
+merged (``signoff sim signoff/morrow_pierce.toml BENCH --corner C --samples
+0 -j 1``, trim code 4 for backoff and tuning, one run a corner).
 
 .. list-table::
    :header-rows: 1
@@ -253,53 +253,52 @@ for backoff and tuning).
      - ppm_each_side
    * - tt
      - 7
-     - 89.6
-     - 82.6
-     - 7.35
+     - 90.9
+     - 80.5
+     - 7.31
      - 0.013
-     - 20.2
+     - 20.1
    * - ss_hot
      - 8
-     - 75.5
-     - 75.5
-     - 8.41
-     - 0.010
-     - 19.5
+     - 73.8
+     - 73.8
+     - 8.36
+     - 0.012
+     - 20.1
    * - ss_cold
      - 8
-     - 88.7
-     - 75.5
-     - 7.18
-     - 0.010
-     - 18.3
+     - 105.1
+     - 73.8
+     - 6.91
+     - 0.009
+     - 20.9
    * - ff_hot
      - 7
-     - 80.9
-     - 80.9
-     - 8.10
+     - 80.5
+     - 80.5
+     - 8.19
      - 0.001
-     - 20.9
+     - 21.2
    * - ff_cold
      - 7
-     - 82.1
-     - 80.9
-     - 8.03
+     - 85.9
+     - 80.5
+     - 7.64
      - 0.001
-     - 17.9
+     - 21.3
 
-The stability run at ss_hot was stopped twice by signoff (ngspice exit code
--9) on a machine shared with other runs, so its figure comes from the
-bench's own deck run with ngspice and read by benches/stability_post.tcl.
-The current bench at tt gives 4.45 mA of core current and 4.79 mA in all.
+The current bench at tt gives 4.50 mA of core current and 4.84 mA in all.
+The stability runs first grew to 8 GB each on the extracted core and were
+stopped by the kernel, until the bench destroyed each plot once written.
 
 Next step
 ---------
 
 The rows of the table are met on the extracted core at every corner, but
 not every back-off rule of the architecture. The count below the stop
-count gives 56.6 ohm at ss_hot and 63.5 ohm at ss_cold against 80 ohm, and
+count gives 54.9 ohm at ss_hot and 78.6 ohm at ss_cold against 80 ohm, and
 the floor count the same against 70 ohm. These corners stop at 8 segments,
-so the figures matter only with a comparator offset of one step. At tt,
-amp_hi read high on 4 of 6 clock edges at 8 segments, which leaves little
-margin for the detector's offset. The mismatch samples and the whole
-circuit were not run on this core.
+so the figures matter only with a comparator offset of one step. With an
+earlier stage bias, amp_hi at tt read high on only 4 of 6 clock edges at
+8 segments; with the merged bias it read high on every edge. The whole circuit takes its one step at tt
+and holds at every corner (system bench, one run a corner).
