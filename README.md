@@ -64,10 +64,12 @@ The top cell has the pins below.
 
 ## 3 Results
 
-The table below gives every row of the specification at each corner, with
-its limit and whether it is met. Every figure comes from the schematic, in
-the full signoff run of 2026-12-25 (`signoff run signoff/morrow_pierce.toml`
-on commit 185ecc1, whose circuits are those of this commit). The corners are
+The table below gives every row of the specification and the project's own
+rows at each corner, with the limit and whether it is met. Every figure
+comes from `signoff sim signoff/morrow_pierce.toml BENCH --corner C
+--samples 0 -j 1`, one bench at one corner a run, on 2026-12-25, with the
+core taken from its merged extraction and the other blocks from their
+schematics. The CI run of section 7 judges the same rows. The corners are
 tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -30 C), ff_hot
 (1.98 V, 85 C) and ff_cold (1.98 V, -30 C), with high resistor and
 capacitor values at the slow corners and low ones at the fast corners. A
@@ -76,18 +78,20 @@ whose bench waits for a part that is not built yet.
 
 | Row                        | Limit                 | tt            | ss_hot    | ss_cold   | ff_hot    | ff_cold   | Met  |
 |----------------------------|-----------------------|---------------|-----------|-----------|-----------|-----------|------|
-| neg_re (ohm)               | 65 to 390             | 115.5         | 94.2      | 173.3     | 81.3      | 64.7      | no   |
-| neg_re_mismatch (ohm)      | 65 to 390             | 99.1 to 128.8 | -         | -         | -         | -         | yes  |
-| no_parasitic_osc           | at most 0.1           | 0.082         | 0.083     | 0.103     | 0.022     | 0.023     | no   |
-| pushing (ppm/V)            | at most 25            | 12.7          | 10.9      | 14.9      | 6.5       | 13.9      | yes  |
-| tuning (ppm each side)     | at least 10           | 8.09          | 0.33      | 9.80      | 6.40      | 6.03      | no   |
-| supply_current (mA)        | at most 12            | 4.98          | -         | -         | -         | -         | yes  |
+| neg_re (ohm)               | 65 to 390             | 90.9          | 73.8      | 105.1     | 80.5      | 85.9      | yes  |
+| neg_re_mismatch (ohm)      | 65 to 390             | 89.8 to 104.4 | -         | -         | -         | -         | yes  |
+| no_parasitic_osc           | at most 0.1           | 0.013         | 0.012     | 0.009     | 0.0006    | 0.0008    | yes  |
+| pushing (ppm/V)            | at most 25            | 4.9           | 24.7      | 10.2      | 13.5      | 10.3      | yes  |
+| tuning (ppm each side)     | at least 10           | 20.1          | 20.1      | 20.9      | 21.2      | 21.3      | yes  |
+| supply_current (mA)        | at most 12            | 4.84          | -         | -         | -         | -         | yes  |
 | function_tt (steps)        | exactly 1             | 1             | -         | -         | -         | -         | yes  |
-| function (amplitude hold)  | at least 0.7          | 0.922         | 0.942     | 0.932     | 0.905     | 0.859     | yes  |
-| stability (dB)             | at least 6            | 3.37          | 3.27      | 1.76      | 5.44      | 4.41      | no   |
-| startup (mV)               | at most 50            | 9.6           | 15.6      | 24.0      | 1.9       | 4.5       | yes  |
-| core_current_backoff (mA)  | at most 4, stretch    | 4.24          | -         | -         | -         | -         | no   |
-| phase_noise (dBc/Hz)       | at most -140, stretch | -130.0        | -121.2    | -125.6    | -134.0    | -139.3    | no   |
+| function (amplitude hold)  | at least 0.7          | 0.821         | 0.973     | 0.998     | 0.827     | 0.820     | yes  |
+| stability (dB)             | at least 6            | 7.31          | 8.36      | 6.91      | 8.19      | 7.64      | yes  |
+| startup (mV)               | at most 50            | 0.89          | 0.76      | 0.63      | 1.29      | 1.16      | yes  |
+| hot_hold (ohm), own row    | at least 65           | -             | -         | 73.8      | -         | 80.5      | yes  |
+| stop_spread (steps), own   | 0 to 2                | 1             | 0         | 0         | 1         | 1         | yes  |
+| core_current_backoff (mA)  | at most 4, stretch    | 4.21          | -         | -         | -         | -         | no   |
+| phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7    | -126.6    | -134.8    | -132.5    | no   |
 | startup_model (us)         | at most 100           | not built     | not built | not built | not built | not built | open |
 | model_agreement (%)        | at most 15            | not built     | not built | not built | not built | not built | open |
 | logic_bench (failures)     | 0                     | not built     | -         | -         | -         | -         | open |
@@ -95,47 +99,60 @@ whose bench waits for a part that is not built yet.
 | flow_violations            | 0                     | not built     | -         | -         | -         | -         | open |
 | flow_slack (ns)            | at least 0            | not built     | -         | -         | -         | -         | open |
 
-neg_re_mismatch gives the range over 12 mismatch samples at tt. At tt the
-back-off logic stops at 7 of 8 segments after one step, where theta is
-0.392 pi (0.398 pi with all segments on). At ff_cold it takes three steps to
-5 segments, which is why neg_re misses there. In the whole-circuit run,
-which ends 2 us after the second decision, the logic takes one step at tt,
-ss_cold and ff_hot, none at ss_hot and two at ff_cold. The phase noise is a
-Leeson estimate from a small-signal noise analysis, not a periodic noise
-analysis.
+neg_re_mismatch gives the range over 12 mismatch samples at tt, where the
+comparator offset leaves some samples at 8 segments. tt and both
+ff corners stop at 7 of 8 segments after one step, and both ss corners hold
+all 8. hot_hold is -Re(Zc) at 85 C with the count that the part reached at
+-30 C, since the count is held until reset. The phase noise is a Leeson
+estimate from a small-signal noise analysis, not a periodic noise analysis.
+
+The drawn core is judged alone by signoff/core.toml, on its own rows.
+
+| Row                   | Limit          | Figure (CI run)  | Met |
+|-----------------------|----------------|------------------|-----|
+| area (um2)            | at most 100000 | CORE_AREA        | yes |
+| core_current_rest (mA)| at most 5, tt  | CORE_REST        | yes |
+
+DRC (Magic and the KLayout deck), LVS and the capacitance-only extraction
+pass, as signoff runs them. The picture below shows the core as
+layout/core.tcl draws it (doc/core_layout.png, written by `make picture`):
+the stage-3 segments interleaved in rows, stages 1 and 2, the trim, and the
+stacked MIM arrays of both varactor banks below.
+
+![Drawn core](doc/core_layout.png)
 
 ## 4 Open items
 
 signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
-prints it after the signoff run. In short, the rows below are open.
+prints it after the signoff run. In short, the items below are open.
 
-| Item                  | State                                                              |
-|-----------------------|--------------------------------------------------------------------|
-| neg_re                | 0.3 ohm short at ff_cold, where the logic takes three steps        |
-| no_parasitic_osc      | 0.103 at ss_cold against 0.1                                       |
-| tuning                | short towards the supply at every corner, worst 0.33 ppm at ss_hot |
-| stability             | 1.76 dB at ss_cold against 6 dB                                    |
-| core_current_backoff  | stretch row, 4.24 mA at tt against 4 mA                            |
-| phase_noise           | stretch row, -121.2 dBc/Hz at ss_hot against -140                  |
-| x spread              | the settled all-on amplitude spreads 5 times over the corners      |
-| CI time               | about 2 hours 20 minutes against an aim of 25 minutes              |
-| model, logic, flow    | the envelope model, the logic testbench and its flow are not built |
-| layout                | the core is not drawn, so no figure is extracted                   |
-| datasheet             | not written yet                                                    |
+| Item                  | State                                                                    |
+|-----------------------|--------------------------------------------------------------------------|
+| core_current_backoff  | stretch row, 4.21 mA at tt against 4 mA                                  |
+| phase_noise           | stretch row, -126.6 dBc/Hz at ss_cold against -140                       |
+| backoff_rules         | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned |
+| x_spread              | the settled all-on amplitude spreads 2.6 times over the corners          |
+| supply_package        | the supply impedance that the core stands at 622 MHz is not simulated    |
+| vgate_sink fault      | the planted weak vgate sink is not caught                                |
+| model, logic, flow    | the envelope model, the logic testbench and its flow are not built       |
+| datasheet             | not written yet                                                          |
 
-Two circuit faults are planted as patches in tests/faults and applied by
-signoff to a copy of the project. The first file lines of each patch say
-that it is a deliberate test bug.
+Three faults are planted as patches in tests/faults and applied by signoff
+to a copy of the project. The first file lines of each patch say that it is
+a deliberate test bug.
 
-| Patch                | Fault                                         | Caught by                 |
-|----------------------|-----------------------------------------------|---------------------------|
-| pbias_reference      | pbias reference sink 10 times too wide        | supply_current at tt      |
-| vgate_sink           | varactor gate sink a quarter of its width     | not caught (listed)       |
+| Patch                | Fault                                              | Caught by             |
+|----------------------|----------------------------------------------------|-----------------------|
+| pbias_reference      | pbias reference sink 10 times too wide             | supply_current at tt  |
+| vgate_sink           | varactor gate sink a quarter of its width          | not caught (listed)   |
+| segment_switch_node  | segment n-leg resistors drawn to the p-leg switch  | lvs of the drawn core |
 
 Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
-review with the run that covers it.
+review with the run that covers it. `make crossings` runs the shortest
+bench of each block at the crossings of the ranges that no signoff corner
+holds and writes doc/crossings.md.
 
 ## 5 Tools
 
