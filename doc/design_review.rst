@@ -240,7 +240,7 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        vss. The load MIM is a few 30 um wide units. The drawn core holds
        the arrays as written, and its area row holds 0.1 mm2.
      - backoff, tuning and stability on the extracted core; lvs and the
-       area row of signoff/core.toml (FIGURE_AREA um2 in the CI run).
+       area row of signoff/core.toml (96,791 um2 in the CI run).
    * - R17
      - CI took 114 of the 120 minutes that a landing allows.
      - S

@@ -48,18 +48,18 @@ and the buffer.
 
 The top cell has the pins below.
 
-| Pin          | Direction      | Function                                          |
-|--------------|----------------|---------------------------------------------------|
-| vdd, vss     | supply         | 1.62 V to 1.98 V                                  |
-| vddck        | supply         | clock buffer supply, joined to vdd in the package |
-| xin, xout    | analog         | resonator pins, each double-bonded                |
-| vtune        | analog input   | varactor control, 0 V to vdd, 0.9 V at mid-range  |
-| trim[2:0]    | digital input  | phase resistor code, 4 in the datasheet           |
-| iref         | analog input   | 20 uA reference current                           |
-| seg[7:0]     | digital input  | stage-3 segment enables from the back-off logic   |
-| clk          | digital input  | 20 MHz comparator and logic clock                 |
-| amp_hi       | digital output | latched comparator decision                       |
-| ck_out       | digital output | 622.31 MHz clock to the PLL                       |
+| Pin       | Direction      | Function                                          |
+|-----------|----------------|---------------------------------------------------|
+| vdd, vss  | supply         | 1.62 V to 1.98 V                                  |
+| vddck     | supply         | clock buffer supply, joined to vdd in the package |
+| xin, xout | analog         | resonator pins, each double-bonded                |
+| vtune     | analog input   | varactor control, 0 V to vdd, 0.9 V at mid-range  |
+| trim[2:0] | digital input  | phase resistor code, 4 in the datasheet           |
+| iref      | analog input   | 20 uA reference current                           |
+| seg[7:0]  | digital input  | stage-3 segment enables from the back-off logic   |
+| clk       | digital input  | 20 MHz comparator and logic clock                 |
+| amp_hi    | digital output | latched comparator decision                       |
+| ck_out    | digital output | 622.31 MHz clock to the PLL                       |
 
 
 ## 3 Results
@@ -108,16 +108,16 @@ estimate from a small-signal noise analysis, not a periodic noise analysis.
 
 The drawn core is judged alone by signoff/core.toml, on its own rows.
 
-| Row                   | Limit          | Figure (CI run)  | Met |
-|-----------------------|----------------|------------------|-----|
-| area (um2)            | at most 100000 | CORE_AREA        | yes |
-| core_current_rest (mA)| at most 5, tt  | CORE_REST        | yes |
+| Row                    | Limit          | Figure (CI run) | Met |
+|------------------------|----------------|-----------------|-----|
+| area (um2)             | at most 100000 | 96,791          | yes |
+| core_current_rest (mA) | at most 5, tt  | 3.91            | yes |
 
 DRC (Magic and the KLayout deck), LVS and the capacitance-only extraction
 pass, as signoff runs them. The picture below shows the core as
-layout/core.tcl draws it (doc/core_layout.png, written by `make picture`):
-the stage-3 segments interleaved in rows, stages 1 and 2, the trim, and the
-stacked MIM arrays of both varactor banks below.
+layout/core.tcl draws it (doc/core_layout.png, written by `make picture`),
+139 um wide and 696 um tall, with the transistor rows and their routing
+channels above the stacked MIM arrays of the varactor banks.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -127,26 +127,27 @@ signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
 prints it after the signoff run. In short, the items below are open.
 
-| Item                  | State                                                                    |
-|-----------------------|--------------------------------------------------------------------------|
-| core_current_backoff  | stretch row, 4.21 mA at tt against 4 mA                                  |
-| phase_noise           | stretch row, -126.6 dBc/Hz at ss_cold against -140                       |
-| backoff_rules         | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned |
-| x_spread              | the settled all-on amplitude spreads 2.6 times over the corners          |
-| supply_package        | the supply impedance that the core stands at 622 MHz is not simulated    |
-| vgate_sink fault      | the planted weak vgate sink is not caught                                |
-| model, logic, flow    | the envelope model, the logic testbench and its flow are not built       |
-| datasheet             | not written yet                                                          |
+| Item                 | State                                                                           |
+|----------------------|---------------------------------------------------------------------------------|
+| core_current_backoff | stretch row, 4.21 mA at tt against 4 mA                                         |
+| phase_noise          | stretch row, -126.6 dBc/Hz at ss_cold against -140                              |
+| backoff_rules        | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned        |
+| x_spread             | the settled all-on amplitude spreads 2.6 times over the corners                 |
+| corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
+| supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
+| vgate_sink fault     | the planted weak vgate sink is not caught                                       |
+| model, logic, flow   | the envelope model, the logic testbench and its flow are not built              |
+| datasheet            | not written yet                                                                 |
 
 Three faults are planted as patches in tests/faults and applied by signoff
 to a copy of the project. The first file lines of each patch say that it is
 a deliberate test bug.
 
-| Patch                | Fault                                              | Caught by             |
-|----------------------|----------------------------------------------------|-----------------------|
-| pbias_reference      | pbias reference sink 10 times too wide             | supply_current at tt  |
-| vgate_sink           | varactor gate sink a quarter of its width          | not caught (listed)   |
-| segment_switch_node  | segment n-leg resistors drawn to the p-leg switch  | lvs of the drawn core |
+| Patch               | Fault                                             | Caught by             |
+|---------------------|---------------------------------------------------|-----------------------|
+| pbias_reference     | pbias reference sink 10 times too wide            | supply_current at tt  |
+| vgate_sink          | varactor gate sink a quarter of its width         | not caught (listed)   |
+| segment_switch_node | segment n-leg resistors drawn to the p-leg switch | lvs of the drawn core |
 
 Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
@@ -159,17 +160,17 @@ holds and writes doc/crossings.md.
 The project needs the tools below. Each is used where it is installed and
 none is copied into the repository.
 
-| Tool                   | Use                                                         |
-|------------------------|-------------------------------------------------------------|
-| signoff                | sign-off of every row, the lock and the planted faults      |
-| ngspice 45             | every bench, with d_cosim for the logic in the system run   |
-| Icarus Verilog 13      | the back-off logic, compiled to vvp for d_cosim             |
-| Magic 8.3              | the drawn core (layout/core.tcl) and its extraction         |
-| Netgen and KLayout     | LVS and the KLayout DRC deck, as signoff runs them          |
-| tclsh 8.6 and tcltest  | bench commands, measurements, scripts and their tests       |
-| SKY130 PDK             | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)     |
-| make                   | the build and test targets                                  |
-| GNU time               | the wall and CPU time of each signoff run in CI             |
+| Tool                  | Use                                                       |
+|-----------------------|-----------------------------------------------------------|
+| signoff               | sign-off of every row, the lock and the planted faults    |
+| ngspice 45            | every bench, with d_cosim for the logic in the system run |
+| Icarus Verilog 13     | the back-off logic, compiled to vvp for d_cosim           |
+| Magic 8.3             | the drawn core (layout/core.tcl) and its extraction       |
+| Netgen and KLayout    | LVS and the KLayout DRC deck, as signoff runs them        |
+| tclsh 8.6 and tcltest | bench commands, measurements, scripts and their tests     |
+| SKY130 PDK            | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)   |
+| make                  | the build and test targets                                |
+| GNU time              | the wall and CPU time of each signoff run in CI           |
 
 signoff is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -191,48 +192,48 @@ and supply_package in signoff/pending keeps it open.
 Two commands set up and test the project from a clean clone.
 
 ```
-apt-get install -y make tcl
+apt-get install -y make tcl time
 make test
 ```
 
 `make test` runs .ci/run. It installs the Debian packages that it uses,
-checks that ngspice, Icarus, tclsh, signoff and the PDK are installed,
-builds the logic, runs the tests of the Tcl measurements and prints their
-count, then runs `signoff run` on every configuration in signoff/ and prints
-signoff/pending. `make sim` runs the whole circuit at tt and prints the
-back-off steps and the amplitude hold.
+checks that ngspice, Icarus, Magic, Netgen, KLayout, tclsh, signoff and the
+PDK are installed, builds the logic, draws the core and extracts it, runs
+the tests of the Tcl measurements and prints their count, then runs
+`signoff run` on every configuration in signoff/, prints the wall and CPU
+time of each, and prints signoff/pending. The last line of each signoff run
+is its verdict, and only SIGNOFF PASS is signed off. The other targets are
+listed below.
 
-The run times of each bench at tt are given in the table below. They were
-read from the file times of the full signoff run of 2026-12-25, in which
-every core was busy.
+| Target         | Does                                                            |
+|----------------|-----------------------------------------------------------------|
+| make sim       | whole circuit at tt, printing back-off steps and amplitude hold |
+| make layout    | draws the core in Magic into build/layout                       |
+| make extracted | extracts the core and merges its parallel fingers               |
+| make picture   | writes doc/core_layout.png from the drawn core                  |
+| make crossings | the crossings of the ranges, outside CI, into doc/crossings.md  |
 
-| Bench     | Rows                                          | Time at tt |
-|-----------|-----------------------------------------------|------------|
-| backoff   | neg_re, neg_re_mismatch, core_current_backoff | 8.8 min    |
-| kick      | no_parasitic_osc                              | 12.1 min   |
-| pushing   | pushing                                       | 4.6 min    |
-| tuning    | tuning                                        | 8.5 min    |
-| current   | supply_current                                | 3.0 min    |
-| noise     | phase_noise                                   | 3.1 min    |
-| stability | stability                                     | 6.2 min    |
-| startup   | startup                                       | 3.1 min    |
-| system    | function_tt, function                         | 93 min     |
+The run time of each bench is given in the table below, read from the file
+times of the CI run of RUN_DATE on commit RUN_COMMIT, in which every core
+was busy. The time is that of one corner, and the total counts every corner
+and sample.
 
-The whole signoff run took 2 hours 20 minutes, most of it in the system
-bench (failure note on the system run time).
+BENCH_TABLE
+
+CI_TOTALS
 
 ## 8 Repository layout
 
 The repository is laid out as follows.
 
-| Path              | Contents                                                        |
-|-------------------|-----------------------------------------------------------------|
-| netlist/          | one SPICE subcircuit a block, and the parents core and top cell |
-| layout/           | Magic script of the drawn core, finger merge and PNG writer     |
-| rtl/              | back-off logic in SystemVerilog                                 |
-| benches/          | ngspice decks and Tcl bench commands, one a row                 |
-| benches/lib/      | resonator fixture, deck writers and measurements                |
-| benches/tests/    | tcltest tests of the measurements                               |
-| signoff/          | configurations, the locked limits and the pending list          |
-| tests/faults/     | planted circuit and layout faults as patches                    |
-| doc/              | design review table, failure notes, crossings and core picture  |
+| Path           | Contents                                                        |
+|----------------|-----------------------------------------------------------------|
+| netlist/       | one SPICE subcircuit a block, and the parents core and top cell |
+| layout/        | Magic script of the drawn core, finger merge and PNG writer     |
+| rtl/           | back-off logic in SystemVerilog                                 |
+| benches/       | ngspice decks and Tcl bench commands, one a row                 |
+| benches/lib/   | resonator fixture, deck writers and measurements                |
+| benches/tests/ | tcltest tests of the measurements                               |
+| signoff/       | configurations, the locked limits and the pending list          |
+| tests/faults/  | planted circuit and layout faults as patches                    |
+| doc/           | design review table, failure notes, crossings and core picture  |
