@@ -249,7 +249,10 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        folder, STEP_WAIT from the envelope time constant, a 40 ps step after
        a comparison with 10 ps on the extracted core, and the finger-merged
        extraction of the core (failure note on the system run time).
-     - FIGURE_R17
+     - The CI run of 2026-12-25 took 24.3 minutes on 8 cores, and its
+       signoff runs 167 CPU minutes in all; the run times are in the
+       README. Alone on an idle machine the whole circuit at tt took 12.0
+       minutes against under 10, listed as ci_time.
    * - R18
      - vgate rose from 0.29 V to 0.37 V over a 16 us run at tt, because the
        RF at the varactor gates is rectified onto it.

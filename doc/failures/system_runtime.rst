@@ -92,6 +92,18 @@ its step and whether the amplitude holds above 0.7 of its start, and a
 budget anyway. The describing-function benches, which give neg_re, keep
 their own steps.
 
+Result
+------
+
+In the CI run of 2026-12-25 (commit 465b5b6, extracted core, every core
+busy) the system bench took 12.1 minutes at tt and 17.0 minutes at
+ss_cold, whose envelope time constant is 7.5 us, and the whole .ci/run
+took 24.3 minutes and 167 CPU minutes. Alone on an idle machine the run at
+tt took 719 s (653 s of analysis for 590,288 points), so a point costs
+about 1.1 ms whether or not the machine is busy. The aim of under 10
+minutes for one corner alone is not met. The logic co-simulation and the
+detector, about 0.3 ms a point together, are what is left to cut.
+
 Earlier comparison
 ------------------
 

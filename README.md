@@ -133,6 +133,7 @@ prints it after the signoff run. In short, the items below are open.
 | phase_noise          | stretch row, -126.6 dBc/Hz at ss_cold against -140                              |
 | backoff_rules        | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned        |
 | x_spread             | the settled all-on amplitude spreads 2.6 times over the corners                 |
+| ci_time              | the whole circuit at tt takes 12.0 minutes alone against under 10               |
 | corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
@@ -214,13 +215,32 @@ listed below.
 | make crossings | the crossings of the ranges, outside CI, into doc/crossings.md  |
 
 The run time of each bench is given in the table below, read from the file
-times of the CI run of RUN_DATE on commit RUN_COMMIT, in which every core
-was busy. The time is that of one corner, and the total counts every corner
-and sample.
+times of the CI run of 2026-12-25 on commit 465b5b6, whose circuits and
+benches are those of this commit, with every core busy. The time is that of
+one corner, and the total counts every corner and sample.
 
-BENCH_TABLE
+| Bench     | Rows                                                                 | Time at tt | Runs | Total    |
+|-----------|----------------------------------------------------------------------|------------|------|----------|
+| system    | function_tt, function                                                | 12.1 min   | 5    | 66.6 min |
+| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 1.8 min    | 17   | 21.5 min |
+| kick      | no_parasitic_osc                                                     | 5.0 min    | 5    | 25.8 min |
+| stability | stability                                                            | 3.6 min    | 5    | 17.8 min |
+| tuning    | tuning                                                               | 2.8 min    | 5    | 13.4 min |
+| pushing   | pushing                                                              | 2.6 min    | 5    | 10.5 min |
+| noise     | phase_noise                                                          | 1.8 min    | 5    | 7.8 min  |
+| startup   | startup                                                              | 0.8 min    | 5    | 4.5 min  |
+| current   | supply_current                                                       | 0.8 min    | 1    | 0.8 min  |
 
-CI_TOTALS
+The signoff run of signoff/morrow_pierce.toml took 23.7 minutes of wall
+time and 166 minutes of CPU time (user and system, as GNU time counts them
+for signoff and every run that it starts), the planted faults included, and
+that of signoff/core.toml took 22 s. The whole .ci/run took 24.3 minutes on
+the 8 cores of this machine. The longest single run is the whole circuit at
+ss_cold (17.0 minutes, 29.2 us of circuit time), since ss_cold holds all 8
+segments and its envelope time constant is the longest (7.5 us).
+Alone on an otherwise idle machine the whole circuit at tt took 12.0
+minutes (719 s, 590,000 time points at 1.1 ms), against the aim of under
+10 minutes, which stays open as ci_time in signoff/pending.
 
 ## 8 Repository layout
 
