@@ -69,12 +69,13 @@ rows at each corner, with the limit and whether it is met. Every figure
 comes from `signoff sim signoff/morrow_pierce.toml BENCH --corner C
 --samples 0 -j 1`, one bench at one corner a run, on 2026-12-25, with the
 core taken from its merged extraction and the other blocks from their
-schematics. The CI run of section 7 judges the same rows. The corners are
-tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -30 C), ff_hot
-(1.98 V, 85 C) and ff_cold (1.98 V, -30 C), with high resistor and
-capacitor values at the slow corners and low ones at the fast corners. A
-dash marks a corner that the row does not judge, and "not built" a row
-whose bench waits for a part that is not built yet.
+schematics. The CI run of section 7 judged the same rows and gave the same
+worst figures. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,
+-30 C), with high resistor and capacitor values at the slow corners and
+low ones at the fast corners. A dash marks a corner that the row does not
+judge, and "not built" a row whose bench waits for a part that is not
+built yet.
 
 | Row                        | Limit                 | tt            | ss_hot    | ss_cold   | ff_hot    | ff_cold   | Met  |
 |----------------------------|-----------------------|---------------|-----------|-----------|-----------|-----------|------|
