@@ -306,3 +306,16 @@ either must be checked against the ff_cold gain margin:
 - Cut the MIM load by the 0.66 pF a node that the larger bank added. With
   this bias the AC deck then gives 78.4 ohm at ss_hot and 118.5 ohm at
   ss_cold with 8 segments, and 63.0 ohm and 95.7 ohm with 7.
+
+Outcome
+-------
+
+The MIM load was cut by 0.66 pF a node with the gain chain reworked for the
+drawn core (failure note on the extracted core's negative resistance). The
+kick misses above were those of the 20 kohm stage-3 self-bias resistor
+(failure note on the stage-3 self-bias ringing). With this bias and the
+extracted core the backoff bench gives 73.8 ohm at ss_hot and, at 85 C
+with the count reached cold, 73.8 ohm (ss) and 80.5 ohm (ff), so the
+specification's rows and hot_hold are met. The architecture's 80 ohm and
+70 ohm rules at the count below the stop are still missed at ss_hot
+(54.9 ohm) and listed as backoff_rules.
