@@ -81,3 +81,13 @@ varactor raises the loop gain about 5 dB from vtune = 0.9 V to 0 V (1.5 dB at
 ss_cold), so that case sets how much gain the chain may have. The -Re(Zc)
 left at the hot corners is in the failure note on hot-corner negative
 resistance.
+
+Outcome
+-------
+
+On the extracted core, with the gain chain reworked for the drawn
+parasitics, the stability bench gives 7.31 dB (tt), 8.36 dB (ss_hot),
+6.91 dB (ss_cold), 8.19 dB (ff_hot) and 7.64 dB (ff_cold), one
+``signoff sim`` run a corner. At the crossings of the ranges, ss at 1.98 V
+and -30 C gives 5.92 dB and ff devices with high resistors and capacitors
+at -30 C give 5.83 dB, listed as corner_crossings.
