@@ -9,8 +9,8 @@ xm1n n1 xin s1n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 + ad=4.35 as=5.8 pd=37.2 ps=44.6
 * 100 ohm source resistor, bypassed below; l of 0.51 is the shortest body that DRC allows
 xr1n s1n vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-* The 2 pF source bypass puts a zero near 0.8 GHz. Its lead near the loop
-* crossing gives about 3 dB of gain margin, and since its RC tracks the
+* The 2 pF source bypass puts a zero near 0.8 GHz. Its phase advance near
+* the loop crossing gives about 3 dB of gain margin, and since its RC tracks the
 * stage-2 phase pole over process it also narrows the spread of theta.
 xc1s0 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc1s1 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

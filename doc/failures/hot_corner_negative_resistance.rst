@@ -160,7 +160,7 @@ over ss_hot.
      - 29 and 35 ohm
      - 1.54 and 1.48
      - not kept
-   * - lead in stage 1, 900 uA in stage 2 with L of 0.2 um, 270 uA segments
+   * - source bypass zero in stage 1, 900 uA in stage 2 with L of 0.2 um, 270 uA segments
        (backoff)
      - 75.8 ohm
      - 56.9 ohm
@@ -188,7 +188,7 @@ over ss_hot.
        ff_cold and 74.0 ohm at the count below the stop at ss_cold
 
 Degeneration lowered the loop gain at both ends of the range and left the
-ratio where it was. The attempt with the lead in stage 1 was measured
+ratio where it was. The attempt with the stage-1 source bypass zero was measured
 before the bank grew. With the current bank and the fixed stage bias the
 same chain gives 52.7 ohm and 40.4 ohm.
 

@@ -65,8 +65,9 @@ Fix
 
 The phase resistor now loads stage 2 into the decoupled node m2, and stage 2
 self-biases from m2 to n1 through 20 kohm, so n1 sees no inductive load.
-Stage 1 has a 1 kohm load, and its source bypass puts a zero near 0.8 GHz. The lead near the crossing
-gave about 3 dB of margin in the AC deck. Stage 2 drives its nfet only,
+Stage 1 has a 1 kohm load, and its source bypass puts a zero near 0.8 GHz.
+The phase advance near the crossing gave about 3 dB of margin in the AC
+deck. Stage 2 drives its nfet only,
 because the AC-coupled pfet gate was most of the load on n1, and its nfet is
 0.2 um long, because the output resistance of a 0.15 um device set the stage-2
 pole and spread theta over the process corners. The segments were cut to

@@ -107,7 +107,9 @@ all 8. hot_hold is -Re(Zc) at 85 C with the count that the part reached at
 -30 C, since the count is held until reset. The phase noise is a Leeson
 estimate from a small-signal noise analysis, not a periodic noise analysis.
 
-The drawn core is judged alone by signoff/core.toml, on its own rows.
+The drawn core is judged alone by signoff/core.toml, on its own rows. The
+figures below come from `signoff run signoff/core.toml` in the CI run of
+2026-12-25 on commit 465b5b6 (extracted layout).
 
 | Row                    | Limit          | Figure (CI run) | Met |
 |------------------------|----------------|-----------------|-----|
@@ -126,7 +128,9 @@ channels above the stacked MIM arrays of the varactor banks.
 
 signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
-prints it after the signoff run. In short, the items below are open.
+prints it after the signoff run. In short, the items below are open. Their
+figures come from the runs named in section 3, from `make crossings`
+(doc/crossings.md) and, for ci_time, from the runs named in section 7.
 
 | Item                 | State                                                                           |
 |----------------------|---------------------------------------------------------------------------------|
@@ -239,9 +243,11 @@ that of signoff/core.toml took 22 s. The whole .ci/run took 24.3 minutes on
 the 8 cores of this machine. The longest single run is the whole circuit at
 ss_cold (17.0 minutes, 29.2 us of circuit time), since ss_cold holds all 8
 segments and its envelope time constant is the longest (7.5 us).
-Alone on an otherwise idle machine the whole circuit at tt took 12.0
-minutes (719 s, 590,000 time points at 1.1 ms), against the aim of under
-10 minutes, which stays open as ci_time in signoff/pending.
+Alone on an otherwise idle machine (`signoff sim signoff/morrow_pierce.toml
+system --corner tt --samples 0 -j 1`, extracted core, 2026-12-25) the
+whole circuit at tt took 12.0 minutes (719 s, 590,000 time points at
+1.1 ms), against the aim of under 10 minutes, which stays open as ci_time
+in signoff/pending.
 
 ## 8 Repository layout
 
