@@ -31,9 +31,12 @@ vdd   vdd   0 {vdd}
 vddck vddck 0 {vdd}
 vclk  clk   0 0
 
-*==== sustaining loop =========================================================
+*---- oscillator, both loops opened --------------------------------------------
+* One instance serves both loops. Each injection is closed through zero-volt
+* sources while the other loop is measured; a second copy of the extracted
+* core doubled the time of every AC run.
 xdut vdd vddck 0 xin xout vtune trim2 trim1 trim0 iref seg7 seg6 seg5 seg4
-+ seg3 seg2 seg1 seg0 clk amp_hi ck_out saw_oscillator
++ seg3 seg2 seg1 seg0 clk amp_hi ck_out pcore pbias saw_oscillator_pbias
 xiref  vdd       iref  iref_source
 vtune  vtune_src 0     {tune}
 rtune  vtune_src vtune 1k
@@ -53,6 +56,7 @@ xtrim2 trim2 0 logic_level level={floor(code/4) % 2 ? vdd : 0}
 xckload ck_out 0 0 vddck vddck ckl sky130_fd_sc_hd__inv_4
 cckwire ck_out 0 50f
 
+*---- sustaining loop -----------------------------------------------------------
 * package and the resonator without its motional arm
 * The loop is opened between Co and the board side of the xin package. That
 * wire carries the sustaining loop alone and no DC current, so the local
@@ -64,34 +68,11 @@ vreturn bres  bjoin 0
 vinject bjoin bxin  dc 0 ac {inject_v}
 iinject 0     bjoin dc 0 ac {inject_i}
 
-*==== pbias loop, count 8, code 4 =============================================
+*---- pbias loop ------------------------------------------------------------------
 * The break lies between the bias block and the stage bias resistors.
-xpb vdd vddck 0 pxin pxout pvtune ptrim2 ptrim1 ptrim0 piref pseg7 pseg6 pseg5
-+ pseg4 pseg3 pseg2 pseg1 pseg0 clk pamp_hi pck_out pcore pbias saw_oscillator_pbias
-xpiref  vdd        piref  iref_source
-vptune  pvtune_src 0      0.9
-rptune  pvtune_src pvtune 1k
-xpseg0  pseg0  0 logic_level level={vdd}
-xpseg1  pseg1  0 logic_level level={vdd}
-xpseg2  pseg2  0 logic_level level={vdd}
-xpseg3  pseg3  0 logic_level level={vdd}
-xpseg4  pseg4  0 logic_level level={vdd}
-xpseg5  pseg5  0 logic_level level={vdd}
-xpseg6  pseg6  0 logic_level level={vdd}
-xpseg7  pseg7  0 logic_level level={vdd}
-xptrim0 ptrim0 0 logic_level level=0
-xptrim1 ptrim1 0 logic_level level=0
-xptrim2 ptrim2 0 logic_level level={vdd}
-
-xpckload pck_out 0 0 vddck vddck pckl sky130_fd_sc_hd__inv_4
-cpckwire pck_out 0 50f
-
-xppin_a  pxin  pbxin  0 pin_package
-xppin_b  pxout pbxout 0 pin_package
-xpres    pbxin pbxout saw_static
-vpreturn pbias pjoin  0
-vpinject pjoin pcore  dc 0 ac {pbias_v}
-ipinject 0     pjoin  dc 0 ac {pbias_i}
+vpreturn pbias pjoin 0
+vpinject pjoin pcore dc 0 ac {pbias_v}
+ipinject 0     pjoin dc 0 ac {pbias_i}
 
 .control
 set wr_singlescale
@@ -130,7 +111,9 @@ foreach t 0 0.9 $&supply
 end
 alterparam tune=0.9
 
-* pbias loop, from below the 12 pF pole
+* pbias loop at count 8 and code 4, from below the 12 pF pole
+alterparam count=8
+alterparam code=4
 alterparam inject_i=0
 alterparam pbias_v=1
 reset
