@@ -6,7 +6,7 @@ JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
 
-.PHONY: all rtl layout extracted picture sim crossings measure check signoff test clean
+.PHONY: all rtl model layout extracted picture sim crossings measure check signoff test clean
 
 all: rtl
 
@@ -20,6 +20,13 @@ $(VVP): rtl/backoff.sv
 $(PARAMETERS): rtl/backoff.sv benches/lib/logic_parameters.tcl benches/lib/system.tcl
 	@mkdir -p $(dir $@)
 	tclsh benches/lib/logic_parameters.tcl $< $@
+
+#---- envelope model ---------------------------------------------------------------
+model: build/model/saw_envelope.osdi
+
+build/model/saw_envelope.osdi: model/saw_envelope.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 #---- drawn core ------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -96,7 +103,7 @@ measure:
 	tclsh benches/tests/all.tcl
 
 #---- the test command: measurements, then signoff on every configuration -------
-check: rtl layout extracted measure signoff
+check: rtl model layout extracted measure signoff
 
 signoff:
 	@status=0; \

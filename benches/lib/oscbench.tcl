@@ -139,21 +139,30 @@ proc oscbench::run {name text} {
 
 #---- describing-function run ----------------------------------------------------
 # The motional arm is replaced by a 622.31 MHz current across the resonator
-# terminals, stepped through amps (A peak), dwell seconds each. Zc is the
-# fundamental of the terminal voltage over the last cycles of each step.
+# terminals, stepped through amps (A peak), dwell seconds each (one value, or
+# one for each amplitude). Zc is the fundamental of the terminal voltage over
+# the last cycles of each step, and held the mean of the detector's hold
+# node over its replica there, which sets amp_hi once it is positive.
 # KLU is about 8% faster than Sparse here and agrees within 0.2%.
 proc oscbench::df {name count code args} {
     variable f0
     set opt [dict merge {vtune 0.9 supply {vdd} dwell 0.25e-6 cycles 16
         amps {1.5e-3 2.5e-3 3.5e-3 4.5e-3 6e-3 8e-3 10.5e-3}} $args]
-    set amps  [dict get $opt amps]
-    set dwell [dict get $opt dwell]
+    set amps   [dict get $opt amps]
+    set dwells [dict get $opt dwell]
+    if {[llength $dwells] == 1} {
+        set dwells [lrepeat [llength $amps] $dwells]
+    } elseif {[llength $dwells] != [llength $amps]} {
+        error "df: [llength $dwells] dwell times for [llength $amps] amplitudes"
+    }
     set pwl {0 0}
     set t 0.0
-    foreach a $amps {
+    set ends {}
+    foreach a $amps dwell $dwells {
         lappend pwl [format %.6e [expr {$t + 1e-9}]] $a
         set t [expr {$t + $dwell}]
         lappend pwl [format %.6e $t] $a
+        lappend ends $t
     }
     set out [file join [cfg DIR] $name.txt]
     set g3n v([net xgain.g3n])
@@ -168,10 +177,12 @@ proc oscbench::df {name count code args} {
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "save v(bxin) v(bxout) v(xin) $g3n i(vdd) v(amp)" \
+        "save v(bxin) v(bxout) v(xin) $g3n i(vdd) v(amp)\
+            v(xdut.xdet.hold_signal) v(xdut.xdet.hold_replica)" \
         "tran 40p [format %.6e $t] 0 40p" \
         "let ivdd = -i(vdd)" \
-        "wrdata $out v(bxin) v(bxout) v(xin) $g3n ivdd" \
+        "let held = v(xdut.xdet.hold_signal) - v(xdut.xdet.hold_replica)" \
+        "wrdata $out v(bxin) v(bxout) v(xin) $g3n ivdd held" \
         ".endc" ".end"] \n]
     run $name $text
     set data [measure::read_wrdata $out]
@@ -180,11 +191,8 @@ proc oscbench::df {name count code args} {
     set vout [dict get $data v(bxout)]
     set vterm {}
     foreach a $vin b $vout { lappend vterm [expr {$a - $b}] }
-    set result [dict create amps $amps negre {} x {} theta {} idd {}]
-    set k 0
-    foreach a $amps {
-        incr k
-        set t1 [expr {$k * $dwell}]
+    set result [dict create amps $amps negre {} x {} theta {} idd {} held {}]
+    foreach a $amps t1 $ends {
         set t0 [expr {$t1 - [dict get $opt cycles] / $f0}]
         set v [measure::fundamental $time $vterm $f0 $t0 $t1]
         # i = a sin(wt) is the phasor -j a
@@ -196,6 +204,7 @@ proc oscbench::df {name count code args} {
         dict lappend result x [lindex $z 1]
         dict lappend result theta [expr {-[measure::carg $g] / acos(-1)}]
         dict lappend result idd [mean_between $time [dict get $data ivdd] $t0 $t1]
+        dict lappend result held [mean_between $time [dict get $data held] $t0 $t1]
     }
     return $result
 }
