@@ -5,17 +5,23 @@ SIGNOFF_CONFIG := signoff/morrow_pierce.toml
 JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
+TESTBENCHES    := build/rtl/backoff_reset_tb.vvp build/rtl/backoff_check.vvp
 
 .PHONY: all rtl model layout extracted picture sim crossings measure check signoff test clean
 
 all: rtl
 
 #---- logic for the co-simulated benches ---------------------------------------
-rtl: $(VVP) $(PARAMETERS)
+rtl: $(VVP) $(PARAMETERS) $(TESTBENCHES)
 
 $(VVP): rtl/backoff.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# testbenches of the logic bench
+$(TESTBENCHES): build/rtl/%.vvp: rtl/%.sv rtl/backoff.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
 
 $(PARAMETERS): rtl/backoff.sv benches/lib/logic_parameters.tcl benches/lib/system.tcl
 	@mkdir -p $(dir $@)
