@@ -108,7 +108,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - amp_hi sampled on the rising edge that starts the next comparison.
      - m
      - The logic samples on the falling edge.
-     - system. The logic testbench waits for the logic bench.
+     - system, and logic for decisions on an amp_hi that changes on the
+       falling edge.
    * - m2
      - The shared pbias node forms a loop through the stage bias resistors.
      - m
@@ -157,7 +158,7 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - A late clock at power-up leaves the segments undefined.
      - m
      - Asynchronous reset.
-     - The logic reset test waits for the logic bench.
+     - logic (the reset test, with a clock that starts late).
    * - m10
      - Core current after back-off with the old threshold is at least
        4.4 mA.
@@ -294,7 +295,7 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - m
      - Two flops for each, on the falling clock edge. Reset is asserted at
        once and released through them.
-     - system (the RTL co-simulated). The logic testbench is not built yet.
+     - system (the RTL co-simulated) and logic.
    * - m17
      - Stale size comments in bias.spice and varactor.spice.
      - m

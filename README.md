@@ -16,7 +16,7 @@ current and the resonator drive level.
 The core (the gain chain, its trim and both varactor banks) is drawn in
 Magic, and every row of the specification is judged with the core taken
 from its extracted layout and the other blocks from their schematics. The
-envelope model, the logic testbench and the logic flow are not built yet.
+rows of the envelope model and of the logic flow are still open.
 
 ## 1 Block diagram
 
@@ -95,8 +95,8 @@ built yet.
 | phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7    | -126.6    | -134.8    | -132.5    | no   |
 | startup_model (us)         | at most 100           | not built     | not built | not built | not built | not built | open |
 | model_agreement (%)        | at most 15            | not built     | not built | not built | not built | not built | open |
-| logic_bench (failures)     | 0                     | not built     | -         | -         | -         | -         | open |
-| logic_reset (unknown bits) | 0                     | not built     | -         | -         | -         | -         | open |
+| logic_bench (failures)     | 0                     | 0             | -         | -         | -         | -         | yes  |
+| logic_reset (unknown bits) | 0                     | 0             | -         | -         | -         | -         | yes  |
 | flow_violations            | 0                     | not built     | -         | -         | -         | -         | open |
 | flow_slack (ns)            | at least 0            | not built     | -         | -         | -         | -         | open |
 
@@ -142,10 +142,10 @@ figures come from the runs named in section 3, from `make crossings`
 | corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
-| model, logic, flow   | the envelope model, the logic testbench and its flow are not built              |
+| model, flow          | the rows of the envelope model and of the logic flow are open                   |
 | datasheet            | not written yet                                                                 |
 
-Three faults are planted as patches in tests/faults and applied by signoff
+Four faults are planted as patches in tests/faults and applied by signoff
 to a copy of the project. The first file lines of each patch say that it is
 a deliberate test bug.
 
@@ -154,6 +154,7 @@ a deliberate test bug.
 | pbias_reference     | pbias reference sink 10 times too wide            | supply_current at tt  |
 | vgate_sink          | varactor gate sink a quarter of its width         | not caught (listed)   |
 | segment_switch_node | segment n-leg resistors drawn to the p-leg switch | lvs of the drawn core |
+| backoff_floor       | step decision tests the segment below the floor   | logic_bench           |
 
 Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
@@ -169,8 +170,8 @@ none is copied into the repository.
 | Tool                  | Use                                                       |
 |-----------------------|-----------------------------------------------------------|
 | signoff               | sign-off of every row, the lock and the planted faults    |
-| ngspice 45            | every bench, with d_cosim for the logic in the system run |
-| Icarus Verilog 13     | the back-off logic, compiled to vvp for d_cosim           |
+| ngspice 45            | every bench, with d_cosim for the logic                   |
+| Icarus Verilog 13     | the back-off logic and its testbenches, compiled to vvp   |
 | Magic 8.3             | the drawn core (layout/core.tcl) and its extraction       |
 | Netgen and KLayout    | LVS and the KLayout DRC deck, as signoff runs them        |
 | tclsh 8.6 and tcltest | bench commands, measurements, scripts and their tests     |
@@ -249,6 +250,11 @@ whole circuit at tt took 12.0 minutes (719 s, 590,000 time points at
 1.1 ms), against the aim of under 10 minutes, which stays open as ci_time
 in signoff/pending.
 
+The logic bench came after that CI run. Alone at tt (`signoff sim
+signoff/morrow_pierce.toml logic --corner tt --samples 0 -j 1`) it took
+8.5 s of wall time and 7.4 s of CPU time, and it runs once, since no corner
+bears on the logic.
+
 ## 8 Repository layout
 
 The repository is laid out as follows.
@@ -257,10 +263,10 @@ The repository is laid out as follows.
 |----------------|-----------------------------------------------------------------|
 | netlist/       | one SPICE subcircuit a block, and the parents core and top cell |
 | layout/        | Magic script of the drawn core, finger merge and PNG writer     |
-| rtl/           | back-off logic in SystemVerilog                                 |
+| rtl/           | back-off logic in SystemVerilog and its testbenches             |
 | benches/       | ngspice decks and Tcl bench commands, one a row                 |
 | benches/lib/   | resonator fixture, deck writers and measurements                |
 | benches/tests/ | tcltest tests of the measurements                               |
 | signoff/       | configurations, the locked limits and the pending list          |
-| tests/faults/  | planted circuit and layout faults as patches                    |
+| tests/faults/  | planted circuit, layout and logic faults as patches             |
 | doc/           | design review table, failure notes, crossings and core picture  |
