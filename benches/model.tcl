@@ -8,6 +8,12 @@ set code    4
 set enable  1e-6
 set run     150e-6
 
+# vtune sits at mid-range unless a record sets it (signoff sim --at vtune=0)
+set vtune   0.9
+if {[info exists ::env(SIGNOFF_VTUNE)] && $::env(SIGNOFF_VTUNE) ne ""} {
+    set vtune $::env(SIGNOFF_VTUNE)
+}
+
 # Table grid of the model. The first step is short, because the circuit
 # starts there from its operating point and a small drive moves no bias.
 set amps    {0.1e-3 1e-3 2.5e-3 4e-3 5.5e-3 8e-3}
@@ -29,7 +35,7 @@ proc model_card {file tables} {
 }
 
 #---- model deck ----------------------------------------------------------------
-proc model_deck {card cosim} {
+proc model_deck {card cosim started} {
     global enable run growth
     set vdd  [oscbench::cfg VDD]
     set on   [format %.6e $enable]
@@ -71,12 +77,15 @@ proc model_deck {card cosim} {
         "meas tran final find v(amp) at=$stop" \
         "meas tran before find v(amp) at=[format %.6e [expr {$enable + $run - 10e-6}]]" \
         "meas tran count_end find v(count) at=$stop" \
-        "let relative = v(amp) / final" \
-        "meas tran t90 when relative=0.9 rise=last" \
         "echo \"model_result final \$&final\"" \
         "echo \"model_result before \$&before\"" \
         "echo \"model_result count_end \$&count_end\"" \
-        "echo \"model_result t90 \$&t90\""
+        "* An amplitude that never rises has no 90% crossing to find." \
+        "if final > [format %.6e $started]" \
+        "  let relative = v(amp) / final" \
+        "  meas tran t90 when relative=0.9 rise=last" \
+        "  echo \"model_result t90 \$&t90\"" \
+        "end"
     foreach count {8 7} {
         lappend lines \
             "let log$count = ln(v(amp$count))" \
@@ -130,13 +139,14 @@ if {[catch {
     }
 
     # transistor runs of each count
+    oscbench::figure vtune_v [measure::Number model vtune $vtune]
     set tables [dict create]
     set k 0
     foreach a $amps {
         dict set tables a[incr k] $a
     }
     foreach count {8 7} {
-        set df [oscbench::df df_$count $count $code amps $amps dwell $dwells]
+        set df [oscbench::df df_$count $count $code amps $amps dwell $dwells vtune $vtune]
         set k 0
         foreach negre [dict get $df negre] x [dict get $df x] held [dict get $df held] {
             incr k
@@ -144,7 +154,7 @@ if {[catch {
             dict set tables x${count}_$k $x
             dict set tables d${count}_$k $held
         }
-        set zc [oscbench::small_signal ac_$count $count $code]
+        set zc [oscbench::small_signal ac_$count $count $code vtune $vtune]
         dict set ac $count [expr {-[lindex $zc 0]}]
     }
     set fh [open [file join $dir model_tables.txt] w]
@@ -161,7 +171,9 @@ if {[catch {
     close $fh
     set card [file join $dir model_card.spice]
     model_card $card $tables
-    set out [oscbench::run model_run [model_deck $card $cosim]]
+    set thermal [expr {1e3 * sqrt(1.380649e-23 * ($temp + 273.15) / $oscbench::ls)}]
+    set started [expr {100 * $thermal}]
+    set out [oscbench::run model_run [model_deck $card $cosim $started]]
 
     lassign [result $out final] final
     lassign [result $out before] before
@@ -169,9 +181,8 @@ if {[catch {
     if {$final eq "" || $before eq "" || $count_end eq ""} {
         error "the model run printed no final amplitude or count"
     }
-    set thermal [expr {1e3 * sqrt(1.380649e-23 * ($temp + 273.15) / $oscbench::ls)}]
     set t90 [result $out t90]
-    if {$final < 100 * $thermal} {
+    if {$final <= $started} {
         # No start: the amplitude decays from the thermal level, so t90 is
         # only known to exceed the run.
         puts stderr "model: no start-up within [expr {$run * 1e6}] us\
