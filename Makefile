@@ -6,7 +6,7 @@ JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
 
-.PHONY: all rtl model layout extracted picture sim crossings measure check signoff test clean
+.PHONY: all rtl model layout extracted picture sim crossings records plots measure check signoff test clean
 
 all: rtl
 
@@ -97,6 +97,46 @@ build/crossings/%.log: rtl extracted
 	-signoff sim $(CROSSING_CONFIG) $(lastword $(subst --, ,$*)) \
 	    --corner $(firstword $(subst --, ,$*)) --samples 0 -j 1 \
 	    --out build/crossings/$* > $@ 2>&1
+
+#---- long records from the model, outside CI ------------------------------------
+# The envelope model at every corner with vtune at 0 V, mid-range and the
+# supply, the small-signal tuning curve at every corner and the stability
+# run at ss_cold, which holds the smallest margin. make -j runs them side by
+# side. doc/records.md is written from their logs.
+RECORD_CONFIG  := benches/records.toml
+RECORD_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+rail_tt        := 1.8
+rail_ss_hot    := 1.62
+rail_ss_cold   := 1.62
+rail_ff_hot    := 1.98
+rail_ff_cold   := 1.98
+RECORD_RUNS    := $(foreach c,$(RECORD_CORNERS),model--$(c)--0 model--$(c)--0.9 \
+                      model--$(c)--$(rail_$(c)) tuning_curve--$(c)--0.9) stability--ss_cold--0.9
+RECORD_LOGS    := $(foreach r,$(RECORD_RUNS),build/records/$(r).log)
+
+records: doc/records.md
+
+doc/records.md: $(RECORD_LOGS) benches/records.tcl
+	git rev-parse --short HEAD > build/records/commit.txt
+	tclsh benches/records.tcl build/records $@
+
+# A failed run leaves its log, which records.tcl reports.
+build/records/%.log: $(VVP) build/model/saw_envelope.osdi build/extracted/core_merged.spice
+	@mkdir -p $(dir $@)
+	-bench=$(word 1,$(subst --, ,$*)); corner=$(word 2,$(subst --, ,$*)); \
+	vtune=$(word 3,$(subst --, ,$*)); \
+	signoff sim $(RECORD_CONFIG) $$bench --corner $$corner --at vtune=$$vtune \
+	    --samples 0 -j 1 --out build/records/$* > $@ 2>&1
+
+#---- datasheet plots, from the records --------------------------------------------
+# Needs gnuplot (Debian's gnuplot-nox). The PNGs in doc/ are generated here.
+PLOTS := doc/neg_re.png doc/tuning.png doc/loop_gain.png doc/startup.png
+
+plots: $(PLOTS)
+
+$(PLOTS): benches/plots.tcl doc/records.md
+	@command -v gnuplot >/dev/null || { echo "make plots: install gnuplot-nox"; exit 1; }
+	tclsh benches/plots.tcl build/records doc
 
 #---- tests of the Tcl measurements ----------------------------------------------
 measure:

@@ -1,0 +1,54 @@
+#------------------------------------------------------------------------------
+# records.tcl   figures and point lists from the logs of signoff sim
+#------------------------------------------------------------------------------
+namespace eval records {}
+
+proc records::Number {caller what value} {
+    if {![string is double -strict $value] || $value != $value
+            || abs($value) == Inf} {
+        return -code error "$caller: $what is not a finite number: \"$value\""
+    }
+    return $value
+}
+
+# Figures of the summary line that signoff sim prints for one run,
+# "BENCH CORNER: name=value, name=value", as a dict.
+proc records::summary {text bench corner} {
+    set lines [regexp -all -inline -line "^$bench $corner: (.*)\$" $text]
+    if {[llength $lines] != 2} {
+        return -code error "summary: [expr {[llength $lines] / 2}] summary lines\
+            of $bench at $corner, not 1"
+    }
+    set figures [dict create]
+    foreach pair [split [lindex $lines 1] ,] {
+        if {![regexp {^\s*([a-z][a-z0-9_]*)=(\S+)\s*$} $pair -> name value]} {
+            return -code error "summary: \"[string trim $pair]\" is not name=value"
+        }
+        dict set figures $name [Number summary $name $value]
+    }
+    return $figures
+}
+
+# Every line "TAG n1 n2 ..." of a log, as a list of number lists of equal
+# length.
+proc records::points {text tag} {
+    set points [list]
+    foreach line [split $text \n] {
+        if {[lindex [split [string trim $line]] 0] ne $tag} {
+            continue
+        }
+        set values [lrange [regexp -all -inline {\S+} $line] 1 end]
+        foreach value $values {
+            Number points "a value of $tag" $value
+        }
+        if {[llength $points] > 0 && [llength $values] != [llength [lindex $points 0]]} {
+            return -code error "points: a $tag line has [llength $values] values,\
+                the first [llength [lindex $points 0]]"
+        }
+        lappend points $values
+    }
+    if {[llength $points] == 0} {
+        return -code error "points: no $tag line"
+    }
+    return $points
+}
