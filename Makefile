@@ -6,7 +6,7 @@ JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
 
-.PHONY: all rtl layout extracted picture sim crossings measure check signoff test clean
+.PHONY: all rtl layout extracted picture sim crossings flow measure check signoff test clean
 
 all: rtl
 
@@ -90,6 +90,10 @@ build/crossings/%.log: rtl extracted
 	-signoff sim $(CROSSING_CONFIG) $(lastword $(subst --, ,$*)) \
 	    --corner $(firstword $(subst --, ,$*)) --samples 0 -j 1 \
 	    --out build/crossings/$* > $@ 2>&1
+
+#---- routed logic, outside signoff -------------------------------------------
+flow:
+	tclsh flow/flow.tcl
 
 #---- tests of the Tcl measurements ----------------------------------------------
 measure:
