@@ -12,7 +12,7 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/backoff.sv
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-#---- timing corners -------------------------------------------------------------
+#---- timing corners -----------------------------------------------------------
 # Slow is the kit's slowest view at the low supply edge, fast its fastest at
 # the high edge, so the flow repairs setup and hold at the corners that are
 # signed off.
