@@ -6,7 +6,7 @@ JOBS           ?= $(shell nproc)
 VVP            := build/rtl/backoff.vvp
 PARAMETERS     := build/rtl/backoff_parameters.spice
 
-.PHONY: all rtl model layout extracted picture sim crossings records plots measure check signoff test clean
+.PHONY: all rtl model layout extracted picture sim crossings records plots flow measure check signoff test clean
 
 all: rtl
 
@@ -137,6 +137,10 @@ plots: $(PLOTS)
 $(PLOTS): benches/plots.tcl doc/records.md
 	@command -v gnuplot >/dev/null || { echo "make plots: install gnuplot-nox"; exit 1; }
 	tclsh benches/plots.tcl build/records doc
+
+#---- routed logic, outside signoff -------------------------------------------
+flow:
+	tclsh flow/flow.tcl
 
 #---- tests of the Tcl measurements ----------------------------------------------
 measure:
