@@ -110,14 +110,13 @@ rail_ss_hot    := 1.62
 rail_ss_cold   := 1.62
 rail_ff_hot    := 1.98
 rail_ff_cold   := 1.98
-RECORD_RUNS    := $(foreach c,$(RECORD_CORNERS),model--$(c)--0 model--$(c)--0.9 \
+RECORD_RUNS    := $(foreach c,$(RECORD_CORNERS),model--$(c)--0.0 model--$(c)--0.9 \
                       model--$(c)--$(rail_$(c)) tuning_curve--$(c)--0.9) stability--ss_cold--0.9
 RECORD_LOGS    := $(foreach r,$(RECORD_RUNS),build/records/$(r).log)
 
 records: doc/records.md
 
 doc/records.md: $(RECORD_LOGS) benches/records.tcl
-	git rev-parse --short HEAD > build/records/commit.txt
 	tclsh benches/records.tcl build/records $@
 
 # A failed run leaves its log, which records.tcl reports.
@@ -125,8 +124,10 @@ build/records/%.log: $(VVP) build/model/saw_envelope.osdi build/extracted/core_m
 	@mkdir -p $(dir $@)
 	-bench=$(word 1,$(subst --, ,$*)); corner=$(word 2,$(subst --, ,$*)); \
 	vtune=$(word 3,$(subst --, ,$*)); \
-	signoff sim $(RECORD_CONFIG) $$bench --corner $$corner --at vtune=$$vtune \
-	    --samples 0 -j 1 --out build/records/$* > $@ 2>&1
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" > $@; \
+	at=""; [ $$bench = model ] && at="--at vtune=$$vtune"; \
+	signoff sim $(RECORD_CONFIG) $$bench --corner $$corner $$at \
+	    --samples 0 -j 1 --out build/records/$* >> $@ 2>&1
 
 #---- datasheet plots, from the records --------------------------------------------
 # Needs gnuplot (Debian's gnuplot-nox). The PNGs in doc/ are generated here.

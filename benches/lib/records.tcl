@@ -12,15 +12,20 @@ proc records::Number {caller what value} {
 }
 
 # Figures of the summary line that signoff sim prints for one run,
-# "BENCH CORNER: name=value, name=value", as a dict.
-proc records::summary {text bench corner} {
-    set lines [regexp -all -inline -line "^$bench $corner: (.*)\$" $text]
-    if {[llength $lines] != 2} {
-        return -code error "summary: [expr {[llength $lines] / 2}] summary lines\
-            of $bench at $corner, not 1"
+# "BENCH RUN: name=value, name=value", as a dict. RUN is the corner, and its
+# conditions where --at set any (tt vtune=0.9).
+proc records::summary {text bench run} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string first "$bench $run: " $line] == 0} {
+            lappend found [string range $line [string length "$bench $run: "] end]
+        }
+    }
+    if {[llength $found] != 1} {
+        return -code error "summary: [llength $found] summary lines of $bench at $run, not 1"
     }
     set figures [dict create]
-    foreach pair [split [lindex $lines 1] ,] {
+    foreach pair [split [lindex $found 0] ,] {
         if {![regexp {^\s*([a-z][a-z0-9_]*)=(\S+)\s*$} $pair -> name value]} {
             return -code error "summary: \"[string trim $pair]\" is not name=value"
         }
