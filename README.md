@@ -15,8 +15,7 @@ current and the resonator drive level.
 
 The core (the gain chain, its trim and both varactor banks) is drawn in
 Magic, and every row of the specification is judged with the core taken
-from its extracted layout and the other blocks from their schematics. The
-rows of the envelope model and of the logic flow are still open.
+from its extracted layout and the other blocks from their schematics.
 
 ## 1 Block diagram
 
@@ -142,7 +141,6 @@ figures come from the runs named in section 3, from `make crossings`
 | corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
-| model, flow          | the rows of the envelope model and of the logic flow are open                   |
 | datasheet            | not written yet                                                                 |
 
 Four faults are planted as patches in tests/faults and applied by signoff
