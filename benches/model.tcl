@@ -138,8 +138,26 @@ if {[catch {
         error "the model holds tables for counts 8 and 7, and FLOOR is $floor"
     }
 
-    # transistor runs of each count
     oscbench::figure vtune_v [measure::Number model vtune $vtune]
+
+    # small signal of each count
+    # From the thermal level every segment is on, so a part whose
+    # small-signal -Re(Zc) at 8 segments lies below Rs decays whatever its
+    # large-signal tables, and is not fitted.
+    foreach count {8 7} {
+        set zc [oscbench::small_signal ac_$count $count $code vtune $vtune]
+        dict set ac $count [expr {-[lindex $zc 0]}]
+        oscbench::figure zc_ac_ohm_$count [dict get $ac $count]
+    }
+    if {[dict get $ac 8] <= $oscbench::rs} {
+        puts stderr "model: no start-up, since -Re(Zc) at 8 segments is\
+            [format %.3g [dict get $ac 8]] ohm against Rs $oscbench::rs ohm;\
+            t90_us is printed as the run length"
+        oscbench::figure t90_us [expr {$run * 1e6}]
+        exit 0
+    }
+
+    # describing-function runs of each count
     set tables [dict create]
     set k 0
     foreach a $amps {
@@ -154,8 +172,6 @@ if {[catch {
             dict set tables x${count}_$k $x
             dict set tables d${count}_$k $held
         }
-        set zc [oscbench::small_signal ac_$count $count $code vtune $vtune]
-        dict set ac $count [expr {-[lindex $zc 0]}]
     }
     set fh [open [file join $dir model_tables.txt] w]
     puts $fh "amp_a neg_re_8 neg_re_7 x_8 x_7 held_8 held_7"
@@ -211,7 +227,6 @@ if {[catch {
         set negre [expr {2 * $oscbench::ls * ($high - $low) / ($to - $from) + $oscbench::rs}]
         set transistor [dict get $ac $count]
         oscbench::figure zc_model_ohm_$count $negre
-        oscbench::figure zc_ac_ohm_$count $transistor
         lappend errors [expr {100.0 * abs($negre - $transistor) / abs($transistor)}]
     }
     oscbench::figure zc_err_pct [lindex [measure::worst $errors max] 0]

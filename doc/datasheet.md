@@ -1,0 +1,213 @@
+<!-- datasheet.md   morrow-pierce SAW reference oscillator -->
+
+# morrow-pierce datasheet
+
+morrow-pierce is a 622.31 MHz SAW reference oscillator for the link PLL of
+an accelerator chip, on the SKY130 PDK, for a 1.62 V to 1.98 V supply and
+-30 C to 85 C. The sustaining amplifier is a Pierce chain of three
+inverting stages. A trimmed resistor loads the second stage and sets the
+phase lag into the third, which lifts the negative resistance well above the
+30 ohm that one stage reaches against the 2.79 pF of the resonator's shunt
+capacitance. The third stage is split into eight equal segments. After
+power-up the back-off logic switches segments off while a peak detector
+still sees amplitude, which lowers the current and the drive level of the
+resonator. Pierce load capacitors of MIM and inversion-mode pfet
+varactors take a control voltage for tuning, and a self-biased inverter
+buffer drives the PLL.
+
+## 1 Pins
+
+The top cell saw_oscillator has the pins below.
+
+| Pin       | Direction      | Function                                              |
+|-----------|----------------|-------------------------------------------------------|
+| vdd, vss  | supply         | 1.62 V to 1.98 V                                      |
+| vddck     | supply         | clock buffer supply, joined to vdd in the package     |
+| xin, xout | analog         | resonator pins, each double-bonded                    |
+| vtune     | analog input   | varactor control, 0 V to vdd                          |
+| trim[2:0] | digital input  | phase resistor code                                   |
+| iref      | analog input   | 20 uA reference current into the pin                  |
+| seg[7:0]  | digital input  | stage-3 segment enables, from the back-off logic      |
+| clk       | digital input  | 20 MHz comparator and logic clock                     |
+| amp_hi    | digital output | latched comparator decision                           |
+| ck_out    | digital output | 622.31 MHz clock to the PLL                           |
+
+The back-off logic (module backoff) sits in the host's digital area and has
+the ports below.
+
+| Port     | Direction | Function                                       |
+|----------|-----------|------------------------------------------------|
+| clk      | input     | 20 MHz, the comparator clock                   |
+| rst_n    | input     | asynchronous reset, active low, released on clk |
+| amp_hi   | input     | comparator decision, taken on the falling edge |
+| seg[7:0] | output    | segment enables, a thermometer code            |
+
+## 2 Operating conditions
+
+Every figure of this datasheet holds under the conditions below.
+
+| Condition                  | Value                                                     |
+|----------------------------|-----------------------------------------------------------|
+| supply                     | 1.62 V to 1.98 V                                          |
+| temperature                | -30 C to 85 C                                             |
+| reference current          | 20 uA                                                     |
+| clock                      | 20 MHz, 1 ns edges                                        |
+| trim code                  | 4                                                         |
+| vtune                      | 0.9 V, except where a row names the ends                  |
+| resonator                  | Rs 12.89 ohm, Ls 35.308 uH, Cs 1.853 fF, Co 2.79 pF       |
+| package, each pin          | 0.5 pF pad, 0.75 nH bond, 0.5 pF board                    |
+| PLL load on ck_out         | one sky130_fd_sc_hd__inv_4 and 50 fF                      |
+
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
+-30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -30 C). The slow corners
+carry high resistor and capacitor values and the fast corners low ones.
+
+## 3 Characteristics
+
+Each row is given at every corner it judges, with its limit, its smallest
+margin over the corners and its source. Extracted means that the drawn core
+is simulated from its extraction (capacitance only, parallel fingers
+merged) and the other blocks from their schematics. The extracted rows come
+from the CI run of 2026-12-25 on commit 465b5b6, whose circuits are those of
+this release. The model rows come from `make records` on commit 49ac55a,
+whose model runs at vtune 0.9 V are the model bench of signoff. The logic
+rows come from `signoff sim signoff/morrow_pierce.toml logic` on commit
+7ef5207 and `signoff sim signoff/morrow_pierce.toml flow` on commit
+b62ad79. A dash marks a corner that the row does not judge.
+
+| Row                         | Limit           | tt     | ss_hot | ss_cold | ff_hot | ff_cold | Margin   | Source     |
+|-----------------------------|-----------------|--------|--------|---------|--------|---------|----------|------------|
+| -Re(Zc) after back-off (ohm) | 65 to 390      | 90.9   | 73.8   | 105.1   | 80.5   | 85.9    | 8.8      | extracted  |
+| same, 12 mismatch samples (ohm) | 65 to 390   | 89.8 to 104.4 | - | -  | -      | -       | 24.8     | extracted  |
+| kicked ratio, late to early | at most 0.1     | 0.013  | 0.012  | 0.009   | 0.0006 | 0.0008  | 0.087    | extracted  |
+| pushing (ppm/V)             | at most 25      | 4.9    | 24.7   | 10.2    | 13.5   | 10.3    | 0.3      | extracted  |
+| tuning (ppm each side)      | at least 10     | 20.1   | 20.1   | 20.9    | 21.2   | 21.3    | 10.1     | extracted  |
+| t90 from enable (us)        | at most 100     | 17.4   | 23.3   | 15.5    | 20.7   | 18.4    | 76.7     | model      |
+| model against AC (%)        | at most 15      | 1.1    | 1.4    | 2.5     | 0.4    | 0.4     | 12.5     | model      |
+| supply current (mA)         | at most 12      | 4.84   | -      | -       | -      | -       | 7.16     | extracted  |
+| back-off steps, whole circuit | exactly 1     | 1      | -      | -       | -      | -       | met      | extracted  |
+| amplitude hold, whole circuit | at least 0.7  | 0.821  | 0.973  | 0.998   | 0.827  | 0.820   | 0.120    | extracted  |
+| gain margin (dB)            | at least 6      | 7.31   | 8.36   | 6.91    | 8.19   | 7.64    | 0.91     | extracted  |
+| bias error at start-up (mV) | at most 50      | 0.89   | 0.76   | 0.63    | 1.29   | 1.16    | 48.7     | extracted  |
+| -Re(Zc) held to 85 C (ohm)  | at least 65     | -      | -      | 73.8    | -      | 80.5    | 8.8      | extracted  |
+| back-off steps, walk        | 0 to 2          | 1      | 0      | 0       | 1      | 1       | met      | extracted  |
+| logic testbench failures    | 0               | 0      | -      | -       | -      | -       | met      | RTL        |
+| unknown bits after reset    | 0               | 0      | -      | -       | -      | -       | met      | RTL        |
+| routing violations          | 0               | 0      | -      | -       | -      | -       | met      | routed     |
+| worst derated slack (ns)    | at least 0      | 0.124  | -      | -       | -      | -       | 0.124    | routed     |
+| core current after back-off (mA), stretch | at most 4 | 4.21 | - | -     | -      | -       | -0.21    | extracted  |
+| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6 | -130.7 | -126.6 | -134.8 | -132.5 | -13.4 | extracted |
+
+The kicked ratio is the swing 250 ns to 300 ns after a 1 ns kick at xout
+over the swing 10 ns to 60 ns after it, with the motional arm removed, at
+every trim code, at 8 segments and at the floor, and with vtune at 0 V,
+0.9 V and vdd. The gain margin covers the same cases. Pushing is computed
+from the reactance at 1.62 V and 1.98 V, and tuning from the reactance at
+vtune 0 V, 0.9 V and vdd, both at the corner's own stop count. The phase
+noise is a Leeson estimate from a small-signal noise analysis, since
+ngspice has no periodic noise analysis. The two stretch rows are not met.
+
+## 4 Trim code
+
+The part is specified at trim code 4. The phase resistor is 7.5 kohm with
+three switched branches in parallel, and code 4 gives 3.75 kohm. Over the
+codes it spans 2.73 kohm to 7.5 kohm. The stability and kick rows hold at
+every code, so a host may trim without losing stability. The other rows are
+judged at code 4 alone.
+
+## 5 Back-off
+
+The logic sets every segment on at reset and ignores amp_hi for 2 us while
+the detector's hold node settles. It takes the first step after 8 high
+decisions in a row, then one decision every 13.5 us, and stops at the first
+low decision or at the floor of 7 segments. The count is then held until
+reset. The logic's parameters are given below.
+
+| Parameter   | Value | Meaning                                         |
+|-------------|-------|-------------------------------------------------|
+| IGNORE      | 40    | clocks after reset with amp_hi ignored (2 us)   |
+| START_COUNT | 8     | high decisions in a row before the first step   |
+| STEP_WAIT   | 270   | clocks between decisions (13.5 us)              |
+| FLOOR       | 7     | fewest segments                                 |
+
+STEP_WAIT spans 2.7 envelope time constants at tt with 8 segments, so each
+decision sees the amplitude after the step before it has settled. amp_hi
+and the reset release pass two-flop synchronisers on the falling clock
+edge, because the comparator fires on the rising edge and its latch holds
+through precharge.
+
+The detector's step over its replica is largest while the chain still
+amplifies linearly and falls once the chain limits, so the comparator can
+fire while the amplitude is still growing. At tt and both ff corners the
+logic takes its one step during start-up and the part settles at 7
+segments. Both ss corners stay at 8 segments. Since the count is held, a
+part that backed off cold must still start warm, and the row for -Re(Zc)
+held to 85 C covers it.
+
+## 6 Power-up
+
+The supply ramps first, with iref and clk running and rst_n low. The bias
+points of the gain chain, the buffer and the detector settle within 20 us
+of a 1 us supply ramp, with the motional arm removed and amp_hi low (row
+for the bias error at start-up). rst_n is then released and the amplitude
+grows from the thermal level. The figure below gives the envelope of the
+motional current from the envelope model at every corner, each fitted from
+the describing-function runs of its corner, with the logic co-simulated.
+
+![Start-up envelope](startup.png)
+
+The records of `make records` (doc/records.md) give the start-up at every
+corner with vtune at 0 V, 0.9 V and the supply. The slowest is ss_hot with
+vtune at the supply, 58.8 us to 90% of the settled amplitude, where the
+bank is largest.
+
+## 7 Negative resistance
+
+-Re(Zc) falls with the motional current as the chain limits, and the part
+settles where it meets Rs. The figure below gives -Re(Zc) at 8 and 7
+segments at every corner, from the describing-function runs of the model
+fit.
+
+![-Re(Zc) against amplitude](neg_re.png)
+
+## 8 Tuning
+
+The figure below gives the small-signal pull from mid-range against vtune at
+every corner, with every segment on. Most of the range lies between 0.7 V
+and 1.0 V, where the varactor channel inverts. Below about 0.5 V the
+small-signal pull turns back and the tuning slope changes sign, at every
+corner. The settled pull at the stop count (tuning row) is at least 20 ppm
+each side.
+
+![Tuning curve](tuning.png)
+
+## 9 Stability
+
+The sustaining loop is opened between Co and the board side of the xin
+package and its gain taken by double injection. The figure below gives the
+case with the smallest margin, at ss_cold with every segment on, vtune at
+0 V and trim code 3. The pbias loop keeps a margin of 39.5 dB at tt.
+
+![Loop gain](loop_gain.png)
+
+## 10 Layout
+
+The drawn core holds the gain chain, its trim and both varactor banks. It
+measures 139 um by 696 um (96,791 um2) and passes DRC (Magic and the
+KLayout deck) and LVS against its schematic. The back-off logic, routed by
+the PDK's stock OpenROAD flow for sky130hd, has 124 cells in 3,744 um2 of
+core.
+
+![Drawn core](core_layout.png)
+
+## 11 Limitations
+
+The items below are open and stand in signoff/pending with their figures.
+
+| Item              | State                                                                         |
+|-------------------|-------------------------------------------------------------------------------|
+| stretch rows      | core current after back-off 4.21 mA, phase noise -126.6 dBc/Hz at ss_cold     |
+| supply impedance  | the supply impedance that the core stands at 622 MHz is not simulated         |
+| crossings         | gain margin 5.83 dB at ff devices with high resistors and capacitors, -30 C   |
+| back-off rules    | the count below the stop gives 54.9 ohm at ss_hot against the 80 ohm planned  |
+| tuning slope      | the small-signal pull turns back below about 0.5 V                            |
