@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib oscbench.tcl]
 source [file join [file dirname [info script]] lib system.tcl]
+source [file join [file dirname [info script]] lib envelope.tcl]
 
 set code    4
 set enable  1e-6
@@ -102,21 +103,6 @@ proc model_deck {card cosim started} {
     return [join $lines \n]
 }
 
-proc result {out name {fields 1}} {
-    set pattern "model_result $name"
-    for {set k 0} {$k < $fields} {incr k} { append pattern {\s+(\S+)} }
-    set values [lrange [regexp -inline -line $pattern $out] 1 end]
-    if {[llength $values] != $fields} {
-        return {}
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            return {}
-        }
-    }
-    return $values
-}
-
 if {[catch {
     oscbench::setup
     set dir [oscbench::cfg DIR]
@@ -191,13 +177,13 @@ if {[catch {
     set started [expr {100 * $thermal}]
     set out [oscbench::run model_run [model_deck $card $cosim $started]]
 
-    lassign [result $out final] final
-    lassign [result $out before] before
-    lassign [result $out count_end] count_end
+    lassign [envelope::result $out final] final
+    lassign [envelope::result $out before] before
+    lassign [envelope::result $out count_end] count_end
     if {$final eq "" || $before eq "" || $count_end eq ""} {
         error "the model run printed no final amplitude or count"
     }
-    set t90 [result $out t90]
+    set t90 [envelope::result $out t90]
     if {$final <= $started} {
         # No start: the amplitude decays from the thermal level, so t90 is
         # only known to exceed the run.
@@ -219,12 +205,13 @@ if {[catch {
     set errors {}
     lassign $growth from to
     foreach count {8 7} {
-        set logs [result $out growth$count 2]
+        set logs [envelope::result $out growth$count 2]
         if {$logs eq ""} {
             error "the model run printed no growth at count $count"
         }
         lassign $logs low high
-        set negre [expr {2 * $oscbench::ls * ($high - $low) / ($to - $from) + $oscbench::rs}]
+        set negre [envelope::growth_negre $low $high [expr {$to - $from}] \
+            $oscbench::ls $oscbench::rs]
         set transistor [dict get $ac $count]
         oscbench::figure zc_model_ohm_$count $negre
         lappend errors [expr {100.0 * abs($negre - $transistor) / abs($transistor)}]

@@ -15,7 +15,10 @@ current and the resonator drive level.
 
 The core (the gain chain, its trim and both varactor banks) is drawn in
 Magic, and every row of the specification is judged with the core taken
-from its extracted layout and the other blocks from their schematics.
+from its extracted layout and the other blocks from their schematics. A
+Verilog-A envelope model, fitted at each corner from describing-function
+runs of the same netlists, carries the start-up and back-off record. The
+datasheet is doc/datasheet.md.
 
 ## 1 Block diagram
 
@@ -64,17 +67,20 @@ The top cell has the pins below.
 ## 3 Results
 
 The table below gives every row of the specification and the project's own
-rows at each corner, with the limit and whether it is met. Every figure
-comes from `signoff sim signoff/morrow_pierce.toml BENCH --corner C
---samples 0 -j 1`, one bench at one corner a run, on 2026-12-25, with the
-core taken from its merged extraction and the other blocks from their
-schematics. The CI run of section 7 judged the same rows and gave the same
-worst figures. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+rows at each corner, with the limit and whether it is met, in the order of
+the datasheet. The circuit rows come from `signoff sim
+signoff/morrow_pierce.toml BENCH --corner C --samples 0 -j 1`, one bench at
+one corner a run, on 2026-12-25, with the core taken from its merged
+extraction and the other blocks from their schematics, and the CI run of
+section 7 on commit 465b5b6 gave the same worst figures. The model rows
+come from the model, fitted at each corner, in `make records` on commit
+4590445 (doc/records.md). The logic rows come from `signoff sim` of the
+logic bench on commit 7ef5207 and of the flow bench on commit b62ad79. The
+corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,
 -30 C), with high resistor and capacitor values at the slow corners and
 low ones at the fast corners. A dash marks a corner that the row does not
-judge, and "not built" a row whose bench waits for a part that is not
-built yet.
+judge.
 
 | Row                        | Limit                 | tt            | ss_hot    | ss_cold   | ff_hot    | ff_cold   | Met  |
 |----------------------------|-----------------------|---------------|-----------|-----------|-----------|-----------|------|
@@ -92,12 +98,12 @@ built yet.
 | stop_spread (steps), own   | 0 to 2                | 1             | 0         | 0         | 1         | 1         | yes  |
 | core_current_backoff (mA)  | at most 4, stretch    | 4.21          | -         | -         | -         | -         | no   |
 | phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7    | -126.6    | -134.8    | -132.5    | no   |
-| startup_model (us)         | at most 100           | not built     | not built | not built | not built | not built | open |
-| model_agreement (%)        | at most 15            | not built     | not built | not built | not built | not built | open |
+| startup_model (us), model  | at most 100           | 17.4          | 23.3      | 15.5      | 20.7      | 18.4      | yes  |
+| model_agreement (%), model | at most 15            | 1.1           | 1.4       | 2.5       | 0.4       | 0.4       | yes  |
 | logic_bench (failures)     | 0                     | 0             | -         | -         | -         | -         | yes  |
 | logic_reset (unknown bits) | 0                     | 0             | -         | -         | -         | -         | yes  |
-| flow_violations            | 0                     | not built     | -         | -         | -         | -         | open |
-| flow_slack (ns)            | at least 0            | not built     | -         | -         | -         | -         | open |
+| flow_violations            | 0                     | 0             | -         | -         | -         | -         | yes  |
+| flow_slack (ns)            | at least 0            | 0.124         | -         | -         | -         | -         | yes  |
 
 neg_re_mismatch gives the range over 12 mismatch samples at tt, where the
 comparator offset leaves some samples at 8 segments. tt and both
@@ -141,9 +147,9 @@ figures come from the runs named in section 3, from `make crossings`
 | corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
-| datasheet            | not written yet                                                                 |
+| tuning_slope         | the small-signal pull turns back below about 0.5 V at every corner              |
 
-Four faults are planted as patches in tests/faults and applied by signoff
+Five faults are planted as patches in tests/faults and applied by signoff
 to a copy of the project. The first file lines of each patch say that it is
 a deliberate test bug.
 
@@ -153,6 +159,7 @@ a deliberate test bug.
 | vgate_sink          | varactor gate sink a quarter of its width         | not caught (listed)   |
 | segment_switch_node | segment n-leg resistors drawn to the p-leg switch | lvs of the drawn core |
 | backoff_floor       | step decision tests the segment below the floor   | logic_bench           |
+| load_cap_length     | xin load MIM typed ten times too long             | startup_model (model) |
 
 Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
@@ -170,12 +177,15 @@ none is copied into the repository.
 | signoff               | sign-off of every row, the lock and the planted faults    |
 | ngspice 45            | every bench, with d_cosim for the logic                   |
 | Icarus Verilog 13     | the back-off logic and its testbenches, compiled to vvp   |
+| OpenVAF               | the envelope model, compiled to OSDI for ngspice          |
 | Magic 8.3             | the drawn core (layout/core.tcl) and its extraction       |
 | Netgen and KLayout    | LVS and the KLayout DRC deck, as signoff runs them        |
 | tclsh 8.6 and tcltest | bench commands, measurements, scripts and their tests     |
+| OpenROAD flow scripts | the stock flow of the back-off logic, with Yosys and STA  |
 | SKY130 PDK            | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)   |
 | make                  | the build and test targets                                |
 | GNU time              | the wall and CPU time of each signoff run in CI           |
+| gnuplot               | the datasheet plots (make plots, Debian's gnuplot-nox)    |
 
 signoff is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -217,6 +227,10 @@ listed below.
 | make extracted | extracts the core and merges its parallel fingers               |
 | make picture   | writes doc/core_layout.png from the drawn core                  |
 | make crossings | the crossings of the ranges, outside CI, into doc/crossings.md  |
+| make model     | compiles the envelope model with OpenVAF                        |
+| make records   | the model at every corner and vtune, into doc/records.md        |
+| make plots     | the datasheet plots in doc/, from the records                   |
+| make flow      | the OpenROAD flow of the back-off logic, outside signoff        |
 
 The run time of each bench is given in the table below, read from the file
 times of the CI run of 2026-12-25 on commit 465b5b6, whose circuits and
@@ -261,10 +275,13 @@ The repository is laid out as follows.
 |----------------|-----------------------------------------------------------------|
 | netlist/       | one SPICE subcircuit a block, and the parents core and top cell |
 | layout/        | Magic script of the drawn core, finger merge and PNG writer     |
+| model/         | Verilog-A envelope model                                        |
 | rtl/           | back-off logic in SystemVerilog and its testbenches             |
+| flow/          | OpenROAD flow script, its configuration and constraints         |
 | benches/       | ngspice decks and Tcl bench commands, one a row                 |
 | benches/lib/   | resonator fixture, deck writers and measurements                |
 | benches/tests/ | tcltest tests of the measurements                               |
 | signoff/       | configurations, the locked limits and the pending list          |
 | tests/faults/  | planted circuit, layout and logic faults as patches             |
-| doc/           | design review table, failure notes, crossings and core picture  |
+| tests/cases/   | the envelope model card fitted at tt, for the logic testbench   |
+| doc/           | datasheet, records, design review, failure notes and plots       |

@@ -69,7 +69,7 @@ margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. The extracted rows come
 from the CI run of 2026-12-25 on commit 465b5b6, whose circuits are those of
-this release. The model rows come from `make records` on commit 49ac55a,
+this release. The model rows come from `make records` on commit 4590445,
 whose model runs at vtune 0.9 V are the model bench of signoff. The logic
 rows come from `signoff sim signoff/morrow_pierce.toml logic` on commit
 7ef5207 and `signoff sim signoff/morrow_pierce.toml flow` on commit
@@ -194,7 +194,8 @@ case with the smallest margin, at ss_cold with every segment on, vtune at
 
 The drawn core holds the gain chain, its trim and both varactor banks. It
 measures 139 um by 696 um (96,791 um2) and passes DRC (Magic and the
-KLayout deck) and LVS against its schematic. The back-off logic, routed by
+KLayout deck) and LVS against its schematic. The picture below is drawn by
+`make picture` from the layout that layout/core.tcl writes. The back-off logic, routed by
 the PDK's stock OpenROAD flow for sky130hd, has 124 cells in 3,744 um2 of
 core.
 
