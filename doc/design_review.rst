@@ -90,7 +90,7 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - All-on x at most 1.3 at ff_cold (R3, S1).
      - backoff prints the all-on settled point at every corner, and the
        model bench gives t90 of 15.5 us to 23.3 us over the corners
-       (make records on commit 4590445).
+       (make records on commit ba06632).
    * - R10
      - Stage currents follow the supply, moving theta 0.85 to 2.5 degrees.
      - S

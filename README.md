@@ -74,7 +74,7 @@ one corner a run, on 2026-12-25, with the core taken from its merged
 extraction and the other blocks from their schematics, and the CI run of
 section 7 on commit 465b5b6 gave the same worst figures. The model rows
 come from the model, fitted at each corner, in `make records` on commit
-4590445 (doc/records.md). The logic rows come from `signoff sim` of the
+ba06632 (doc/records.md). The logic rows come from `signoff sim` of the
 logic bench on commit 7ef5207 and of the flow bench on commit b62ad79. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,

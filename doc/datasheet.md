@@ -69,11 +69,14 @@ margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. The extracted rows come
 from the CI run of 2026-12-25 on commit 465b5b6, whose circuits are those of
-this release. The model rows come from `make records` on commit 4590445,
+this release. The model rows come from `make records` on commit ba06632,
 whose model runs at vtune 0.9 V are the model bench of signoff. The logic
 rows come from `signoff sim signoff/morrow_pierce.toml logic` on commit
 7ef5207 and `signoff sim signoff/morrow_pierce.toml flow` on commit
-b62ad79. A dash marks a corner that the row does not judge.
+b62ad79. The plots of sections 6 to 9 are drawn by `make plots`
+(benches/plots.tcl) from the runs of `make records` on commit ba06632, and
+each names that run in its title. A dash marks a corner that the row does
+not judge.
 
 | Row                         | Limit           | tt     | ss_hot | ss_cold | ff_hot | ff_cold | Margin   | Source     |
 |-----------------------------|-----------------|--------|--------|---------|--------|---------|----------|------------|
