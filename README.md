@@ -82,28 +82,28 @@ ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,
 low ones at the fast corners. A dash marks a corner that the row does not
 judge.
 
-| Row                        | Limit                 | tt            | ss_hot    | ss_cold   | ff_hot    | ff_cold   | Met  |
-|----------------------------|-----------------------|---------------|-----------|-----------|-----------|-----------|------|
-| neg_re (ohm)               | 65 to 390             | 90.9          | 73.8      | 105.1     | 80.5      | 85.9      | yes  |
-| neg_re_mismatch (ohm)      | 65 to 390             | 89.8 to 104.4 | -         | -         | -         | -         | yes  |
-| no_parasitic_osc           | at most 0.1           | 0.013         | 0.012     | 0.009     | 0.0006    | 0.0008    | yes  |
-| pushing (ppm/V)            | at most 25            | 4.9           | 24.7      | 10.2      | 13.5      | 10.3      | yes  |
-| tuning (ppm each side)     | at least 10           | 20.1          | 20.1      | 20.9      | 21.2      | 21.3      | yes  |
-| supply_current (mA)        | at most 12            | 4.84          | -         | -         | -         | -         | yes  |
-| function_tt (steps)        | exactly 1             | 1             | -         | -         | -         | -         | yes  |
-| function (amplitude hold)  | at least 0.7          | 0.821         | 0.973     | 0.998     | 0.827     | 0.820     | yes  |
-| stability (dB)             | at least 6            | 7.31          | 8.36      | 6.91      | 8.19      | 7.64      | yes  |
-| startup (mV)               | at most 50            | 0.89          | 0.76      | 0.63      | 1.29      | 1.16      | yes  |
-| hot_hold (ohm), own row    | at least 65           | -             | -         | 73.8      | -         | 80.5      | yes  |
-| stop_spread (steps), own   | 0 to 2                | 1             | 0         | 0         | 1         | 1         | yes  |
-| core_current_backoff (mA)  | at most 4, stretch    | 4.21          | -         | -         | -         | -         | no   |
-| phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7    | -126.6    | -134.8    | -132.5    | no   |
-| startup_model (us), model  | at most 100           | 17.4          | 23.3      | 15.5      | 20.7      | 18.4      | yes  |
-| model_agreement (%), model | at most 15            | 1.1           | 1.4       | 2.5       | 0.4       | 0.4       | yes  |
-| logic_bench (failures)     | 0                     | 0             | -         | -         | -         | -         | yes  |
-| logic_reset (unknown bits) | 0                     | 0             | -         | -         | -         | -         | yes  |
-| flow_violations            | 0                     | 0             | -         | -         | -         | -         | yes  |
-| flow_slack (ns)            | at least 0            | 0.124         | -         | -         | -         | -         | yes  |
+| Row                        | Limit                 | tt            | ss_hot | ss_cold | ff_hot | ff_cold | Met |
+|----------------------------|-----------------------|---------------|--------|---------|--------|---------|-----|
+| neg_re (ohm)               | 65 to 390             | 90.9          | 73.8   | 105.1   | 80.5   | 85.9    | yes |
+| neg_re_mismatch (ohm)      | 65 to 390             | 89.8 to 104.4 | -      | -       | -      | -       | yes |
+| no_parasitic_osc           | at most 0.1           | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | yes |
+| pushing (ppm/V)            | at most 25            | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | yes |
+| tuning (ppm each side)     | at least 10           | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | yes |
+| startup_model (us), model  | at most 100           | 17.4          | 23.3   | 15.5    | 20.7   | 18.4    | yes |
+| model_agreement (%), model | at most 15            | 1.1           | 1.4    | 2.5     | 0.4    | 0.4     | yes |
+| supply_current (mA)        | at most 12            | 4.84          | -      | -       | -      | -       | yes |
+| function_tt (steps)        | exactly 1             | 1             | -      | -       | -      | -       | yes |
+| function (amplitude hold)  | at least 0.7          | 0.821         | 0.973  | 0.998   | 0.827  | 0.820   | yes |
+| stability (dB)             | at least 6            | 7.31          | 8.36   | 6.91    | 8.19   | 7.64    | yes |
+| startup (mV)               | at most 50            | 0.89          | 0.76   | 0.63    | 1.29   | 1.16    | yes |
+| hot_hold (ohm), own row    | at least 65           | -             | -      | 73.8    | -      | 80.5    | yes |
+| stop_spread (steps), own   | 0 to 2                | 1             | 0      | 0       | 1      | 1       | yes |
+| logic_bench (failures)     | 0                     | 0             | -      | -       | -      | -       | yes |
+| logic_reset (unknown bits) | 0                     | 0             | -      | -       | -      | -       | yes |
+| flow_violations            | 0                     | 0             | -      | -       | -      | -       | yes |
+| flow_slack (ns)            | at least 0            | 0.124         | -      | -       | -      | -       | yes |
+| core_current_backoff (mA)  | at most 4, stretch    | 4.21          | -      | -       | -      | -       | no  |
+| phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7 | -126.6  | -134.8 | -132.5  | no  |
 
 neg_re_mismatch gives the range over 12 mismatch samples at tt, where the
 comparator offset leaves some samples at 8 segments. tt and both
@@ -172,20 +172,20 @@ holds and writes doc/crossings.md.
 The project needs the tools below. Each is used where it is installed and
 none is copied into the repository.
 
-| Tool                  | Use                                                       |
-|-----------------------|-----------------------------------------------------------|
-| signoff               | sign-off of every row, the lock and the planted faults    |
-| ngspice 45            | every bench, with d_cosim for the logic                   |
-| Icarus Verilog 13     | the back-off logic and its testbenches, compiled to vvp   |
-| OpenVAF               | the envelope model, compiled to OSDI for ngspice          |
-| Magic 8.3             | the drawn core (layout/core.tcl) and its extraction       |
-| Netgen and KLayout    | LVS and the KLayout DRC deck, as signoff runs them        |
-| tclsh 8.6 and tcltest | bench commands, measurements, scripts and their tests     |
-| OpenROAD flow scripts | the stock flow of the back-off logic, with Yosys and STA  |
-| SKY130 PDK            | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)   |
-| make                  | the build and test targets                                |
-| GNU time              | the wall and CPU time of each signoff run in CI           |
-| gnuplot               | the datasheet plots (make plots, Debian's gnuplot-nox)    |
+| Tool                  | Use                                                      |
+|-----------------------|----------------------------------------------------------|
+| signoff               | sign-off of every row, the lock and the planted faults   |
+| ngspice 45            | every bench, with d_cosim for the logic                  |
+| Icarus Verilog 13     | the back-off logic and its testbenches, compiled to vvp  |
+| OpenVAF               | the envelope model, compiled to OSDI for ngspice         |
+| Magic 8.3             | the drawn core (layout/core.tcl) and its extraction      |
+| Netgen and KLayout    | LVS and the KLayout DRC deck, as signoff runs them       |
+| tclsh 8.6 and tcltest | bench commands, measurements, scripts and their tests    |
+| OpenROAD flow scripts | the stock flow of the back-off logic, with Yosys and STA |
+| SKY130 PDK            | sky130A under $PDK_ROOT (sky130_fd_pr, sky130_fd_sc_hd)  |
+| make                  | the build and test targets                               |
+| GNU time              | the wall and CPU time of each signoff run in CI          |
+| gnuplot               | the datasheet plots (make plots, Debian's gnuplot-nox)   |
 
 signoff is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -284,4 +284,4 @@ The repository is laid out as follows.
 | signoff/       | configurations, the locked limits and the pending list          |
 | tests/faults/  | planted circuit, layout and logic faults as patches             |
 | tests/cases/   | the envelope model card fitted at tt, for the logic testbench   |
-| doc/           | datasheet, records, design review, failure notes and plots       |
+| doc/           | datasheet, records, design review, failure notes and plots      |

@@ -19,44 +19,44 @@ buffer drives the PLL.
 
 The top cell saw_oscillator has the pins below.
 
-| Pin       | Direction      | Function                                              |
-|-----------|----------------|-------------------------------------------------------|
-| vdd, vss  | supply         | 1.62 V to 1.98 V                                      |
-| vddck     | supply         | clock buffer supply, joined to vdd in the package     |
-| xin, xout | analog         | resonator pins, each double-bonded                    |
-| vtune     | analog input   | varactor control, 0 V to vdd                          |
-| trim[2:0] | digital input  | phase resistor code                                   |
-| iref      | analog input   | 20 uA reference current into the pin                  |
-| seg[7:0]  | digital input  | stage-3 segment enables, from the back-off logic      |
-| clk       | digital input  | 20 MHz comparator and logic clock                     |
-| amp_hi    | digital output | latched comparator decision                           |
-| ck_out    | digital output | 622.31 MHz clock to the PLL                           |
+| Pin       | Direction      | Function                                          |
+|-----------|----------------|---------------------------------------------------|
+| vdd, vss  | supply         | 1.62 V to 1.98 V                                  |
+| vddck     | supply         | clock buffer supply, joined to vdd in the package |
+| xin, xout | analog         | resonator pins, each double-bonded                |
+| vtune     | analog input   | varactor control, 0 V to vdd                      |
+| trim[2:0] | digital input  | phase resistor code                               |
+| iref      | analog input   | 20 uA reference current into the pin              |
+| seg[7:0]  | digital input  | stage-3 segment enables, from the back-off logic  |
+| clk       | digital input  | 20 MHz comparator and logic clock                 |
+| amp_hi    | digital output | latched comparator decision                       |
+| ck_out    | digital output | 622.31 MHz clock to the PLL                       |
 
 The back-off logic (module backoff) sits in the host's digital area and has
 the ports below.
 
-| Port     | Direction | Function                                       |
-|----------|-----------|------------------------------------------------|
-| clk      | input     | 20 MHz, the comparator clock                   |
+| Port     | Direction | Function                                        |
+|----------|-----------|-------------------------------------------------|
+| clk      | input     | 20 MHz, the comparator clock                    |
 | rst_n    | input     | asynchronous reset, active low, released on clk |
-| amp_hi   | input     | comparator decision, taken on the falling edge |
-| seg[7:0] | output    | segment enables, a thermometer code            |
+| amp_hi   | input     | comparator decision, taken on the falling edge  |
+| seg[7:0] | output    | segment enables, a thermometer code             |
 
 ## 2 Operating conditions
 
 Every figure of this datasheet holds under the conditions below.
 
-| Condition                  | Value                                                     |
-|----------------------------|-----------------------------------------------------------|
-| supply                     | 1.62 V to 1.98 V                                          |
-| temperature                | -30 C to 85 C                                             |
-| reference current          | 20 uA                                                     |
-| clock                      | 20 MHz, 1 ns edges                                        |
-| trim code                  | 4                                                         |
-| vtune                      | 0.9 V, except where a row names the ends                  |
-| resonator                  | Rs 12.89 ohm, Ls 35.308 uH, Cs 1.853 fF, Co 2.79 pF       |
-| package, each pin          | 0.5 pF pad, 0.75 nH bond, 0.5 pF board                    |
-| PLL load on ck_out         | one sky130_fd_sc_hd__inv_4 and 50 fF                      |
+| Condition          | Value                                               |
+|--------------------|-----------------------------------------------------|
+| supply             | 1.62 V to 1.98 V                                    |
+| temperature        | -30 C to 85 C                                       |
+| reference current  | 20 uA                                               |
+| clock              | 20 MHz, 1 ns edges                                  |
+| trim code          | 4                                                   |
+| vtune              | 0.9 V, except where a row names the ends            |
+| resonator          | Rs 12.89 ohm, Ls 35.308 uH, Cs 1.853 fF, Co 2.79 pF |
+| package, each pin  | 0.5 pF pad, 0.75 nH bond, 0.5 pF board              |
+| PLL load on ck_out | one sky130_fd_sc_hd__inv_4 and 50 fF                |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -30 C). The slow corners
@@ -78,28 +78,28 @@ b62ad79. The plots of sections 6 to 9 are drawn by `make plots`
 each names that run in its title. A dash marks a corner that the row does
 not judge.
 
-| Row                         | Limit           | tt     | ss_hot | ss_cold | ff_hot | ff_cold | Margin   | Source     |
-|-----------------------------|-----------------|--------|--------|---------|--------|---------|----------|------------|
-| -Re(Zc) after back-off (ohm) | 65 to 390      | 90.9   | 73.8   | 105.1   | 80.5   | 85.9    | 8.8      | extracted  |
-| same, 12 mismatch samples (ohm) | 65 to 390   | 89.8 to 104.4 | - | -  | -      | -       | 24.8     | extracted  |
-| kicked ratio, late to early | at most 0.1     | 0.013  | 0.012  | 0.009   | 0.0006 | 0.0008  | 0.087    | extracted  |
-| pushing (ppm/V)             | at most 25      | 4.9    | 24.7   | 10.2    | 13.5   | 10.3    | 0.3      | extracted  |
-| tuning (ppm each side)      | at least 10     | 20.1   | 20.1   | 20.9    | 21.2   | 21.3    | 10.1     | extracted  |
-| t90 from enable (us)        | at most 100     | 17.4   | 23.3   | 15.5    | 20.7   | 18.4    | 76.7     | model      |
-| model against AC (%)        | at most 15      | 1.1    | 1.4    | 2.5     | 0.4    | 0.4     | 12.5     | model      |
-| supply current (mA)         | at most 12      | 4.84   | -      | -       | -      | -       | 7.16     | extracted  |
-| back-off steps, whole circuit | exactly 1     | 1      | -      | -       | -      | -       | met      | extracted  |
-| amplitude hold, whole circuit | at least 0.7  | 0.821  | 0.973  | 0.998   | 0.827  | 0.820   | 0.120    | extracted  |
-| gain margin (dB)            | at least 6      | 7.31   | 8.36   | 6.91    | 8.19   | 7.64    | 0.91     | extracted  |
-| bias error at start-up (mV) | at most 50      | 0.89   | 0.76   | 0.63    | 1.29   | 1.16    | 48.7     | extracted  |
-| -Re(Zc) held to 85 C (ohm)  | at least 65     | -      | -      | 73.8    | -      | 80.5    | 8.8      | extracted  |
-| back-off steps, walk        | 0 to 2          | 1      | 0      | 0       | 1      | 1       | met      | extracted  |
-| logic testbench failures    | 0               | 0      | -      | -       | -      | -       | met      | RTL        |
-| unknown bits after reset    | 0               | 0      | -      | -       | -      | -       | met      | RTL        |
-| routing violations          | 0               | 0      | -      | -       | -      | -       | met      | routed     |
-| worst derated slack (ns)    | at least 0      | 0.124  | -      | -       | -      | -       | 0.124    | routed     |
-| core current after back-off (mA), stretch | at most 4 | 4.21 | - | -     | -      | -       | -0.21    | extracted  |
-| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6 | -130.7 | -126.6 | -134.8 | -132.5 | -13.4 | extracted |
+| Row                                       | Limit        | tt            | ss_hot | ss_cold | ff_hot | ff_cold | Margin | Source    |
+|-------------------------------------------|--------------|---------------|--------|---------|--------|---------|--------|-----------|
+| -Re(Zc) after back-off (ohm)              | 65 to 390    | 90.9          | 73.8   | 105.1   | 80.5   | 85.9    | 8.8    | extracted |
+| same, 12 mismatch samples (ohm)           | 65 to 390    | 89.8 to 104.4 | -      | -       | -      | -       | 24.8   | extracted |
+| kicked ratio, late to early               | at most 0.1  | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | 0.087  | extracted |
+| pushing (ppm/V)                           | at most 25   | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | 0.3    | extracted |
+| tuning (ppm each side)                    | at least 10  | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | 10.1   | extracted |
+| t90 from enable (us)                      | at most 100  | 17.4          | 23.3   | 15.5    | 20.7   | 18.4    | 76.7   | model     |
+| model against AC (%)                      | at most 15   | 1.1           | 1.4    | 2.5     | 0.4    | 0.4     | 12.5   | model     |
+| supply current (mA)                       | at most 12   | 4.84          | -      | -       | -      | -       | 7.16   | extracted |
+| back-off steps, whole circuit             | exactly 1    | 1             | -      | -       | -      | -       | met    | extracted |
+| amplitude hold, whole circuit             | at least 0.7 | 0.821         | 0.973  | 0.998   | 0.827  | 0.820   | 0.120  | extracted |
+| gain margin (dB)                          | at least 6   | 7.31          | 8.36   | 6.91    | 8.19   | 7.64    | 0.91   | extracted |
+| bias error at start-up (mV)               | at most 50   | 0.89          | 0.76   | 0.63    | 1.29   | 1.16    | 48.7   | extracted |
+| -Re(Zc) held to 85 C (ohm)                | at least 65  | -             | -      | 73.8    | -      | 80.5    | 8.8    | extracted |
+| back-off steps, walk                      | 0 to 2       | 1             | 0      | 0       | 1      | 1       | met    | extracted |
+| logic testbench failures                  | 0            | 0             | -      | -       | -      | -       | met    | RTL       |
+| unknown bits after reset                  | 0            | 0             | -      | -       | -      | -       | met    | RTL       |
+| routing violations                        | 0            | 0             | -      | -       | -      | -       | met    | routed    |
+| worst derated slack (ns)                  | at least 0   | 0.124         | -      | -       | -      | -       | 0.124  | routed    |
+| core current after back-off (mA), stretch | at most 4    | 4.21          | -      | -       | -      | -       | -0.21  | extracted |
+| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6        | -130.7 | -126.6  | -134.8 | -132.5  | -13.4  | extracted |
 
 The kicked ratio is the swing 250 ns to 300 ns after a 1 ns kick at xout
 over the swing 10 ns to 60 ns after it, with the motional arm removed, at
@@ -126,12 +126,12 @@ decisions in a row, then one decision every 13.5 us, and stops at the first
 low decision or at the floor of 7 segments. The count is then held until
 reset. The logic's parameters are given below.
 
-| Parameter   | Value | Meaning                                         |
-|-------------|-------|-------------------------------------------------|
-| IGNORE      | 40    | clocks after reset with amp_hi ignored (2 us)   |
-| START_COUNT | 8     | high decisions in a row before the first step   |
-| STEP_WAIT   | 270   | clocks between decisions (13.5 us)              |
-| FLOOR       | 7     | fewest segments                                 |
+| Parameter   | Value | Meaning                                       |
+|-------------|-------|-----------------------------------------------|
+| IGNORE      | 40    | clocks after reset with amp_hi ignored (2 us) |
+| START_COUNT | 8     | high decisions in a row before the first step |
+| STEP_WAIT   | 270   | clocks between decisions (13.5 us)            |
+| FLOOR       | 7     | fewest segments                               |
 
 STEP_WAIT spans 2.7 envelope time constants at tt with 8 segments, so each
 decision sees the amplitude after the step before it has settled. amp_hi
@@ -208,10 +208,10 @@ core.
 
 The items below are open and stand in signoff/pending with their figures.
 
-| Item              | State                                                                         |
-|-------------------|-------------------------------------------------------------------------------|
-| stretch rows      | core current after back-off 4.21 mA, phase noise -126.6 dBc/Hz at ss_cold     |
-| supply impedance  | the supply impedance that the core stands at 622 MHz is not simulated         |
-| crossings         | gain margin 5.83 dB at ff devices with high resistors and capacitors, -30 C   |
-| back-off rules    | the count below the stop gives 54.9 ohm at ss_hot against the 80 ohm planned  |
-| tuning slope      | the small-signal pull turns back below about 0.5 V                            |
+| Item             | State                                                                        |
+|------------------|------------------------------------------------------------------------------|
+| stretch rows     | core current after back-off 4.21 mA, phase noise -126.6 dBc/Hz at ss_cold    |
+| supply impedance | the supply impedance that the core stands at 622 MHz is not simulated        |
+| crossings        | gain margin 5.83 dB at ff devices with high resistors and capacitors, -30 C  |
+| back-off rules   | the count below the stop gives 54.9 ohm at ss_hot against the 80 ohm planned |
+| tuning slope     | the small-signal pull turns back below about 0.5 V                           |
