@@ -19,7 +19,7 @@ if {[catch {
                 set file [file join $dir kick_t${end}_n${count}_c${code}.txt]
                 set data [measure::read_wrdata $file]
                 lappend ratios [measure::kick_ratio [dict get $data time] \
-                    [dict get $data v(xout)] 20e-9]
+                    [dict get $data v(xout)] 5e-9]
                 lappend cases [list $end $count $code]
             }
         }

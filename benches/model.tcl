@@ -18,7 +18,8 @@ if {[info exists ::env(SIGNOFF_VTUNE)] && $::env(SIGNOFF_VTUNE) ne ""} {
 # Table grid of the model. The first step is short, because the circuit
 # starts there from its operating point and a small drive moves no bias.
 set amps    {0.1e-3 1e-3 2.5e-3 4e-3 5.5e-3 8e-3}
-set dwells  {0.1e-6 0.25e-6 0.25e-6 0.25e-6 0.25e-6 0.25e-6}
+set dwells  {0.1e-6 0.15e-6 0.15e-6 0.15e-6 0.15e-6 0.15e-6}
+set step    50e-12
 
 # The growth of ln A over 1 us from the thermal level, still far below the
 # first table point, gives the model's own small-signal -Re(Zc).
@@ -150,7 +151,8 @@ if {[catch {
         dict set tables a[incr k] $a
     }
     foreach count {8 7} {
-        set df [oscbench::df df_$count $count $code amps $amps dwell $dwells vtune $vtune]
+        set df [oscbench::df df_$count $count $code amps $amps dwell $dwells \
+            vtune $vtune step $step]
         set k 0
         foreach negre [dict get $df negre] x [dict get $df x] held [dict get $df held] {
             incr k
@@ -190,11 +192,14 @@ if {[catch {
         puts stderr "model: no start-up within [expr {$run * 1e6}] us\
             (final amplitude $final mA); t90_us is printed as the run length"
         set t90 [expr {$enable + $run}]
+    } elseif {abs($final / $before - 1) > 0.01} {
+        # A part with little margin still grows at the end of the run, so
+        # its t90 is not decided and the run length is printed, which fails.
+        puts stderr "model: not settled within [expr {$run * 1e6}] us\
+            ($before mA then $final mA); t90_us is printed as the run length"
+        set t90 [expr {$enable + $run}]
     } elseif {$t90 eq ""} {
         error "the model run gave no 90% crossing"
-    } elseif {abs($final / $before - 1) > 0.01} {
-        error "the model amplitude is not settled at the end of the run\
-            ($before mA then $final mA)"
     }
     oscbench::figure t90_us [expr {($t90 - $enable) * 1e6}]
     oscbench::figure settled_ma $final

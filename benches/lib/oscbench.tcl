@@ -146,7 +146,7 @@ proc oscbench::run {name text} {
 # KLU is about 8% faster than Sparse here and agrees within 0.2%.
 proc oscbench::df {name count code args} {
     variable f0
-    set opt [dict merge {vtune 0.9 supply {vdd} dwell 0.25e-6 cycles 16
+    set opt [dict merge {vtune 0.9 supply {vdd} dwell 0.25e-6 cycles 16 step 40e-12
         amps {1.5e-3 2.5e-3 3.5e-3 4.5e-3 6e-3 8e-3 10.5e-3}} $args]
     set amps   [dict get $opt amps]
     set dwells [dict get $opt dwell]
@@ -160,8 +160,9 @@ proc oscbench::df {name count code args} {
     set ends {}
     foreach a $amps dwell $dwells {
         lappend pwl [format %.6e [expr {$t + 1e-9}]] $a
-        set t [expr {$t + $dwell}]
-        lappend pwl [format %.6e $t] $a
+        # rounded as ngspice is given it, so the last window ends inside the data
+        set t [format %.6e [expr {$t + $dwell}]]
+        lappend pwl $t $a
         lappend ends $t
     }
     set out [file join [cfg DIR] $name.txt]
@@ -179,7 +180,8 @@ proc oscbench::df {name count code args} {
         "set wr_vecnames" \
         "save v(bxin) v(bxout) v(xin) $g3n i(vdd) v(amp)\
             v(xdut.xdet.hold_signal) v(xdut.xdet.hold_replica)" \
-        "tran 40p [format %.6e $t] 0 40p" \
+        "tran [format %.6e [dict get $opt step]] [format %.6e $t] 0\
+            [format %.6e [dict get $opt step]]" \
         "let ivdd = -i(vdd)" \
         "let held = v(xdut.xdet.hold_signal) - v(xdut.xdet.hold_replica)" \
         "wrdata $out v(bxin) v(bxout) v(xin) $g3n ivdd held" \
