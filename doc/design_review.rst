@@ -89,8 +89,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - All-on x at most 1.3 at ff_cold (R3, S1).
      - backoff prints the all-on settled point at every corner, and the
-       model bench gives t90 of 15.5 us to 23.3 us over the corners
-       (make records on commit ba06632).
+       model bench gives t90 of 14.8 us to 23.2 us over the corners
+       (make records on commit c902c9a).
    * - R10
      - Stage currents follow the supply, moving theta 0.85 to 2.5 degrees.
      - S

@@ -74,7 +74,7 @@ one corner a run, on 2026-12-25, with the core taken from its merged
 extraction and the other blocks from their schematics, and the CI run of
 section 7 on commit 465b5b6 gave the same worst figures. The model rows
 come from the model, fitted at each corner, in `make records` on commit
-ba06632 (doc/records.md). The logic rows come from `signoff sim` of the
+c902c9a (doc/records.md). The logic rows come from `signoff sim` of the
 logic bench on commit 7ef5207 and of the flow bench on commit b62ad79. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,
@@ -89,8 +89,8 @@ judge.
 | no_parasitic_osc           | at most 0.1           | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | yes |
 | pushing (ppm/V)            | at most 25            | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | yes |
 | tuning (ppm each side)     | at least 10           | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | yes |
-| startup_model (us), model  | at most 100           | 17.4          | 23.3   | 15.5    | 20.7   | 18.4    | yes |
-| model_agreement (%), model | at most 15            | 1.1           | 1.4    | 2.5     | 0.4    | 0.4     | yes |
+| startup_model (us), model  | at most 100           | 17.7          | 23.2   | 14.8    | 20.8   | 18.7    | yes |
+| model_agreement (%), model | at most 15            | 1.4           | 1.9    | 3.0     | 0.6    | 0.5     | yes |
 | supply_current (mA)        | at most 12            | 4.84          | -      | -       | -      | -       | yes |
 | function_tt (steps)        | exactly 1             | 1             | -      | -       | -      | -       | yes |
 | function (amplitude hold)  | at least 0.7          | 0.821         | 0.973  | 0.998   | 0.827  | 0.820   | yes |

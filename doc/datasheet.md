@@ -69,12 +69,12 @@ margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. The extracted rows come
 from the CI run of 2026-12-25 on commit 465b5b6, whose circuits are those of
-this release. The model rows come from `make records` on commit ba06632,
+this release. The model rows come from `make records` on commit c902c9a,
 whose model runs at vtune 0.9 V are the model bench of signoff. The logic
 rows come from `signoff sim signoff/morrow_pierce.toml logic` on commit
 7ef5207 and `signoff sim signoff/morrow_pierce.toml flow` on commit
 b62ad79. The plots of sections 6 to 9 are drawn by `make plots`
-(benches/plots.tcl) from the runs of `make records` on commit ba06632, and
+(benches/plots.tcl) from the runs of `make records` on commit c902c9a, and
 each names that run in its title. A dash marks a corner that the row does
 not judge.
 
@@ -85,8 +85,8 @@ not judge.
 | kicked ratio, late to early               | at most 0.1  | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | 0.087  | extracted |
 | pushing (ppm/V)                           | at most 25   | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | 0.3    | extracted |
 | tuning (ppm each side)                    | at least 10  | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | 10.1   | extracted |
-| t90 from enable (us)                      | at most 100  | 17.4          | 23.3   | 15.5    | 20.7   | 18.4    | 76.7   | model     |
-| model against AC (%)                      | at most 15   | 1.1           | 1.4    | 2.5     | 0.4    | 0.4     | 12.5   | model     |
+| t90 from enable (us)                      | at most 100  | 17.7          | 23.2   | 14.8    | 20.8   | 18.7    | 76.8   | model     |
+| model against AC (%)                      | at most 15   | 1.4           | 1.9    | 3.0     | 0.6    | 0.5     | 12.0   | model     |
 | supply current (mA)                       | at most 12   | 4.84          | -      | -       | -      | -       | 7.16   | extracted |
 | back-off steps, whole circuit             | exactly 1    | 1             | -      | -       | -      | -       | met    | extracted |
 | amplitude hold, whole circuit             | at least 0.7 | 0.821         | 0.973  | 0.998   | 0.827  | 0.820   | 0.120  | extracted |
@@ -161,7 +161,7 @@ the describing-function runs of its corner, with the logic co-simulated.
 
 The records of `make records` (doc/records.md) give the start-up at every
 corner with vtune at 0 V, 0.9 V and the supply. The slowest is ss_hot with
-vtune at the supply, 58.8 us to 90% of the settled amplitude, where the
+vtune at the supply, 59.3 us to 90% of the settled amplitude, where the
 bank is largest.
 
 ## 7 Negative resistance

@@ -2,7 +2,7 @@
 
 # Records of morrow-pierce
 
-These records were made by `make records` on commit ba06632, each run a
+These records were made by `make records` on commit c902c9a with changes, each run a
 `signoff sim benches/records.toml` of one bench at one corner, with the core
 from its merged extraction and the other blocks from their schematics.
 
@@ -14,21 +14,21 @@ at enable with the logic co-simulated. Figures come from the model.
 
 | Corner | vtune (V) | t90 (us) | Steps | Stop count | Settled amplitude (mA) | Model against AC (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.0 | 18.2 | 1 | 7 | 4.69 | 0.6 |
-| tt | 0.9 | 17.4 | 1 | 7 | 3.85 | 1.1 |
-| tt | 1.8 | 28.9 | 0 | 8 | 3.52 | 1.4 |
-| ss_hot | 0.0 | 17.4 | 1 | 7 | 4.29 | 1.0 |
-| ss_hot | 0.9 | 23.3 | 0 | 8 | 4.06 | 1.4 |
-| ss_hot | 1.62 | 58.8 | 0 | 8 | 2.90 | 1.4 |
-| ss_cold | 0.0 | 15.6 | 1 | 7 | 3.03 | 1.0 |
-| ss_cold | 0.9 | 15.5 | 0 | 8 | 2.67 | 2.5 |
-| ss_cold | 1.62 | 39.0 | 0 | 8 | 2.13 | 1.9 |
-| ff_hot | 0.0 | 23.5 | 1 | 7 | 6.97 | 0.4 |
-| ff_hot | 0.9 | 20.7 | 1 | 7 | 5.87 | 0.4 |
-| ff_hot | 1.98 | 26.7 | 1 | 7 | 4.76 | 0.9 |
-| ff_cold | 0.0 | 22.6 | 1 | 7 | 4.70 | 0.7 |
-| ff_cold | 0.9 | 18.4 | 1 | 7 | 3.90 | 0.4 |
-| ff_cold | 1.98 | 23.3 | 0 | 8 | 3.71 | 1.2 |
+| tt | 0.0 | 18.1 | 1 | 7 | 4.72 | 0.8 |
+| tt | 0.9 | 17.7 | 1 | 7 | 3.79 | 1.4 |
+| tt | 1.8 | 29.1 | 0 | 8 | 3.53 | 1.9 |
+| ss_hot | 0.0 | 17.2 | 1 | 7 | 4.33 | 1.3 |
+| ss_hot | 0.9 | 23.2 | 0 | 8 | 3.98 | 1.9 |
+| ss_hot | 1.62 | 59.3 | 0 | 8 | 2.91 | 1.8 |
+| ss_cold | 0.0 | 15.7 | 1 | 7 | 3.07 | 1.1 |
+| ss_cold | 0.9 | 14.8 | 0 | 8 | 2.55 | 3.0 |
+| ss_cold | 1.62 | 39.4 | 0 | 8 | 2.13 | 2.5 |
+| ff_hot | 0.0 | 23.4 | 1 | 7 | 7.01 | 0.6 |
+| ff_hot | 0.9 | 20.8 | 1 | 7 | 5.80 | 0.6 |
+| ff_hot | 1.98 | 26.8 | 1 | 7 | 4.77 | 1.4 |
+| ff_cold | 0.0 | 22.6 | 1 | 7 | 4.77 | 0.9 |
+| ff_cold | 0.9 | 18.7 | 1 | 7 | 3.87 | 0.5 |
+| ff_cold | 1.98 | 23.5 | 1 | 7 | 3.23 | 1.6 |
 
 ## 2 Tuning, small signal
 
