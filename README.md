@@ -68,14 +68,10 @@ The top cell has the pins below.
 
 The table below gives every row of the specification and the project's own
 rows at each corner, with the limit and whether it is met, in the order of
-the datasheet. The circuit rows come from `signoff sim
-signoff/morrow_pierce.toml BENCH --corner C --samples 0 -j 1`, one bench at
-one corner a run, on 2026-12-25, with the core taken from its merged
-extraction and the other blocks from their schematics, and the CI run of
-section 7 on commit 465b5b6 gave the same worst figures. The model rows
-come from the model, fitted at each corner, in `make records` on commit
-c902c9a (doc/records.md). The logic rows come from `signoff sim` of the
-logic bench on commit 7ef5207 and of the flow bench on commit b62ad79. The
+the datasheet. Every figure comes from the CI run of section 7 on commit
+36c847a, with the core taken from its merged extraction and the other
+blocks from their schematics, the model rows from the envelope model fitted
+at each corner, and the logic rows from the RTL and its routed layout. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
 ss_cold (1.62 V, -30 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V,
 -30 C), with high resistor and capacitor values at the slow corners and
@@ -86,7 +82,7 @@ judge.
 |----------------------------|-----------------------|---------------|--------|---------|--------|---------|-----|
 | neg_re (ohm)               | 65 to 390             | 90.9          | 73.8   | 105.1   | 80.5   | 85.9    | yes |
 | neg_re_mismatch (ohm)      | 65 to 390             | 89.8 to 104.4 | -      | -       | -      | -       | yes |
-| no_parasitic_osc           | at most 0.1           | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | yes |
+| no_parasitic_osc           | at most 0.1           | 0.013         | 0.013  | 0.010   | 0.0006 | 0.0008  | yes |
 | pushing (ppm/V)            | at most 25            | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | yes |
 | tuning (ppm each side)     | at least 10           | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | yes |
 | startup_model (us), model  | at most 100           | 17.7          | 23.2   | 14.8    | 20.8   | 18.7    | yes |
@@ -114,7 +110,7 @@ estimate from a small-signal noise analysis, not a periodic noise analysis.
 
 The drawn core is judged alone by signoff/core.toml, on its own rows. The
 figures below come from `signoff run signoff/core.toml` in the CI run of
-2026-12-25 on commit 465b5b6 (extracted layout).
+2026-12-25 on commit 36c847a (extracted layout).
 
 | Row                    | Limit          | Figure (CI run) | Met |
 |------------------------|----------------|-----------------|-----|
@@ -233,39 +229,39 @@ listed below.
 | make flow      | the OpenROAD flow of the back-off logic, outside signoff        |
 
 The run time of each bench is given in the table below, read from the file
-times of the CI run of 2026-12-25 on commit 465b5b6, whose circuits and
-benches are those of this commit, with every core busy. The time is that of
-one corner, and the total counts every corner and sample.
+times of the CI run of 2026-12-25 on commit 36c847a, with every core busy.
+The time is that of one corner, and the total counts every corner and
+sample.
 
-| Bench     | Rows                                                                 | Time at tt | Runs | Total    |
-|-----------|----------------------------------------------------------------------|------------|------|----------|
-| system    | function_tt, function                                                | 12.1 min   | 5    | 66.6 min |
-| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 1.8 min    | 17   | 21.5 min |
-| kick      | no_parasitic_osc                                                     | 5.0 min    | 5    | 25.8 min |
-| stability | stability                                                            | 3.6 min    | 5    | 17.8 min |
-| tuning    | tuning                                                               | 2.8 min    | 5    | 13.4 min |
-| pushing   | pushing                                                              | 2.6 min    | 5    | 10.5 min |
-| noise     | phase_noise                                                          | 1.8 min    | 5    | 7.8 min  |
-| startup   | startup                                                              | 0.8 min    | 5    | 4.5 min  |
-| current   | supply_current                                                       | 0.8 min    | 1    | 0.8 min  |
+| Bench     | Rows                                                                 | Time at tt    | Runs | Total         |
+|-----------|----------------------------------------------------------------------|---------------|------|---------------|
+| system    | function_tt, function                                                | 12.6 min      | 5    | 69.1 min      |
+| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 1.5 min       | 17   | 24.0 min      |
+| kick      | no_parasitic_osc                                                     | 3.9 min       | 5    | 19.9 min      |
+| tuning    | tuning                                                               | 2.8 min       | 5    | 12.6 min      |
+| pushing   | pushing                                                              | 2.8 min       | 5    | 11.2 min      |
+| stability | stability                                                            | 1.6 min       | 5    | 7.7 min       |
+| noise     | phase_noise                                                          | 1.5 min       | 5    | 6.5 min       |
+| model     | startup_model, model_agreement                                       | 0.9 min       | 5    | 4.5 min       |
+| startup   | startup                                                              | 0.7 min       | 5    | 4.0 min       |
+| flow      | flow_violations, flow_slack                                          | 1.4 min       | 1    | 1.4 min       |
+| current   | supply_current                                                       | 0.7 min       | 1    | 0.7 min       |
+| logic     | logic_bench, logic_reset                                             | under 0.1 min | 1    | under 0.1 min |
 
-The signoff run of signoff/morrow_pierce.toml took 23.7 minutes of wall
-time and 166 minutes of CPU time (user and system, as GNU time counts them
-for signoff and every run that it starts), the planted faults included, and
-that of signoff/core.toml took 22 s. The whole .ci/run took 24.3 minutes on
-the 8 cores of this machine. The longest single run is the whole circuit at
-ss_cold (17.0 minutes, 29.2 us of circuit time), since ss_cold holds all 8
+The five planted faults of signoff/morrow_pierce.toml took 154 s of wall
+time together. The signoff run of signoff/morrow_pierce.toml took 23.6
+minutes of wall time and 164 minutes of CPU time (user and system, as GNU
+time counts them for signoff and every run that it starts), the planted
+faults included, and that of signoff/core.toml took 21 s. The whole .ci/run
+took 24.2 minutes on the 8 cores of this machine, against the budget of 30
+minutes and 180 CPU minutes. The longest single run is the whole circuit at
+ss_cold (17.5 minutes, 29.2 us of circuit time), since ss_cold holds all 8
 segments and its envelope time constant is the longest (7.5 us).
 Alone on an otherwise idle machine (`signoff sim signoff/morrow_pierce.toml
 system --corner tt --samples 0 -j 1`, extracted core, 2026-12-25) the
 whole circuit at tt took 12.0 minutes (719 s, 590,000 time points at
 1.1 ms), against the aim of under 10 minutes, which stays open as ci_time
 in signoff/pending.
-
-The logic bench came after that CI run. Alone at tt (`signoff sim
-signoff/morrow_pierce.toml logic --corner tt --samples 0 -j 1`) it took
-8.5 s of wall time and 7.4 s of CPU time, and it runs once, since no corner
-bears on the logic.
 
 ## 8 Repository layout
 

@@ -67,13 +67,9 @@ carry high resistor and capacitor values and the fast corners low ones.
 Each row is given at every corner it judges, with its limit, its smallest
 margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
-merged) and the other blocks from their schematics. The extracted rows come
-from the CI run of 2026-12-25 on commit 465b5b6, whose circuits are those of
-this release. The model rows come from `make records` on commit c902c9a,
-whose model runs at vtune 0.9 V are the model bench of signoff. The logic
-rows come from `signoff sim signoff/morrow_pierce.toml logic` on commit
-7ef5207 and `signoff sim signoff/morrow_pierce.toml flow` on commit
-b62ad79. The plots of sections 6 to 9 are drawn by `make plots`
+merged) and the other blocks from their schematics. Every figure comes from
+the CI run of 2026-12-25 on commit 36c847a, each row from its own signoff
+bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
 (benches/plots.tcl) from the runs of `make records` on commit c902c9a, and
 each names that run in its title. A dash marks a corner that the row does
 not judge.
@@ -82,7 +78,7 @@ not judge.
 |-------------------------------------------|--------------|---------------|--------|---------|--------|---------|--------|-----------|
 | -Re(Zc) after back-off (ohm)              | 65 to 390    | 90.9          | 73.8   | 105.1   | 80.5   | 85.9    | 8.8    | extracted |
 | same, 12 mismatch samples (ohm)           | 65 to 390    | 89.8 to 104.4 | -      | -       | -      | -       | 24.8   | extracted |
-| kicked ratio, late to early               | at most 0.1  | 0.013         | 0.012  | 0.009   | 0.0006 | 0.0008  | 0.087  | extracted |
+| kicked ratio, late to early               | at most 0.1  | 0.013         | 0.013  | 0.010   | 0.0006 | 0.0008  | 0.087  | extracted |
 | pushing (ppm/V)                           | at most 25   | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | 0.3    | extracted |
 | tuning (ppm each side)                    | at least 10  | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | 10.1   | extracted |
 | t90 from enable (us)                      | at most 100  | 17.7          | 23.2   | 14.8    | 20.8   | 18.7    | 76.8   | model     |
@@ -189,7 +185,8 @@ each side.
 The sustaining loop is opened between Co and the board side of the xin
 package and its gain taken by double injection. The figure below gives the
 case with the smallest margin, at ss_cold with every segment on, vtune at
-0 V and trim code 3. The pbias loop keeps a margin of 39.5 dB at tt.
+0 V and trim code 3. The pbias loop keeps a margin of 39.2 dB to 39.7 dB over
+the corners.
 
 ![Loop gain](loop_gain.png)
 
