@@ -27,10 +27,11 @@ Three faults were met while the model bench was built.
 Cause
 -----
 
-The xout swing flattens once the chain limits (85 mV to 95 mV from 1 mA to
-8 mA at tt), and the weak-inversion followers of the detector respond to
-the whole waveform rather than to its peak, so neither the crest nor the
-fundamental of xout tells what the comparator decides. The unsettled run
+The xout swing flattens once the chain limits (its fundamental stays
+between 79 mV and 95 mV from 1.5 mA to 8 mA at tt), and the
+weak-inversion followers of the detector respond to the whole waveform
+rather than to its peak, so neither the crest nor the fundamental of xout
+tells what the comparator decides. The unsettled run
 was treated as a bench failure, although it is a part that starts too
 slowly. Most of the model bench's time is in its describing-function runs.
 
