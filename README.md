@@ -69,7 +69,7 @@ The top cell has the pins below.
 The table below gives every row of the specification and the project's own
 rows at each corner, with the limit and whether it is met, in the order of
 the datasheet. Every figure comes from the CI run of section 7 on commit
-36c847a, with the core taken from its merged extraction and the other
+7964e9e, with the core taken from its merged extraction and the other
 blocks from their schematics, the model rows from the envelope model fitted
 at each corner, and the logic rows from the RTL and its routed layout. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
@@ -99,7 +99,7 @@ judge.
 | flow_violations            | 0                     | 0             | -      | -       | -      | -       | yes |
 | flow_slack (ns)            | at least 0            | 0.124         | -      | -       | -      | -       | yes |
 | core_current_backoff (mA)  | at most 4, stretch    | 4.21          | -      | -       | -      | -       | no  |
-| phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7 | -126.6  | -134.8 | -132.5  | no  |
+| phase_noise (dBc/Hz)       | at most -140, stretch | -130.6        | -130.7 | -126.5  | -134.8 | -132.5  | no  |
 
 neg_re_mismatch gives the range over 12 mismatch samples at tt, where the
 comparator offset leaves some samples at 8 segments. tt and both
@@ -110,7 +110,7 @@ estimate from a small-signal noise analysis, not a periodic noise analysis.
 
 The drawn core is judged alone by signoff/core.toml, on its own rows. The
 figures below come from `signoff run signoff/core.toml` in the CI run of
-2026-12-25 on commit 36c847a (extracted layout).
+2026-12-25 on commit 7964e9e (extracted layout).
 
 | Row                    | Limit          | Figure (CI run) | Met |
 |------------------------|----------------|-----------------|-----|
@@ -129,17 +129,21 @@ channels above the stacked MIM arrays of the varactor banks.
 
 signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
-prints it after the signoff run. In short, the items below are open. Their
-figures come from the runs named in section 3, from `make crossings`
-(doc/crossings.md) and, for ci_time, from the runs named in section 7.
+prints it after the signoff run. In short, the items below are open. The
+figures of the stretch rows, backoff_rules and x_spread come from the CI run
+on commit 7964e9e named in section 3 (backoff_rules and x_spread from the
+backoff bench's printed figures), that of corner_crossings from `make
+crossings` (doc/crossings.md, committed in 465b5b6), that of tuning_slope
+from `make records` on commit c902c9a (doc/records.md), and that of ci_time
+from the run named at the end of section 7.
 
 | Item                 | State                                                                           |
 |----------------------|---------------------------------------------------------------------------------|
 | core_current_backoff | stretch row, 4.21 mA at tt against 4 mA                                         |
-| phase_noise          | stretch row, -126.6 dBc/Hz at ss_cold against -140                              |
+| phase_noise          | stretch row, -126.5 dBc/Hz at ss_cold against -140                              |
 | backoff_rules        | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned        |
 | x_spread             | the settled all-on amplitude spreads 2.6 times over the corners                 |
-| ci_time              | the whole circuit at tt takes 12.0 minutes alone against under 10               |
+| ci_time              | the whole circuit at tt takes 12.3 minutes alone against under 10               |
 | corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
@@ -229,39 +233,40 @@ listed below.
 | make flow      | the OpenROAD flow of the back-off logic, outside signoff        |
 
 The run time of each bench is given in the table below, read from the file
-times of the CI run of 2026-12-25 on commit 36c847a, with every core busy.
+times of the CI run of 2026-12-25 on commit 7964e9e, with every core busy.
 The time is that of one corner, and the total counts every corner and
 sample.
 
-| Bench     | Rows                                                                 | Time at tt    | Runs | Total         |
-|-----------|----------------------------------------------------------------------|---------------|------|---------------|
-| system    | function_tt, function                                                | 12.6 min      | 5    | 69.1 min      |
-| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 1.5 min       | 17   | 24.0 min      |
-| kick      | no_parasitic_osc                                                     | 3.9 min       | 5    | 19.9 min      |
-| tuning    | tuning                                                               | 2.8 min       | 5    | 12.6 min      |
-| pushing   | pushing                                                              | 2.8 min       | 5    | 11.2 min      |
-| stability | stability                                                            | 1.6 min       | 5    | 7.7 min       |
-| noise     | phase_noise                                                          | 1.5 min       | 5    | 6.5 min       |
-| model     | startup_model, model_agreement                                       | 0.9 min       | 5    | 4.5 min       |
-| startup   | startup                                                              | 0.7 min       | 5    | 4.0 min       |
-| flow      | flow_violations, flow_slack                                          | 1.4 min       | 1    | 1.4 min       |
-| current   | supply_current                                                       | 0.7 min       | 1    | 0.7 min       |
-| logic     | logic_bench, logic_reset                                             | under 0.1 min | 1    | under 0.1 min |
+| Bench     | Rows                                                                 | Time at tt | Runs | Total    |
+|-----------|----------------------------------------------------------------------|------------|------|----------|
+| system    | function_tt, function                                                | 12.3 min   | 5    | 66.8 min |
+| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 1.6 min    | 17   | 22.8 min |
+| kick      | no_parasitic_osc                                                     | 4.2 min    | 5    | 19.8 min |
+| tuning    | tuning                                                               | 2.5 min    | 5    | 12.4 min |
+| stability | stability                                                            | 2.1 min    | 5    | 9.9 min  |
+| pushing   | pushing                                                              | 2.4 min    | 5    | 9.6 min  |
+| noise     | phase_noise                                                          | 1.8 min    | 5    | 7.9 min  |
+| startup   | startup                                                              | 1.1 min    | 5    | 4.6 min  |
+| model     | startup_model, model_agreement                                       | 0.8 min    | 5    | 4.5 min  |
+| flow      | flow_violations, flow_slack                                          | 1.3 min    | 1    | 1.3 min  |
+| current   | supply_current                                                       | 0.8 min    | 1    | 0.8 min  |
+| logic     | logic_bench, logic_reset                                             | 0.1 min    | 1    | 0.1 min  |
 
-The five planted faults of signoff/morrow_pierce.toml took 154 s of wall
+The four planted faults of signoff/morrow_pierce.toml took 168 s of wall
 time together. The signoff run of signoff/morrow_pierce.toml took 23.6
-minutes of wall time and 164 minutes of CPU time (user and system, as GNU
+minutes of wall time and 161 minutes of CPU time (user and system, as GNU
 time counts them for signoff and every run that it starts), the planted
 faults included, and that of signoff/core.toml took 21 s. The whole .ci/run
 took 24.2 minutes on the 8 cores of this machine, against the budget of 30
 minutes and 180 CPU minutes. The longest single run is the whole circuit at
-ss_cold (17.5 minutes, 29.2 us of circuit time), since ss_cold holds all 8
+ss_cold (16.8 minutes, 29.2 us of circuit time), since ss_cold holds all 8
 segments and its envelope time constant is the longest (7.5 us).
 Alone on an otherwise idle machine (`signoff sim signoff/morrow_pierce.toml
-system --corner tt --samples 0 -j 1`, extracted core, 2026-12-25) the
-whole circuit at tt took 12.0 minutes (719 s, 590,000 time points at
-1.1 ms), against the aim of under 10 minutes, which stays open as ci_time
-in signoff/pending.
+system --corner tt --samples 0 -j 1` on commit 7964e9e, extracted core,
+2026-12-25, after the CI run) the system bench at tt took 12.3 minutes
+(737 s), of which the whole-circuit transient took 654 s for 590,614 time
+points (1.1 ms a point). That is against the aim of under 10 minutes, which
+stays open as ci_time in signoff/pending.
 
 ## 8 Repository layout
 

@@ -68,7 +68,7 @@ Each row is given at every corner it judges, with its limit, its smallest
 margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. Every figure comes from
-the CI run of 2026-12-25 on commit 36c847a, each row from its own signoff
+the CI run of 2026-12-25 on commit 7964e9e, each row from its own signoff
 bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
 (benches/plots.tcl) from the runs of `make records` on commit c902c9a, and
 each names that run in its title. A dash marks a corner that the row does
@@ -95,7 +95,7 @@ not judge.
 | routing violations                        | 0            | 0             | -      | -       | -      | -       | met    | routed    |
 | worst derated slack (ns)                  | at least 0   | 0.124         | -      | -       | -      | -       | 0.124  | routed    |
 | core current after back-off (mA), stretch | at most 4    | 4.21          | -      | -       | -      | -       | -0.21  | extracted |
-| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6        | -130.7 | -126.6  | -134.8 | -132.5  | -13.4  | extracted |
+| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6        | -130.7 | -126.5  | -134.8 | -132.5  | -13.5  | extracted |
 
 The kicked ratio is the swing 250 ns to 300 ns after a 1 ns kick at xout
 over the swing 10 ns to 60 ns after it, with the motional arm removed, at
@@ -207,7 +207,7 @@ The items below are open and stand in signoff/pending with their figures.
 
 | Item             | State                                                                        |
 |------------------|------------------------------------------------------------------------------|
-| stretch rows     | core current after back-off 4.21 mA, phase noise -126.6 dBc/Hz at ss_cold    |
+| stretch rows     | core current after back-off 4.21 mA, phase noise -126.5 dBc/Hz at ss_cold    |
 | supply impedance | the supply impedance that the core stands at 622 MHz is not simulated        |
 | crossings        | gain margin 5.83 dB at ff devices with high resistors and capacitors, -30 C  |
 | back-off rules   | the count below the stop gives 54.9 ohm at ss_hot against the 80 ohm planned |
