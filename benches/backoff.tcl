@@ -6,14 +6,24 @@ source [file join [file dirname [info script]] lib oscbench.tcl]
 set code 4
 
 # The count is held until reset, so the count reached at each corner is also
-# judged at the hot end of the range.
-set hot 85
+# judged at both ends of the temperature range.
+set ends {cold -30 hot 85}
 
 if {[catch {
     oscbench::setup
 
     # walk down while the comparator sees amplitude
-    set walk [oscbench::walk $code]
+    # A part with no start-up margin at 8 segments never oscillates, so the
+    # comparator stays low and the logic holds all 8. The walk's error is
+    # then the part's state, and the small-signal figures below show it.
+    if {[catch {oscbench::walk $code} walk]} {
+        if {![string match "*no start-up margin*" $walk]} {
+            error $walk
+        }
+        puts stderr "backoff: no settled amplitude at 8 segments, so the logic holds 8"
+        set walk [dict create count 8 floor [dict get [oscbench::logic FLOOR] FLOOR] \
+            points [dict create]]
+    }
     set count [dict get $walk count]
     set floor [dict get $walk floor]
     dict for {visited point} [dict get $walk points] {
@@ -27,11 +37,10 @@ if {[catch {
     }
     oscbench::figure stop_count $count
     oscbench::figure steps [expr {8 - $count}]
-    set stop [dict get $walk points $count]
-    if {[dict exists $stop verdict]} {
-        oscbench::figure core_ma [expr {[dict get $stop verdict idd] * 1e3}]
-    } else {
-        oscbench::figure core_ma [expr {[dict get $stop idd] * 1e3}]
+    if {[dict exists $walk points $count verdict]} {
+        oscbench::figure core_ma [expr {[dict get $walk points $count verdict idd] * 1e3}]
+    } elseif {[dict exists $walk points $count]} {
+        oscbench::figure core_ma [expr {[dict get $walk points $count idd] * 1e3}]
     }
 
     # small signal at the stop count, one below it and the floor
@@ -41,9 +50,11 @@ if {[catch {
         oscbench::figure $figure [expr {-[lindex $zc 0]}]
     }
 
-    # held count at the hot end
-    set zc [oscbench::small_signal ac_hot_$count $count $code temp $hot]
-    oscbench::figure hot_neg_re_ohm [expr {-[lindex $zc 0]}]
+    # held count at each end of the temperature range
+    dict for {end temp} $ends {
+        set zc [oscbench::small_signal ac_${end}_$count $count $code temp $temp]
+        oscbench::figure ${end}_neg_re_ohm [expr {-[lindex $zc 0]}]
+    }
 } message]} {
     puts stderr "backoff: $message"
     exit 1

@@ -144,7 +144,7 @@ from the run named at the end of section 7.
 | backoff_rules        | the count below the stop gives 54.9 ohm at ss_hot against the 80 planned        |
 | x_spread             | the settled all-on amplitude spreads 2.6 times over the corners                 |
 | ci_time              | the whole circuit at tt takes 12.3 minutes alone against under 10               |
-| corner_crossings     | stability gives 5.83 dB at ff devices with high resistors and capacitors, -30 C |
+| corner_crossings     | neg_re misses 65 ohm at six crossings, 12.9 ohm (no start-up) at ss_cold_lowrc  |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
 | tuning_slope         | the small-signal pull turns back below about 0.5 V at every corner              |
@@ -165,7 +165,9 @@ Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
 review with the run that covers it. `make crossings` runs the shortest
 bench of each block at the crossings of the ranges that no signoff corner
-holds and writes doc/crossings.md.
+holds, and the backoff bench at every crossing of the supply and
+temperature ends at tt, ss and ff with either passive corner, and writes
+doc/crossings.md.
 
 ## 5 Tools
 

@@ -5,6 +5,246 @@
 Runs of `signoff sim benches/crossings.toml`, one bench at one corner each, with the core
 from its merged extraction and the other blocks from their schematics.
 
+## tt_cold_lv, backoff
+
+```
+backoff tt_cold_lv: amp_ma_8=3.3021, theta_pi_8=0.37081, x_ohm_8=-8.7265, tau_us_8=4.5304, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.6238, neg_re_ohm=99.505, neg_re_next_ohm=81.104, neg_re_floor_ohm=81.104, cold_neg_re_ohm=99.505, hot_neg_re_ohm=77.686
+row neg_re, met on the schematic: 99.5052 ohm (at least 65, at most 390) at tt_cold_lv
+row core_current_backoff, met on the schematic: 3.62377 mA (at most 4) at tt_cold_lv
+row hot_hold, met on the schematic: 77.6864 ohm (at least 65) at tt_cold_lv
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at tt_cold_lv
+row held_cold, met on the schematic: 99.5052 ohm (at least 65, at most 390) at tt_cold_lv
+row held_hot, met on the schematic: 77.6864 ohm (at least 65, at most 390) at tt_cold_lv
+```
+
+## tt_cold_hv, backoff
+
+```
+backoff tt_cold_hv: amp_ma_8=3.956, theta_pi_8=0.35785, x_ohm_8=-10.015, tau_us_8=2.9974, amp_hi_8=0.66667, amp_ma_7=3.4292, theta_pi_7=0.36331, x_ohm_7=-9.8258, tau_us_7=5.1368, stop_count=7, steps=1, core_ma=3.7363, neg_re_ohm=103.34, neg_re_next_ohm=103.34, neg_re_floor_ohm=103.34, cold_neg_re_ohm=103.34, hot_neg_re_ohm=92.669
+row neg_re, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_cold_hv
+row core_current_backoff, met on the schematic: 3.73633 mA (at most 4) at tt_cold_hv
+row hot_hold, met on the schematic: 92.6692 ohm (at least 65) at tt_cold_hv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_hv
+row held_cold, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_cold_hv
+row held_hot, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_cold_hv
+```
+
+## tt_hot_lv, backoff
+
+```
+backoff tt_hot_lv: amp_ma_8=5.0799, theta_pi_8=0.33281, x_ohm_8=-15.422, tau_us_8=4.1832, amp_hi_8=0.66667, amp_ma_7=4.2756, theta_pi_7=0.33837, x_ohm_7=-14.983, tau_us_7=4.6095, stop_count=7, steps=1, core_ma=4.5701, neg_re_ohm=62.517, neg_re_next_ohm=62.517, neg_re_floor_ohm=62.517, cold_neg_re_ohm=81.104, hot_neg_re_ohm=62.517
+row neg_re, missed on the schematic: 62.5168 ohm (at least 65, at most 390) at tt_hot_lv
+row core_current_backoff, missed on the schematic: 4.57009 mA (at most 4) at tt_hot_lv
+row hot_hold, missed on the schematic: 62.5168 ohm (at least 65) at tt_hot_lv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_lv
+row held_cold, met on the schematic: 81.1036 ohm (at least 65, at most 390) at tt_hot_lv
+row held_hot, missed on the schematic: 62.5168 ohm (at least 65, at most 390) at tt_hot_lv
+```
+
+## tt_hot_hv, backoff
+
+```
+backoff tt_hot_hv: amp_ma_8=5.6291, theta_pi_8=0.34366, x_ohm_8=-13.527, tau_us_8=5.865, amp_hi_8=1, amp_ma_7=4.8251, theta_pi_7=0.34852, x_ohm_7=-13.058, tau_us_7=4.1629, stop_count=7, steps=1, core_ma=5.0447, neg_re_ohm=92.669, neg_re_next_ohm=92.669, neg_re_floor_ohm=92.669, cold_neg_re_ohm=103.34, hot_neg_re_ohm=92.669
+row neg_re, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_hot_hv
+row core_current_backoff, missed on the schematic: 5.04473 mA (at most 4) at tt_hot_hv
+row hot_hold, met on the schematic: 92.6692 ohm (at least 65) at tt_hot_hv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_hv
+row held_cold, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_hot_hv
+row held_hot, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_hot_hv
+```
+
+## ss_cold, backoff
+
+```
+backoff ss_cold: amp_ma_8=2.6072, theta_pi_8=0.39284, x_ohm_8=-3.5966, tau_us_8=7.4581, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.541, neg_re_ohm=105.12, neg_re_next_ohm=78.596, neg_re_floor_ohm=78.596, cold_neg_re_ohm=105.12, hot_neg_re_ohm=73.847
+row neg_re, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_cold
+row core_current_backoff, met on the schematic: 3.54105 mA (at most 4) at ss_cold
+row hot_hold, met on the schematic: 73.8469 ohm (at least 65) at ss_cold
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold
+row held_cold, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_cold
+row held_hot, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_cold
+```
+
+## ss_hot, backoff
+
+```
+backoff ss_hot: amp_ma_8=4.0579, theta_pi_8=0.3613, x_ohm_8=-10.771, tau_us_8=6.7798, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.7098, neg_re_ohm=73.847, neg_re_next_ohm=54.93, neg_re_floor_ohm=54.93, cold_neg_re_ohm=105.12, hot_neg_re_ohm=73.847
+row neg_re, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_hot
+row core_current_backoff, missed on the schematic: 4.70978 mA (at most 4) at ss_hot
+row hot_hold, met on the schematic: 73.8469 ohm (at least 65) at ss_hot
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot
+row held_cold, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_hot
+row held_hot, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_hot
+```
+
+## ss_cold_hv, backoff
+
+```
+backoff ss_cold_hv: amp_ma_8=3.4106, theta_pi_8=0.37958, x_ohm_8=-5.381, tau_us_8=4.5422, amp_hi_8=0.16667, stop_count=8, steps=0, core_ma=3.9717, neg_re_ohm=132.33, neg_re_next_ohm=110.58, neg_re_floor_ohm=110.58, cold_neg_re_ohm=132.33, hot_neg_re_ohm=114.97
+row neg_re, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_cold_hv
+row core_current_backoff, met on the schematic: 3.9717 mA (at most 4) at ss_cold_hv
+row hot_hold, met on the schematic: 114.968 ohm (at least 65) at ss_cold_hv
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv
+row held_cold, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_cold_hv
+row held_hot, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_cold_hv
+```
+
+## ss_hot_hv, backoff
+
+```
+backoff ss_hot_hv: amp_ma_8=4.5736, theta_pi_8=0.37191, x_ohm_8=-8.1608, tau_us_8=5.2201, amp_hi_8=0.33333, stop_count=8, steps=0, core_ma=5.2587, neg_re_ohm=114.97, neg_re_next_ohm=87.393, neg_re_floor_ohm=87.393, cold_neg_re_ohm=132.33, hot_neg_re_ohm=114.97
+row neg_re, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_hot_hv
+row core_current_backoff, missed on the schematic: 5.25871 mA (at most 4) at ss_hot_hv
+row hot_hold, met on the schematic: 114.968 ohm (at least 65) at ss_hot_hv
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_hv
+row held_cold, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_hot_hv
+row held_hot, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_hot_hv
+```
+
+## ss_cold_lowrc, backoff
+
+```
+backoff ss_cold_lowrc: stop_count=8, steps=0, neg_re_ohm=12.933, neg_re_next_ohm=9.7872, neg_re_floor_ohm=9.7872, cold_neg_re_ohm=12.933, hot_neg_re_ohm=48.279
+row neg_re, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_cold_lowrc
+row core_current_backoff, not measured: 1 of 1 runs gave no value: at ss_cold_lowrc, no line 'core_ma = number' was printed (only: stop_count, steps, neg_re_ohm, neg_re_next_ohm, neg_re_floor_ohm, cold_neg_re_ohm, hot_neg_re_ohm); see build/crossings/ss_cold_lowrc--backoff/spec/backoff/ss_cold_lowrc/command.log
+row hot_hold, missed on the schematic: 48.279 ohm (at least 65) at ss_cold_lowrc
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_lowrc
+row held_cold, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_hot, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_cold_lowrc
+```
+
+## ss_hot_lowrc, backoff
+
+```
+backoff ss_hot_lowrc: amp_ma_8=2.8315, theta_pi_8=0.38808, x_ohm_8=-10.181, tau_us_8=6.545, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.7115, neg_re_ohm=48.279, neg_re_next_ohm=36.033, neg_re_floor_ohm=36.033, cold_neg_re_ohm=12.933, hot_neg_re_ohm=48.279
+row neg_re, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_hot_lowrc
+row core_current_backoff, met on the schematic: 3.71151 mA (at most 4) at ss_hot_lowrc
+row hot_hold, missed on the schematic: 48.279 ohm (at least 65) at ss_hot_lowrc
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_lowrc
+row held_cold, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_hot, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_hot_lowrc
+```
+
+## ss_cold_hv_lowrc, backoff
+
+```
+backoff ss_cold_hv_lowrc: amp_ma_8=1.0537, theta_pi_8=0.41666, x_ohm_8=-6.112, tau_us_8=6.3643, amp_hi_8=0, stop_count=8, steps=0, core_ma=2.0164, neg_re_ohm=24.274, neg_re_next_ohm=17.987, neg_re_floor_ohm=17.987, cold_neg_re_ohm=24.274, hot_neg_re_ohm=71.55
+row neg_re, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row core_current_backoff, met on the schematic: 2.01638 mA (at most 4) at ss_cold_hv_lowrc
+row hot_hold, met on the schematic: 71.5498 ohm (at least 65) at ss_cold_hv_lowrc
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv_lowrc
+row held_cold, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_hot, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+```
+
+## ss_hot_hv_lowrc, backoff
+
+```
+backoff ss_hot_hv_lowrc: amp_ma_8=3.5302, theta_pi_8=0.3805, x_ohm_8=-10.627, tau_us_8=4.0616, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.1275, neg_re_ohm=71.55, neg_re_next_ohm=53.816, neg_re_floor_ohm=53.816, cold_neg_re_ohm=24.274, hot_neg_re_ohm=71.55
+row neg_re, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row core_current_backoff, missed on the schematic: 4.12752 mA (at most 4) at ss_hot_hv_lowrc
+row hot_hold, met on the schematic: 71.5498 ohm (at least 65) at ss_hot_hv_lowrc
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_hv_lowrc
+row held_cold, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_hot, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+```
+
+## ff_cold, backoff
+
+```
+backoff ff_cold: amp_ma_8=4.5468, theta_pi_8=0.34023, x_ohm_8=-14.071, tau_us_8=4.5413, amp_hi_8=1, amp_ma_7=3.8601, theta_pi_7=0.34602, x_ohm_7=-13.681, tau_us_7=3.8141, stop_count=7, steps=1, core_ma=3.7742, neg_re_ohm=85.932, neg_re_next_ohm=85.932, neg_re_floor_ohm=85.932, cold_neg_re_ohm=85.932, hot_neg_re_ohm=80.459
+row neg_re, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_cold
+row core_current_backoff, met on the schematic: 3.77422 mA (at most 4) at ff_cold
+row hot_hold, met on the schematic: 80.4591 ohm (at least 65) at ff_cold
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold
+row held_cold, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_cold
+row held_hot, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_cold
+```
+
+## ff_hot, backoff
+
+```
+backoff ff_hot: amp_ma_8=6.7894, theta_pi_8=0.31693, x_ohm_8=-18.075, tau_us_8=3.9306, amp_hi_8=1, amp_ma_7=5.775, theta_pi_7=0.32098, x_ohm_7=-17.591, tau_us_7=3.9398, stop_count=7, steps=1, core_ma=5.3212, neg_re_ohm=80.459, neg_re_next_ohm=80.459, neg_re_floor_ohm=80.459, cold_neg_re_ohm=85.932, hot_neg_re_ohm=80.459
+row neg_re, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_hot
+row core_current_backoff, missed on the schematic: 5.32117 mA (at most 4) at ff_hot
+row hot_hold, met on the schematic: 80.4591 ohm (at least 65) at ff_hot
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot
+row held_cold, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_hot
+row held_hot, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_hot
+```
+
+## ff_cold_lv, backoff
+
+```
+backoff ff_cold_lv: amp_ma_8=3.6857, theta_pi_8=0.35347, x_ohm_8=-12.992, tau_us_8=3.4066, amp_hi_8=0.16667, stop_count=8, steps=0, core_ma=3.6389, neg_re_ohm=82.475, neg_re_next_ohm=71.344, neg_re_floor_ohm=71.344, cold_neg_re_ohm=82.475, hot_neg_re_ohm=64.4
+row neg_re, met on the schematic: 82.4754 ohm (at least 65, at most 390) at ff_cold_lv
+row core_current_backoff, met on the schematic: 3.63885 mA (at most 4) at ff_cold_lv
+row hot_hold, missed on the schematic: 64.3995 ohm (at least 65) at ff_cold_lv
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ff_cold_lv
+row held_cold, met on the schematic: 82.4754 ohm (at least 65, at most 390) at ff_cold_lv
+row held_hot, missed on the schematic: 64.3995 ohm (at least 65, at most 390) at ff_cold_lv
+```
+
+## ff_hot_lv, backoff
+
+```
+backoff ff_hot_lv: amp_ma_8=5.9153, theta_pi_8=0.30662, x_ohm_8=-19.305, tau_us_8=5.3743, amp_hi_8=1, amp_ma_7=5.0325, theta_pi_7=0.31114, x_ohm_7=-18.964, tau_us_7=4.1906, stop_count=7, steps=1, core_ma=4.7857, neg_re_ohm=55.412, neg_re_next_ohm=55.412, neg_re_floor_ohm=55.412, cold_neg_re_ohm=71.344, hot_neg_re_ohm=55.412
+row neg_re, missed on the schematic: 55.4121 ohm (at least 65, at most 390) at ff_hot_lv
+row core_current_backoff, missed on the schematic: 4.78573 mA (at most 4) at ff_hot_lv
+row hot_hold, missed on the schematic: 55.4121 ohm (at least 65) at ff_hot_lv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv
+row held_cold, met on the schematic: 71.3442 ohm (at least 65, at most 390) at ff_hot_lv
+row held_hot, missed on the schematic: 55.4121 ohm (at least 65, at most 390) at ff_hot_lv
+```
+
+## ff_cold_highrc, backoff
+
+```
+backoff ff_cold_highrc: amp_ma_8=6.0977, theta_pi_8=0.3292, x_ohm_8=-12.558, tau_us_8=4.8691, amp_hi_8=1, amp_ma_7=5.227, theta_pi_7=0.33256, x_ohm_7=-12.176, tau_us_7=4.0108, stop_count=7, steps=1, core_ma=4.9089, neg_re_ohm=103.51, neg_re_next_ohm=103.51, neg_re_floor_ohm=103.51, cold_neg_re_ohm=103.51, hot_neg_re_ohm=89.776
+row neg_re, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_cold_highrc
+row core_current_backoff, missed on the schematic: 4.90894 mA (at most 4) at ff_cold_highrc
+row hot_hold, met on the schematic: 89.7761 ohm (at least 65) at ff_cold_highrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_highrc
+row held_cold, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_hot, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_cold_highrc
+```
+
+## ff_hot_highrc, backoff
+
+```
+backoff ff_hot_highrc: amp_ma_8=7.1421, theta_pi_8=0.31923, x_ohm_8=-15.249, tau_us_8=3.7006, amp_hi_8=1, amp_ma_7=6.1116, theta_pi_7=0.32241, x_ohm_7=-14.799, tau_us_7=4.2769, stop_count=7, steps=1, core_ma=5.8836, neg_re_ohm=89.776, neg_re_next_ohm=89.776, neg_re_floor_ohm=89.776, cold_neg_re_ohm=103.51, hot_neg_re_ohm=89.776
+row neg_re, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_hot_highrc
+row core_current_backoff, missed on the schematic: 5.88363 mA (at most 4) at ff_hot_highrc
+row hot_hold, met on the schematic: 89.7761 ohm (at least 65) at ff_hot_highrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_highrc
+row held_cold, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_hot, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_hot_highrc
+```
+
+## ff_cold_lv_highrc, backoff
+
+```
+backoff ff_cold_lv_highrc: amp_ma_8=5.2548, theta_pi_8=0.32396, x_ohm_8=-13.345, tau_us_8=3.6235, amp_hi_8=1, amp_ma_7=4.5374, theta_pi_7=0.32792, x_ohm_7=-13.145, tau_us_7=5.2739, stop_count=7, steps=1, core_ma=4.4059, neg_re_ohm=90.225, neg_re_next_ohm=90.225, neg_re_floor_ohm=90.225, cold_neg_re_ohm=90.225, hot_neg_re_ohm=52.376
+row neg_re, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row core_current_backoff, missed on the schematic: 4.40592 mA (at most 4) at ff_cold_lv_highrc
+row hot_hold, missed on the schematic: 52.3763 ohm (at least 65) at ff_cold_lv_highrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv_highrc
+row held_cold, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_hot, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+```
+
+## ff_hot_lv_highrc, backoff
+
+```
+backoff ff_hot_lv_highrc: amp_ma_8=6.3356, theta_pi_8=0.30228, x_ohm_8=-17.021, tau_us_8=4.9622, amp_hi_8=1, amp_ma_7=5.3586, theta_pi_7=0.30618, x_ohm_7=-16.677, tau_us_7=4.5493, stop_count=7, steps=1, core_ma=5.2644, neg_re_ohm=52.376, neg_re_next_ohm=52.376, neg_re_floor_ohm=52.376, cold_neg_re_ohm=90.225, hot_neg_re_ohm=52.376
+row neg_re, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row core_current_backoff, missed on the schematic: 5.26442 mA (at most 4) at ff_hot_lv_highrc
+row hot_hold, missed on the schematic: 52.3763 ohm (at least 65) at ff_hot_lv_highrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv_highrc
+row held_cold, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_hot, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+```
+
 ## ss_cold_hv, stability
 
 ```
@@ -15,8 +255,8 @@ row stability, missed on the schematic: 5.91819 dB (at least 6) at ss_cold_hv
 ## ss_cold_hv, tuning
 
 ```
-tuning ss_cold_hv: count=8, code=4, amp_ma_mid=3.41, x_ohm_mid=-5.377, amp_ma_low=4.0632, x_ohm_low=-11.261, amp_ma_high=2.4434, x_ohm_high=2.0811, ppm_to_0v=21.311, ppm_to_vdd=-27.011, ppm_each_side=21.311
-row tuning, met on the schematic: 21.3105 ppm (at least 10) at ss_cold_hv
+tuning ss_cold_hv: count=8, code=4, amp_ma_mid=3.4106, x_ohm_mid=-5.381, amp_ma_low=4.0637, x_ohm_low=-11.264, amp_ma_high=2.4437, x_ohm_high=2.0801, ppm_to_0v=21.305, ppm_to_vdd=-27.022, ppm_each_side=21.305
+row tuning, met on the schematic: 21.3054 ppm (at least 10) at ss_cold_hv
 ```
 
 ## ss_cold_hv, startup
@@ -81,7 +321,7 @@ row stability, met on the schematic: 10.2377 dB (at least 6) at ss_hot_lowrc
 ## ss_hot_lowrc, tuning
 
 ```
-tuning ss_hot_lowrc: count=8, code=4, amp_ma_mid=2.8315, x_ohm_mid=-10.181, amp_ma_low=3.4213, x_ohm_low=-15.307, amp_ma_high=1.8168, x_ohm_high=-4.2518, ppm_to_0v=18.564, ppm_to_vdd=-21.475, ppm_each_side=18.564
+tuning ss_hot_lowrc: count=8, code=4, amp_ma_mid=2.8315, x_ohm_mid=-10.181, amp_ma_low=3.4213, x_ohm_low=-15.307, amp_ma_high=1.8168, x_ohm_high=-4.2517, ppm_to_0v=18.564, ppm_to_vdd=-21.476, ppm_each_side=18.564
 row tuning, met on the schematic: 18.5639 ppm (at least 10) at ss_hot_lowrc
 ```
 
@@ -114,8 +354,8 @@ row stability, missed on the schematic: 5.83443 dB (at least 6) at ff_cold_highr
 ## ff_cold_highrc, tuning
 
 ```
-tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.2268, x_ohm_mid=-12.175, amp_ma_low=6.3011, x_ohm_low=-18.183, amp_ma_high=4.309, x_ohm_high=-5.8781, ppm_to_0v=21.76, ppm_to_vdd=-22.806, ppm_each_side=21.76
-row tuning, met on the schematic: 21.76 ppm (at least 10) at ff_cold_highrc
+tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.227, x_ohm_mid=-12.176, amp_ma_low=6.3011, x_ohm_low=-18.179, amp_ma_high=4.3094, x_ohm_high=-5.8792, ppm_to_0v=21.744, ppm_to_vdd=-22.803, ppm_each_side=21.744
+row tuning, met on the schematic: 21.7436 ppm (at least 10) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, startup
