@@ -312,3 +312,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
        host's chip-level run carries the package. README section 6 says what
        is assumed.
      - Not covered. Listed as supply_package in signoff/pending.
+   * - C1
+     - At ss, 1.62 V, -30 C and low passives the part did not start.
+     - S
+     - Stage 2 copies stage 1, wider pfets, smaller banks, new bias.
+     - make crossings, backoff at 21 corners.

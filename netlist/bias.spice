@@ -13,34 +13,50 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 *---- stage bias -------------------------------------------------------------
 * The pbias leg takes the sink current less what xmpc2 returns into dp.
 * xmpc2 holds the weak-inversion Vsg of xmpc1 across xrc, so the return falls
-* about 0.36%/K and the stage currents rise with temperature, which holds the
+* about 0.45%/K and the stage currents rise with temperature, which holds the
 * stage gm as the part warms. The return is a Vsg over poly rather than a
 * delta-Vgs over poly, because the latter falls with the high resistors of
 * ss, where the loop gain is shortest.
+* The return stays under 0.7 of the sink at every corner. At 0.8 the leg
+* fell to 13 uA with slow devices and low resistors at -30 C, where the part
+* did not start.
 
 * sink
 * Self-cascoded, because the leg current is the difference of two larger ones
 * and a plain sink moved it about 4% over the supply.
-xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=15   l=1      $ 64 uA from the 20 uA reference
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=120  l=1      $ eight times xmnp, the cascode
-+ ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=13   l=1      $ 55 uA from the 20 uA reference
++ ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=104  l=1      $ eight times xmnp, the cascode
++ ad=30.16 as=30.16 pd=208.58 ps=208.58
 
 * temperature-falling return
 xmnc  cb    nbias vss vss sky130_fd_pr__nfet_01v8     w=1    l=1      $ 5 uA into xmpc1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc1 cb    ca    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20   l=1      $ weak inversion, Vsg falls 1.6 mV/K
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=15           $ 15.9 kohm, 32 uA at tt and 27 C
+xmpc1 cb    ca    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160  l=1      $ deep weak inversion, 0.39 V at tt, falls 1.6 mV/K
++ ad=46.4 as=46.4 pd=320.58 ps=320.58
+xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=18           $ 18.8 kohm, 20 uA at tt and 27 C
 xmpc2 dp    cb    ca  ca  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.5    $ wide, so cb keeps xmnc saturated at ss_cold
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xccb  cb    vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ 0.2 pF, dominant pole of the xmpc loop
 
-* pbias reference, a scaled copy of the stage pfet leg
-* w=2 against 14 um per segment and 30 um per gain stage, 15 uA/um
-xmpr dp dp spr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+* supply tracking
+* The stage pfets see 0.36 V more drain voltage at 1.98 V than at 1.62 V, and
+* their current rises about 12% with it at ss, -30 C, where the chain's lag
+* follows the stage-2 output conductance. xpsm returns a current that rises
+* with the supply into dp, so the leg falls about 3% instead and pushing at
+* ss, -30 C stays under 20 ppm/V.
+xpsd  sd    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2      $ 11 uA at tt, set by the supply over xrsd
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpr swr spr vss sky130_fd_pr__res_high_po w=5.73 l=34.2
+xrsd  sd    vss   vss sky130_fd_pr__res_high_po w=0.35 l=62           $ 63 kohm
+xpsm  dp    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2      $ a quarter of xpsd, 2.8 uA at tt
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* pbias reference, a scaled copy of the stage pfet leg
+* w=4 against 36 um per segment, 60 um in stage 1 and 120 um in stage 2,
+* 8 uA/um at the 32 uA of tt
+xmpr dp dp spr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpr swr spr vss sky130_fd_pr__res_high_po w=11.46 l=34.2
 xspr swr vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * isolates pbias from the reference so the decoupling sets the pole

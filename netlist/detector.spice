@@ -23,7 +23,7 @@ xpo0 bias_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14
 * The threshold is set by the length of rthreshold alone. The replica gate
 * sits 20 uA times rthreshold above the signal gate, and amp_hi is asserted
 * once the detected step at hold_signal exceeds that voltage.
-xrthreshold bias_replica bias_signal vss sky130_fd_pr__res_high_po w=2 l=7.1 $ 1.3 kohm, near midway between the tt trips of 8 and 7 segments (l=7.8 and 6.2)
+xrthreshold bias_replica bias_signal vss sky130_fd_pr__res_high_po w=2 l=9.5 $ 1.7 kohm, midway between the tt trips of 7 and 8 segments (l=8.5 and 10.5)
 
 * follower replica and hold level
 xmgen  bias_signal bias_signal level level sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ four follower widths at 2.5 times their current density

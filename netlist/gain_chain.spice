@@ -4,7 +4,7 @@
 .subckt gain_chain vdd vss xin xout pbias seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 + trim2 trim1 trim0
 
-* stage 1, 450 uA
+* stage 1, 620 uA
 xm1n n1 xin s1n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 + ad=4.35 as=5.8 pd=37.2 ps=44.6
 * 100 ohm source resistor, bypassed below; l of 0.51 is the shortest body that DRC allows
@@ -14,10 +14,13 @@ xr1n s1n vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * stage-2 phase pole over process it also narrows the spread of theta.
 xc1s0 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc1s1 s1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* pfet mirrors the 30 uA pbias reference 15 times
-xm1p n1 g1p s1p vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6
-+ ad=4.35 as=5.8 pd=37.2 ps=44.6
-xr1p vdd s1p vss sky130_fd_pr__res_high_po w=5.73 l=1.06
+* pfet mirrors the pbias reference 15 times
+* 10 uA/um keeps Vds 0.38 V over Vdsat at ss, 85 C and 1.62 V. At twice the
+* density the stage-1 and stage-3 pfets sat near the edge of saturation
+* there, and their output conductance cost about 2 dB of loop gain at 1.62 V.
+xm1p n1 g1p s1p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
+xr1p vdd s1p vss sky130_fd_pr__res_high_po w=11.46 l=1.06
 * gate coupling 5x the pfet gate capacitance, 34 ns with xr1b
 xc1p xin g1p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr1b pbias g1p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
@@ -26,21 +29,22 @@ xr1b pbias g1p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 * At 1.3 kohm the n1 pole left 5.6 dB of gain margin at ss_cold.
 xr1f n1 xin vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 
-* stage 2, 900 uA
+* stage 2, 1.3 mA
 * Only the nfet takes the signal. An AC-coupled pfet gate was most of the
 * load on n1.
-* L of 0.2 um raises the output resistance, which at 0.15 um set the
-* stage-2 pole and spread theta over the process corners. The longer device
-* sits n2 0.1 V to 0.4 V above n1, since the self-bias return is weak
-* against the stage-1 output.
-xm2n n2 n1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.2 nf=6
+* Stage 2 is twice stage 1 in every device, so n2 sits within 0.1 V of n1,
+* which the stage-1 self-bias sets. A 0.2 um nfet sat n2 up to 0.3 V above
+* n1 and left the stage-2 pfet near triode at 1.62 V and 85 C. An AC-coupled,
+* self-biased gate held n2 too, but its coupling corner near 4 MHz made the
+* sustaining loop oscillate near 20 MHz.
+xm2n n2 n1 s2n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6
 + ad=8.7 as=11.58 pd=74.4 ps=89.4
 * about 40 ohm, the shortest body that DRC allows
 xr2n s2n vss vss sky130_fd_pr__res_high_po w=11.46 l=0.51
 * pfet mirrors the pbias reference 30 times, source resistor scaled with it
-xm2p n2 g2p s2p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6
-+ ad=8.7 as=11.58 pd=74.4 ps=89.4
-xr2p vdd s2p vss sky130_fd_pr__res_high_po w=11.46 l=1.06
+xm2p n2 g2p s2p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12
++ ad=17.4 as=20.3 pd=123.5 ps=144.1
+xr2p vdd s2p vss sky130_fd_pr__res_high_po w=22.92 l=1.06
 * pfet gate held to vdd at RF
 xc2p vdd g2p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr2b pbias g2p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
@@ -50,16 +54,19 @@ xr2b pbias g2p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 * stage-3 gates. As a feedback resistor from n2 to n1 it drew an inductive
 * current from n1, which peaked the stage-1 gain near 700 MHz and ate the
 * gain margin.
-* 7.5 kohm fixed, bits add 30k, 15k and 7.5k in parallel
-* code 4 gives 3.75 kohm; 2.73 to 7.5 kohm over the codes
-xr2f n2 m2 vss sky130_fd_pr__res_high_po w=1.41 l=31.31
-xr2t0 n2 t0 vss sky130_fd_pr__res_high_po w=0.69 l=62.49
-xr2t1 n2 t1 vss sky130_fd_pr__res_high_po w=0.69 l=30.69
-xr2t2 n2 t2 vss sky130_fd_pr__res_high_po w=0.69 l=14.79
+* 25 kohm fixed, bits add 108k, 54k and 26k in parallel
+* code 4 gives 12.8 kohm; 9.4 to 25 kohm over the codes
+* The 0.15 um stage-2 nfet loads n2 more than the former 0.2 um device did,
+* so the resistor is 3.4 times its first value to keep the lag. Narrow
+* bodies hold its area.
+xr2f n2 m2 vss sky130_fd_pr__res_high_po w=0.69 l=52.09
+xr2t0 n2 t0 vss sky130_fd_pr__res_high_po w=0.35 l=107.8
+xr2t1 n2 t1 vss sky130_fd_pr__res_high_po w=0.35 l=52.93
+xr2t2 n2 t2 vss sky130_fd_pr__res_high_po w=0.35 l=25.51
 
 * trim switches
 * Transmission gates, because an nfet alone has almost no gate drive at
-* ss_cold with m2 near 0.93 V. Each is under 5% of its branch there.
+* ss_cold with m2 near 0.8 V. Each is under 5% of its branch there.
 xs2t0 t0 trim0 m2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=11.45 ps=22.9
 xs2p0 t0 trimb0 m2 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2
@@ -108,7 +115,7 @@ xc3p n2 g3p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xr3f xout g3n vss sky130_fd_pr__res_high_po w=0.69 l=10.35
 xr3b pbias g3p vss sky130_fd_pr__res_high_po w=0.35 l=79.79
 
-* stage 3, eight equal segments of 270 uA
+* stage 3, eight equal segments of 330 uA
 xseg7 g3n g3p xout vdd vss seg7 gain_segment
 xseg6 g3n g3p xout vdd vss seg6 gain_segment
 xseg5 g3n g3p xout vdd vss seg5 gain_segment
@@ -123,7 +130,7 @@ xseg0 g3n g3p xout vdd vss seg0 gain_segment
 * one stage-3 segment with source-leg enable switches
 *------------------------------------------------------------------------------
 .subckt gain_segment gn gp out vdd vss en
-* 270 uA at 22 uA/um, narrow for a light load on g3n
+* 330 uA at 28 uA/um, narrow for a light load on g3n
 xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
 + ad=1.74 as=2.61 pd=15.9 ps=23.8
 * The stage bias rises with temperature, so the leg is cut to the shortest
@@ -133,11 +140,11 @@ xrn sn swn vss sky130_fd_pr__res_high_po w=5.16 l=0.51
 xsn swn en vss vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 nf=2
 + ad=1.83 as=3.65 pd=15 ps=29.9
 * pfet mirrors the pbias reference 9 times, source leg scaled with it
-xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=4
-+ ad=2.61 as=3.92 pd=21.9 ps=32.8
-xrp swp sp vss sky130_fd_pr__res_high_po w=5.16 l=2.24
-xsp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 nf=4
-+ ad=3.65 as=5.48 pd=29 ps=43.4
+xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4
++ ad=5.22 as=7.83 pd=37.16 ps=55.74
+xrp swp sp vss sky130_fd_pr__res_high_po w=10.32 l=2.24
+xsp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4
++ ad=7.31 as=10.96 pd=51.56 ps=77.34
 
 * enable inverter for the pfet switch
 xin_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -5,10 +5,10 @@
 
 *---- DC block ----------------------------------------------------------------
 * Stacked MIM: met3 and met5 plates on node, met4 on gate, so the met3 bottom
-* plate loads the low-impedance pin and not the gate. 12 units of 30 x 30 um
-* on each layer give 43.6 pF, 4.3 times the bank Cox.
-xblock_m3 gate node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
-xblock_m4 node gate sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
+* plate loads the low-impedance pin and not the gate. 7 units of 30 x 30 um
+* on each layer give 25.4 pF, 3.9 times the bank Cox.
+xblock_m3 gate node sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7
+xblock_m4 node gate sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=7 m=7
 
 *---- gate bias ---------------------------------------------------------------
 * The gate network settles in 0.14 us through xgate and xfeed. xfilt shunts
@@ -21,14 +21,18 @@ xfeed   vgate filt  vss sky130_fd_pr__res_high_po w=5.73 l=4     $ 300 ohm, spli
 * The kit's own multiplier builds the bank: m copies the device and mult
 * gives its mismatch the area of all copies. The kit bins reject one 3.57 mm
 * device with nf.
-xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=357 m=357
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58                                        $ 10.2 pF Cox, shortest L for channel Q
+* 6.4 pF of Cox keeps the tuning row just over its limit at ff, -30 C with
+* high passives. The 10.2 pF bank raised the loop gain 2.4 dB from mid-range
+* to vtune = 0 V, which took the gain margin at ss_cold once the chain had
+* the gain for 85 C at 1.62 V.
+xbank   return gate return return sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=225 m=225
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                                        $ 6.4 pF Cox, shortest L for channel Q
 
 *---- return node -------------------------------------------------------------
 * Stacked as the block, met4 on return and the outer plates on vss, so no
 * bottom plate loads the return node.
-xreturn_m3 return vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
-xreturn_m4 vss return  sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=12 m=12
+xreturn_m3 return vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7
+xreturn_m4 vss return  sky130_fd_pr__cap_mim_m3_2 w=30 l=30 mult=7 m=7
 xtune   vtune return vss sky130_fd_pr__res_high_po w=1 l=9.1         $ 3.3 kohm, 0.2 us with the 1 kohm loop filter
 
 .ends varactor

@@ -8,268 +8,268 @@ from its merged extraction and the other blocks from their schematics.
 ## tt_cold_lv, backoff
 
 ```
-backoff tt_cold_lv: amp_ma_8=3.3021, theta_pi_8=0.37081, x_ohm_8=-8.7265, tau_us_8=4.5304, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.6238, neg_re_ohm=99.505, neg_re_next_ohm=81.104, neg_re_floor_ohm=81.104, cold_neg_re_ohm=99.505, hot_neg_re_ohm=77.686
-row neg_re, met on the schematic: 99.5052 ohm (at least 65, at most 390) at tt_cold_lv
-row core_current_backoff, met on the schematic: 3.62377 mA (at most 4) at tt_cold_lv
-row hot_hold, met on the schematic: 77.6864 ohm (at least 65) at tt_cold_lv
+backoff tt_cold_lv: amp_ma_8=4.4851, theta_pi_8=0.36183, x_ohm_8=-10.503, tau_us_8=4.5707, amp_hi_8=0.5, stop_count=8, steps=0, core_ma=4.4465, neg_re_ohm=116.2, neg_re_next_ohm=107.89, neg_re_floor_ohm=107.89, cold_neg_re_ohm=116.2, hot_neg_re_ohm=103.43
+row neg_re, met on the schematic: 116.196 ohm (at least 65, at most 390) at tt_cold_lv
+row core_current_backoff, missed on the schematic: 4.44649 mA (at most 4) at tt_cold_lv
+row hot_hold, met on the schematic: 103.428 ohm (at least 65) at tt_cold_lv
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at tt_cold_lv
-row held_cold, met on the schematic: 99.5052 ohm (at least 65, at most 390) at tt_cold_lv
-row held_hot, met on the schematic: 77.6864 ohm (at least 65, at most 390) at tt_cold_lv
+row held_cold, met on the schematic: 116.196 ohm (at least 65, at most 390) at tt_cold_lv
+row held_hot, met on the schematic: 103.428 ohm (at least 65, at most 390) at tt_cold_lv
 ```
 
 ## tt_cold_hv, backoff
 
 ```
-backoff tt_cold_hv: amp_ma_8=3.956, theta_pi_8=0.35785, x_ohm_8=-10.015, tau_us_8=2.9974, amp_hi_8=0.66667, amp_ma_7=3.4292, theta_pi_7=0.36331, x_ohm_7=-9.8258, tau_us_7=5.1368, stop_count=7, steps=1, core_ma=3.7363, neg_re_ohm=103.34, neg_re_next_ohm=103.34, neg_re_floor_ohm=103.34, cold_neg_re_ohm=103.34, hot_neg_re_ohm=92.669
-row neg_re, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_cold_hv
-row core_current_backoff, met on the schematic: 3.73633 mA (at most 4) at tt_cold_hv
-row hot_hold, met on the schematic: 92.6692 ohm (at least 65) at tt_cold_hv
+backoff tt_cold_hv: amp_ma_8=5.327, theta_pi_8=0.35417, x_ohm_8=-11.579, tau_us_8=3.0282, amp_hi_8=1, amp_ma_7=4.6364, theta_pi_7=0.35675, x_ohm_7=-11.355, tau_us_7=4.6434, stop_count=7, steps=1, core_ma=4.5436, neg_re_ohm=116.38, neg_re_next_ohm=116.38, neg_re_floor_ohm=116.38, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
+row neg_re, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_cold_hv
+row core_current_backoff, missed on the schematic: 4.54357 mA (at most 4) at tt_cold_hv
+row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_cold_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_hv
-row held_cold, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_cold_hv
-row held_hot, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_cold_hv
+row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_cold_hv
+row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_cold_hv
 ```
 
 ## tt_hot_lv, backoff
 
 ```
-backoff tt_hot_lv: amp_ma_8=5.0799, theta_pi_8=0.33281, x_ohm_8=-15.422, tau_us_8=4.1832, amp_hi_8=0.66667, amp_ma_7=4.2756, theta_pi_7=0.33837, x_ohm_7=-14.983, tau_us_7=4.6095, stop_count=7, steps=1, core_ma=4.5701, neg_re_ohm=62.517, neg_re_next_ohm=62.517, neg_re_floor_ohm=62.517, cold_neg_re_ohm=81.104, hot_neg_re_ohm=62.517
-row neg_re, missed on the schematic: 62.5168 ohm (at least 65, at most 390) at tt_hot_lv
-row core_current_backoff, missed on the schematic: 4.57009 mA (at most 4) at tt_hot_lv
-row hot_hold, missed on the schematic: 62.5168 ohm (at least 65) at tt_hot_lv
+backoff tt_hot_lv: amp_ma_8=5.9745, theta_pi_8=0.34274, x_ohm_8=-14.628, tau_us_8=5.2409, amp_hi_8=1, amp_ma_7=5.0834, theta_pi_7=0.34699, x_ohm_7=-14.126, tau_us_7=4.1442, stop_count=7, steps=1, core_ma=5.3198, neg_re_ohm=84.487, neg_re_next_ohm=84.487, neg_re_floor_ohm=84.487, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
+row neg_re, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
+row core_current_backoff, missed on the schematic: 5.31976 mA (at most 4) at tt_hot_lv
+row hot_hold, met on the schematic: 84.4868 ohm (at least 65) at tt_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_lv
-row held_cold, met on the schematic: 81.1036 ohm (at least 65, at most 390) at tt_hot_lv
-row held_hot, missed on the schematic: 62.5168 ohm (at least 65, at most 390) at tt_hot_lv
+row held_cold, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_hot_lv
+row held_hot, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
 ```
 
 ## tt_hot_hv, backoff
 
 ```
-backoff tt_hot_hv: amp_ma_8=5.6291, theta_pi_8=0.34366, x_ohm_8=-13.527, tau_us_8=5.865, amp_hi_8=1, amp_ma_7=4.8251, theta_pi_7=0.34852, x_ohm_7=-13.058, tau_us_7=4.1629, stop_count=7, steps=1, core_ma=5.0447, neg_re_ohm=92.669, neg_re_next_ohm=92.669, neg_re_floor_ohm=92.669, cold_neg_re_ohm=103.34, hot_neg_re_ohm=92.669
-row neg_re, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_hot_hv
-row core_current_backoff, missed on the schematic: 5.04473 mA (at most 4) at tt_hot_hv
-row hot_hold, met on the schematic: 92.6692 ohm (at least 65) at tt_hot_hv
+backoff tt_hot_hv: amp_ma_8=6.6776, theta_pi_8=0.35207, x_ohm_8=-13.21, tau_us_8=3.9732, amp_hi_8=1, amp_ma_7=5.6919, theta_pi_7=0.35478, x_ohm_7=-12.776, tau_us_7=3.8096, stop_count=7, steps=1, core_ma=5.8325, neg_re_ohm=106.42, neg_re_next_ohm=106.42, neg_re_floor_ohm=106.42, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
+row neg_re, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
+row core_current_backoff, missed on the schematic: 5.83246 mA (at most 4) at tt_hot_hv
+row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_hot_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_hv
-row held_cold, met on the schematic: 103.336 ohm (at least 65, at most 390) at tt_hot_hv
-row held_hot, met on the schematic: 92.6692 ohm (at least 65, at most 390) at tt_hot_hv
+row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_hot_hv
+row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
 ```
 
 ## ss_cold, backoff
 
 ```
-backoff ss_cold: amp_ma_8=2.6072, theta_pi_8=0.39284, x_ohm_8=-3.5966, tau_us_8=7.4581, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.541, neg_re_ohm=105.12, neg_re_next_ohm=78.596, neg_re_floor_ohm=78.596, cold_neg_re_ohm=105.12, hot_neg_re_ohm=73.847
-row neg_re, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_cold
-row core_current_backoff, met on the schematic: 3.54105 mA (at most 4) at ss_cold
-row hot_hold, met on the schematic: 73.8469 ohm (at least 65) at ss_cold
+backoff ss_cold: amp_ma_8=3.4769, theta_pi_8=0.40098, x_ohm_8=-1.7198, tau_us_8=3.9435, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.3019, neg_re_ohm=148.15, neg_re_next_ohm=113.34, neg_re_floor_ohm=113.34, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
+row neg_re, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_cold
+row core_current_backoff, missed on the schematic: 4.30195 mA (at most 4) at ss_cold
+row hot_hold, met on the schematic: 97.0705 ohm (at least 65) at ss_cold
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold
-row held_cold, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_cold
-row held_hot, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_cold
+row held_cold, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_cold
+row held_hot, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_cold
 ```
 
 ## ss_hot, backoff
 
 ```
-backoff ss_hot: amp_ma_8=4.0579, theta_pi_8=0.3613, x_ohm_8=-10.771, tau_us_8=6.7798, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.7098, neg_re_ohm=73.847, neg_re_next_ohm=54.93, neg_re_floor_ohm=54.93, cold_neg_re_ohm=105.12, hot_neg_re_ohm=73.847
-row neg_re, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_hot
-row core_current_backoff, missed on the schematic: 4.70978 mA (at most 4) at ss_hot
-row hot_hold, met on the schematic: 73.8469 ohm (at least 65) at ss_hot
+backoff ss_hot: amp_ma_8=4.3968, theta_pi_8=0.38712, x_ohm_8=-6.3472, tau_us_8=5.7488, amp_hi_8=0, stop_count=8, steps=0, core_ma=5.4276, neg_re_ohm=97.07, neg_re_next_ohm=66.967, neg_re_floor_ohm=66.967, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
+row neg_re, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
+row core_current_backoff, missed on the schematic: 5.42755 mA (at most 4) at ss_hot
+row hot_hold, met on the schematic: 97.0705 ohm (at least 65) at ss_hot
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot
-row held_cold, met on the schematic: 105.121 ohm (at least 65, at most 390) at ss_hot
-row held_hot, met on the schematic: 73.8469 ohm (at least 65, at most 390) at ss_hot
+row held_cold, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_hot
+row held_hot, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
 ```
 
 ## ss_cold_hv, backoff
 
 ```
-backoff ss_cold_hv: amp_ma_8=3.4106, theta_pi_8=0.37958, x_ohm_8=-5.381, tau_us_8=4.5422, amp_hi_8=0.16667, stop_count=8, steps=0, core_ma=3.9717, neg_re_ohm=132.33, neg_re_next_ohm=110.58, neg_re_floor_ohm=110.58, cold_neg_re_ohm=132.33, hot_neg_re_ohm=114.97
-row neg_re, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_cold_hv
-row core_current_backoff, met on the schematic: 3.9717 mA (at most 4) at ss_cold_hv
-row hot_hold, met on the schematic: 114.968 ohm (at least 65) at ss_cold_hv
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv
-row held_cold, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_cold_hv
-row held_hot, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_cold_hv
+backoff ss_cold_hv: amp_ma_8=4.1781, theta_pi_8=0.39029, x_ohm_8=-3.6886, tau_us_8=5.3858, amp_hi_8=1, amp_ma_7=3.5619, theta_pi_7=0.39514, x_ohm_7=-3.0404, tau_us_7=3.7481, stop_count=7, steps=1, core_ma=4.3842, neg_re_ohm=156.25, neg_re_next_ohm=156.25, neg_re_floor_ohm=156.25, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
+row neg_re, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_cold_hv
+row core_current_backoff, missed on the schematic: 4.3842 mA (at most 4) at ss_cold_hv
+row hot_hold, met on the schematic: 103.842 ohm (at least 65) at ss_cold_hv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_hv
+row held_cold, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_cold_hv
+row held_hot, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_cold_hv
 ```
 
 ## ss_hot_hv, backoff
 
 ```
-backoff ss_hot_hv: amp_ma_8=4.5736, theta_pi_8=0.37191, x_ohm_8=-8.1608, tau_us_8=5.2201, amp_hi_8=0.33333, stop_count=8, steps=0, core_ma=5.2587, neg_re_ohm=114.97, neg_re_next_ohm=87.393, neg_re_floor_ohm=87.393, cold_neg_re_ohm=132.33, hot_neg_re_ohm=114.97
-row neg_re, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_hot_hv
-row core_current_backoff, missed on the schematic: 5.25871 mA (at most 4) at ss_hot_hv
-row hot_hold, met on the schematic: 114.968 ohm (at least 65) at ss_hot_hv
+backoff ss_hot_hv: amp_ma_8=4.8608, theta_pi_8=0.39403, x_ohm_8=-4.2032, tau_us_8=4.3298, amp_hi_8=0.5, stop_count=8, steps=0, core_ma=5.9961, neg_re_ohm=143.41, neg_re_next_ohm=103.84, neg_re_floor_ohm=103.84, cold_neg_re_ohm=161.67, hot_neg_re_ohm=143.41
+row neg_re, met on the schematic: 143.415 ohm (at least 65, at most 390) at ss_hot_hv
+row core_current_backoff, missed on the schematic: 5.99614 mA (at most 4) at ss_hot_hv
+row hot_hold, met on the schematic: 143.415 ohm (at least 65) at ss_hot_hv
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_hv
-row held_cold, met on the schematic: 132.326 ohm (at least 65, at most 390) at ss_hot_hv
-row held_hot, met on the schematic: 114.968 ohm (at least 65, at most 390) at ss_hot_hv
+row held_cold, met on the schematic: 161.67 ohm (at least 65, at most 390) at ss_hot_hv
+row held_hot, met on the schematic: 143.415 ohm (at least 65, at most 390) at ss_hot_hv
 ```
 
 ## ss_cold_lowrc, backoff
 
 ```
-backoff ss_cold_lowrc: stop_count=8, steps=0, neg_re_ohm=12.933, neg_re_next_ohm=9.7872, neg_re_floor_ohm=9.7872, cold_neg_re_ohm=12.933, hot_neg_re_ohm=48.279
-row neg_re, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_cold_lowrc
-row core_current_backoff, not measured: 1 of 1 runs gave no value: at ss_cold_lowrc, no line 'core_ma = number' was printed (only: stop_count, steps, neg_re_ohm, neg_re_next_ohm, neg_re_floor_ohm, cold_neg_re_ohm, hot_neg_re_ohm); see build/crossings/ss_cold_lowrc--backoff/spec/backoff/ss_cold_lowrc/command.log
-row hot_hold, missed on the schematic: 48.279 ohm (at least 65) at ss_cold_lowrc
+backoff ss_cold_lowrc: amp_ma_8=1.6978, theta_pi_8=0.43505, x_ohm_8=-0.029518, tau_us_8=4.0223, amp_hi_8=0, stop_count=8, steps=0, core_ma=2.7152, neg_re_ohm=70.99, neg_re_next_ohm=48.577, neg_re_floor_ohm=48.577, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
+row neg_re, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
+row core_current_backoff, met on the schematic: 2.71522 mA (at most 4) at ss_cold_lowrc
+row hot_hold, met on the schematic: 94.4639 ohm (at least 65) at ss_cold_lowrc
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_lowrc
-row held_cold, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_cold_lowrc
-row held_hot, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_cold, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_hot, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_cold_lowrc
 ```
 
 ## ss_hot_lowrc, backoff
 
 ```
-backoff ss_hot_lowrc: amp_ma_8=2.8315, theta_pi_8=0.38808, x_ohm_8=-10.181, tau_us_8=6.545, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.7115, neg_re_ohm=48.279, neg_re_next_ohm=36.033, neg_re_floor_ohm=36.033, cold_neg_re_ohm=12.933, hot_neg_re_ohm=48.279
-row neg_re, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_hot_lowrc
-row core_current_backoff, met on the schematic: 3.71151 mA (at most 4) at ss_hot_lowrc
-row hot_hold, missed on the schematic: 48.279 ohm (at least 65) at ss_hot_lowrc
+backoff ss_hot_lowrc: amp_ma_8=3.9514, theta_pi_8=0.38742, x_ohm_8=-9.8777, tau_us_8=3.0289, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.7271, neg_re_ohm=94.464, neg_re_next_ohm=69.848, neg_re_floor_ohm=69.848, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
+row neg_re, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_hot_lowrc
+row core_current_backoff, missed on the schematic: 4.7271 mA (at most 4) at ss_hot_lowrc
+row hot_hold, met on the schematic: 94.4639 ohm (at least 65) at ss_hot_lowrc
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_lowrc
-row held_cold, missed on the schematic: 12.9334 ohm (at least 65, at most 390) at ss_hot_lowrc
-row held_hot, missed on the schematic: 48.279 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_cold, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_hot, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_hot_lowrc
 ```
 
 ## ss_cold_hv_lowrc, backoff
 
 ```
-backoff ss_cold_hv_lowrc: amp_ma_8=1.0537, theta_pi_8=0.41666, x_ohm_8=-6.112, tau_us_8=6.3643, amp_hi_8=0, stop_count=8, steps=0, core_ma=2.0164, neg_re_ohm=24.274, neg_re_next_ohm=17.987, neg_re_floor_ohm=17.987, cold_neg_re_ohm=24.274, hot_neg_re_ohm=71.55
-row neg_re, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row core_current_backoff, met on the schematic: 2.01638 mA (at most 4) at ss_cold_hv_lowrc
-row hot_hold, met on the schematic: 71.5498 ohm (at least 65) at ss_cold_hv_lowrc
+backoff ss_cold_hv_lowrc: amp_ma_8=2.1965, theta_pi_8=0.42766, x_ohm_8=-0.25047, tau_us_8=4.5806, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.0773, neg_re_ohm=118.44, neg_re_next_ohm=85.542, neg_re_floor_ohm=85.542, cold_neg_re_ohm=118.44, hot_neg_re_ohm=122.65
+row neg_re, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row core_current_backoff, met on the schematic: 3.07728 mA (at most 4) at ss_cold_hv_lowrc
+row hot_hold, met on the schematic: 122.652 ohm (at least 65) at ss_cold_hv_lowrc
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv_lowrc
-row held_cold, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row held_hot, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_cold, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_hot, met on the schematic: 122.652 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
 ```
 
 ## ss_hot_hv_lowrc, backoff
 
 ```
-backoff ss_hot_hv_lowrc: amp_ma_8=3.5302, theta_pi_8=0.3805, x_ohm_8=-10.627, tau_us_8=4.0616, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.1275, neg_re_ohm=71.55, neg_re_next_ohm=53.816, neg_re_floor_ohm=53.816, cold_neg_re_ohm=24.274, hot_neg_re_ohm=71.55
-row neg_re, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row core_current_backoff, missed on the schematic: 4.12752 mA (at most 4) at ss_hot_hv_lowrc
-row hot_hold, met on the schematic: 71.5498 ohm (at least 65) at ss_hot_hv_lowrc
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_hv_lowrc
-row held_cold, missed on the schematic: 24.2744 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row held_hot, met on the schematic: 71.5498 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+backoff ss_hot_hv_lowrc: amp_ma_8=4.7258, theta_pi_8=0.38136, x_ohm_8=-10.317, tau_us_8=4.2562, amp_hi_8=1, amp_ma_7=3.947, theta_pi_7=0.38671, x_ohm_7=-9.61, tau_us_7=4.035, stop_count=7, steps=1, core_ma=4.7718, neg_re_ohm=100.17, neg_re_next_ohm=100.17, neg_re_floor_ohm=100.17, cold_neg_re_ohm=85.542, hot_neg_re_ohm=100.17
+row neg_re, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row core_current_backoff, missed on the schematic: 4.77183 mA (at most 4) at ss_hot_hv_lowrc
+row hot_hold, met on the schematic: 100.172 ohm (at least 65) at ss_hot_hv_lowrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv_lowrc
+row held_cold, met on the schematic: 85.5416 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_hot, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
 ```
 
 ## ff_cold, backoff
 
 ```
-backoff ff_cold: amp_ma_8=4.5468, theta_pi_8=0.34023, x_ohm_8=-14.071, tau_us_8=4.5413, amp_hi_8=1, amp_ma_7=3.8601, theta_pi_7=0.34602, x_ohm_7=-13.681, tau_us_7=3.8141, stop_count=7, steps=1, core_ma=3.7742, neg_re_ohm=85.932, neg_re_next_ohm=85.932, neg_re_floor_ohm=85.932, cold_neg_re_ohm=85.932, hot_neg_re_ohm=80.459
-row neg_re, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_cold
-row core_current_backoff, met on the schematic: 3.77422 mA (at most 4) at ff_cold
-row hot_hold, met on the schematic: 80.4591 ohm (at least 65) at ff_cold
+backoff ff_cold: amp_ma_8=6.634, theta_pi_8=0.30893, x_ohm_8=-19.145, tau_us_8=3.7073, amp_hi_8=1, amp_ma_7=5.7458, theta_pi_7=0.30903, x_ohm_7=-19.049, tau_us_7=4.5899, stop_count=7, steps=1, core_ma=4.682, neg_re_ohm=76.448, neg_re_next_ohm=76.448, neg_re_floor_ohm=76.448, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
+row neg_re, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_cold
+row core_current_backoff, missed on the schematic: 4.68204 mA (at most 4) at ff_cold
+row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_cold
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold
-row held_cold, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_cold
-row held_hot, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_cold
+row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_cold
+row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_cold
 ```
 
 ## ff_hot, backoff
 
 ```
-backoff ff_hot: amp_ma_8=6.7894, theta_pi_8=0.31693, x_ohm_8=-18.075, tau_us_8=3.9306, amp_hi_8=1, amp_ma_7=5.775, theta_pi_7=0.32098, x_ohm_7=-17.591, tau_us_7=3.9398, stop_count=7, steps=1, core_ma=5.3212, neg_re_ohm=80.459, neg_re_next_ohm=80.459, neg_re_floor_ohm=80.459, cold_neg_re_ohm=85.932, hot_neg_re_ohm=80.459
-row neg_re, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_hot
-row core_current_backoff, missed on the schematic: 5.32117 mA (at most 4) at ff_hot
-row hot_hold, met on the schematic: 80.4591 ohm (at least 65) at ff_hot
+backoff ff_hot: amp_ma_8=8.6295, theta_pi_8=0.302, x_ohm_8=-20.921, tau_us_8=4.2286, amp_hi_8=1, amp_ma_7=7.439, theta_pi_7=0.30281, x_ohm_7=-20.64, tau_us_7=4.9203, stop_count=7, steps=1, core_ma=6.2832, neg_re_ohm=73.932, neg_re_next_ohm=73.932, neg_re_floor_ohm=73.932, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
+row neg_re, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
+row core_current_backoff, missed on the schematic: 6.28325 mA (at most 4) at ff_hot
+row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_hot
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot
-row held_cold, met on the schematic: 85.9322 ohm (at least 65, at most 390) at ff_hot
-row held_hot, met on the schematic: 80.4591 ohm (at least 65, at most 390) at ff_hot
+row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_hot
+row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
 ```
 
 ## ff_cold_lv, backoff
 
 ```
-backoff ff_cold_lv: amp_ma_8=3.6857, theta_pi_8=0.35347, x_ohm_8=-12.992, tau_us_8=3.4066, amp_hi_8=0.16667, stop_count=8, steps=0, core_ma=3.6389, neg_re_ohm=82.475, neg_re_next_ohm=71.344, neg_re_floor_ohm=71.344, cold_neg_re_ohm=82.475, hot_neg_re_ohm=64.4
-row neg_re, met on the schematic: 82.4754 ohm (at least 65, at most 390) at ff_cold_lv
-row core_current_backoff, met on the schematic: 3.63885 mA (at most 4) at ff_cold_lv
-row hot_hold, missed on the schematic: 64.3995 ohm (at least 65) at ff_cold_lv
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ff_cold_lv
-row held_cold, met on the schematic: 82.4754 ohm (at least 65, at most 390) at ff_cold_lv
-row held_hot, missed on the schematic: 64.3995 ohm (at least 65, at most 390) at ff_cold_lv
+backoff ff_cold_lv: amp_ma_8=5.5065, theta_pi_8=0.31377, x_ohm_8=-18.431, tau_us_8=5.4349, amp_hi_8=1, amp_ma_7=4.8916, theta_pi_7=0.31438, x_ohm_7=-18.529, tau_us_7=4.4236, stop_count=7, steps=1, core_ma=4.22, neg_re_ohm=75.283, neg_re_next_ohm=75.283, neg_re_floor_ohm=75.283, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
+row neg_re, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_cold_lv
+row core_current_backoff, missed on the schematic: 4.21999 mA (at most 4) at ff_cold_lv
+row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_cold_lv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv
+row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_cold_lv
+row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_cold_lv
 ```
 
 ## ff_hot_lv, backoff
 
 ```
-backoff ff_hot_lv: amp_ma_8=5.9153, theta_pi_8=0.30662, x_ohm_8=-19.305, tau_us_8=5.3743, amp_hi_8=1, amp_ma_7=5.0325, theta_pi_7=0.31114, x_ohm_7=-18.964, tau_us_7=4.1906, stop_count=7, steps=1, core_ma=4.7857, neg_re_ohm=55.412, neg_re_next_ohm=55.412, neg_re_floor_ohm=55.412, cold_neg_re_ohm=71.344, hot_neg_re_ohm=55.412
-row neg_re, missed on the schematic: 55.4121 ohm (at least 65, at most 390) at ff_hot_lv
-row core_current_backoff, missed on the schematic: 4.78573 mA (at most 4) at ff_hot_lv
-row hot_hold, missed on the schematic: 55.4121 ohm (at least 65) at ff_hot_lv
+backoff ff_hot_lv: amp_ma_8=7.4869, theta_pi_8=0.29293, x_ohm_8=-21.587, tau_us_8=3.1416, amp_hi_8=1, amp_ma_7=6.574, theta_pi_7=0.29496, x_ohm_7=-21.35, tau_us_7=4.918, stop_count=7, steps=1, core_ma=5.6724, neg_re_ohm=67.304, neg_re_next_ohm=67.304, neg_re_floor_ohm=67.304, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
+row neg_re, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
+row core_current_backoff, missed on the schematic: 5.67238 mA (at most 4) at ff_hot_lv
+row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv
-row held_cold, met on the schematic: 71.3442 ohm (at least 65, at most 390) at ff_hot_lv
-row held_hot, missed on the schematic: 55.4121 ohm (at least 65, at most 390) at ff_hot_lv
+row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_hot_lv
+row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
 ```
 
 ## ff_cold_highrc, backoff
 
 ```
-backoff ff_cold_highrc: amp_ma_8=6.0977, theta_pi_8=0.3292, x_ohm_8=-12.558, tau_us_8=4.8691, amp_hi_8=1, amp_ma_7=5.227, theta_pi_7=0.33256, x_ohm_7=-12.176, tau_us_7=4.0108, stop_count=7, steps=1, core_ma=4.9089, neg_re_ohm=103.51, neg_re_next_ohm=103.51, neg_re_floor_ohm=103.51, cold_neg_re_ohm=103.51, hot_neg_re_ohm=89.776
-row neg_re, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_cold_highrc
-row core_current_backoff, missed on the schematic: 4.90894 mA (at most 4) at ff_cold_highrc
-row hot_hold, met on the schematic: 89.7761 ohm (at least 65) at ff_cold_highrc
+backoff ff_cold_highrc: amp_ma_8=7.339, theta_pi_8=0.32337, x_ohm_8=-14.34, tau_us_8=3.0483, amp_hi_8=1, amp_ma_7=6.484, theta_pi_7=0.32279, x_ohm_7=-14.389, tau_us_7=4.6221, stop_count=7, steps=1, core_ma=5.5717, neg_re_ohm=93.259, neg_re_next_ohm=93.259, neg_re_floor_ohm=93.259, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
+row neg_re, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_cold_highrc
+row core_current_backoff, missed on the schematic: 5.57172 mA (at most 4) at ff_cold_highrc
+row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_cold_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_highrc
-row held_cold, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_cold_highrc
-row held_hot, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_cold_highrc
 ```
 
 ## ff_hot_highrc, backoff
 
 ```
-backoff ff_hot_highrc: amp_ma_8=7.1421, theta_pi_8=0.31923, x_ohm_8=-15.249, tau_us_8=3.7006, amp_hi_8=1, amp_ma_7=6.1116, theta_pi_7=0.32241, x_ohm_7=-14.799, tau_us_7=4.2769, stop_count=7, steps=1, core_ma=5.8836, neg_re_ohm=89.776, neg_re_next_ohm=89.776, neg_re_floor_ohm=89.776, cold_neg_re_ohm=103.51, hot_neg_re_ohm=89.776
-row neg_re, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_hot_highrc
-row core_current_backoff, missed on the schematic: 5.88363 mA (at most 4) at ff_hot_highrc
-row hot_hold, met on the schematic: 89.7761 ohm (at least 65) at ff_hot_highrc
+backoff ff_hot_highrc: amp_ma_8=8.0705, theta_pi_8=0.32482, x_ohm_8=-15.171, tau_us_8=5.0915, amp_hi_8=1, amp_ma_7=6.9833, theta_pi_7=0.32533, x_ohm_7=-14.959, tau_us_7=5.1934, stop_count=7, steps=1, core_ma=6.6008, neg_re_ohm=81.272, neg_re_next_ohm=81.272, neg_re_floor_ohm=81.272, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
+row neg_re, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
+row core_current_backoff, missed on the schematic: 6.60081 mA (at most 4) at ff_hot_highrc
+row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_hot_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_highrc
-row held_cold, met on the schematic: 103.509 ohm (at least 65, at most 390) at ff_hot_highrc
-row held_hot, met on the schematic: 89.7761 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
 ```
 
 ## ff_cold_lv_highrc, backoff
 
 ```
-backoff ff_cold_lv_highrc: amp_ma_8=5.2548, theta_pi_8=0.32396, x_ohm_8=-13.345, tau_us_8=3.6235, amp_hi_8=1, amp_ma_7=4.5374, theta_pi_7=0.32792, x_ohm_7=-13.145, tau_us_7=5.2739, stop_count=7, steps=1, core_ma=4.4059, neg_re_ohm=90.225, neg_re_next_ohm=90.225, neg_re_floor_ohm=90.225, cold_neg_re_ohm=90.225, hot_neg_re_ohm=52.376
-row neg_re, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row core_current_backoff, missed on the schematic: 4.40592 mA (at most 4) at ff_cold_lv_highrc
-row hot_hold, missed on the schematic: 52.3763 ohm (at least 65) at ff_cold_lv_highrc
+backoff ff_cold_lv_highrc: amp_ma_8=6.4282, theta_pi_8=0.32177, x_ohm_8=-14.392, tau_us_8=4.2489, amp_hi_8=1, amp_ma_7=5.551, theta_pi_7=0.32199, x_ohm_7=-14.335, tau_us_7=4.9575, stop_count=7, steps=1, core_ma=5.0387, neg_re_ohm=87.463, neg_re_next_ohm=87.463, neg_re_floor_ohm=87.463, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
+row neg_re, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row core_current_backoff, missed on the schematic: 5.03866 mA (at most 4) at ff_cold_lv_highrc
+row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_cold_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv_highrc
-row held_cold, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row held_hot, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_cold_lv_highrc
 ```
 
 ## ff_hot_lv_highrc, backoff
 
 ```
-backoff ff_hot_lv_highrc: amp_ma_8=6.3356, theta_pi_8=0.30228, x_ohm_8=-17.021, tau_us_8=4.9622, amp_hi_8=1, amp_ma_7=5.3586, theta_pi_7=0.30618, x_ohm_7=-16.677, tau_us_7=4.5493, stop_count=7, steps=1, core_ma=5.2644, neg_re_ohm=52.376, neg_re_next_ohm=52.376, neg_re_floor_ohm=52.376, cold_neg_re_ohm=90.225, hot_neg_re_ohm=52.376
-row neg_re, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row core_current_backoff, missed on the schematic: 5.26442 mA (at most 4) at ff_hot_lv_highrc
-row hot_hold, missed on the schematic: 52.3763 ohm (at least 65) at ff_hot_lv_highrc
+backoff ff_hot_lv_highrc: amp_ma_8=7.2088, theta_pi_8=0.31045, x_ohm_8=-16.568, tau_us_8=3.6894, amp_hi_8=1, amp_ma_7=6.2103, theta_pi_7=0.31279, x_ohm_7=-16.253, tau_us_7=5.5087, stop_count=7, steps=1, core_ma=5.9581, neg_re_ohm=66.737, neg_re_next_ohm=66.737, neg_re_floor_ohm=66.737, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
+row neg_re, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row core_current_backoff, missed on the schematic: 5.95808 mA (at most 4) at ff_hot_lv_highrc
+row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_hot_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv_highrc
-row held_cold, met on the schematic: 90.2246 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row held_hot, missed on the schematic: 52.3763 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
 ```
 
 ## ss_cold_hv, stability
 
 ```
-stability ss_cold_hv: gain_margin_db=5.9182, worst_vtune_end=0, worst_count=8, worst_code=3, crossing_mhz=1027.7, uncrossed_cases=0, pbias_margin_db=39.673, pbias_crossed=0, pbias_peak_db=-16.727, pbias_through_db=-74.975
-row stability, missed on the schematic: 5.91819 dB (at least 6) at ss_cold_hv
+stability ss_cold_hv: gain_margin_db=4.9877, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=963.83, uncrossed_cases=0, pbias_margin_db=37.228, pbias_crossed=0, pbias_peak_db=-15.405, pbias_through_db=-80.545
+row stability, missed on the schematic: 4.9877 dB (at least 6) at ss_cold_hv
 ```
 
 ## ss_cold_hv, tuning
 
 ```
-tuning ss_cold_hv: count=8, code=4, amp_ma_mid=3.4106, x_ohm_mid=-5.381, amp_ma_low=4.0637, x_ohm_low=-11.264, amp_ma_high=2.4437, x_ohm_high=2.0801, ppm_to_0v=21.305, ppm_to_vdd=-27.022, ppm_each_side=21.305
-row tuning, met on the schematic: 21.3054 ppm (at least 10) at ss_cold_hv
+tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.5619, x_ohm_mid=-3.0404, amp_ma_low=4.0486, x_ohm_low=-6.5942, amp_ma_high=2.8351, x_ohm_high=3.3623, ppm_to_0v=12.871, ppm_to_vdd=-23.189, ppm_each_side=12.871
+row tuning, met on the schematic: 12.8709 ppm (at least 10) at ss_cold_hv
 ```
 
 ## ss_cold_hv, startup
 
 ```
-startup ss_cold_hv: bias_err_mv=0.73853, worst_node=11, amp_hi_v=2.1321e-06, ck_out_err_mv=0.017496, varactor_gate_err_mv=7.6076e-06
-row startup, met on the schematic: 0.738534 mV (at most 50) at ss_cold_hv
+startup ss_cold_hv: bias_err_mv=0.78889, worst_node=11, amp_hi_v=3.5156e-06, ck_out_err_mv=0.010628, varactor_gate_err_mv=9.8497e-06
+row startup, met on the schematic: 0.788888 mV (at most 50) at ss_cold_hv
 ```
 
 ## ss_cold_hv, detector_check
 
 ```
-detector_check ss_cold_hv: amp_hi_max_quiet=0.021566, held_quiet=-27.981, supply_quiet=-5.3471e-05, held_final=-28.671, held_sample=-28.671..0.16436, decision_60=-7.6883e-07..-7.6883e-07, decision_80=-1.4542e-06..-1.4542e-06, decision_40=-7.754e-07..-7.754e-07, supply_signal=-5.383e-05, held_60=-12.21, held_80=-1.5053, held_40=-20.702, track_up=2.8688e-06, track_down=3.7147e-06, pin_current_pp=0.00012801, pin_voltage_pp=0.15681, trip=6.3152e-06, sense_pp=0.16498, held_trip=-0.41273, threshold_mv=82.49, decision_delay_ns=4.669, load_ff=208.78, detector_ma=0.05383, hold_settle_us=1.509, track_up_us=0.068786, track_down_us=0.1147, quiet_amp_hi_v=0.021566, held_quiet_mv=-27.981, held_trip_mv=-0.41273, missing_measures=0
+detector_check ss_cold_hv: amp_hi_max_quiet=0.021566, held_quiet=-36.041, supply_quiet=-5.3571e-05, held_final=-36.995, held_sample=-36.995..0.16669, decision_60=-8.2373e-07..-8.2373e-07, decision_80=-8.2735e-07..-8.2734e-07, decision_40=-8.3094e-07..-8.3093e-07, supply_signal=-5.386e-05, held_60=-20.278, held_80=-9.5716, held_40=-28.769, track_up=2.8687e-06, track_down=3.7357e-06, pin_current_pp=0.00012803, pin_voltage_pp=0.15681, trip=6.9147e-06, sense_pp=0.19187, held_trip=-0.087787, threshold_mv=95.935, decision_delay_ns=4.244, load_ff=208.82, detector_ma=0.05386, hold_settle_us=1.509, track_up_us=0.068718, track_down_us=0.13567, quiet_amp_hi_v=0.021566, held_quiet_mv=-36.041, held_trip_mv=-0.087787, missing_measures=0
 ```
 
 ## ss_cold_hv, buffer_check
@@ -281,28 +281,28 @@ buffer_check ss_cold_hv: edge_first=2.1188e-08..2.1252e-08, edge_last=4.6898e-08
 ## ff_hot_lv, stability
 
 ```
-stability ff_hot_lv: gain_margin_db=10.254, worst_vtune_end=0, worst_count=8, worst_code=7, crossing_mhz=1358.8, uncrossed_cases=0, pbias_margin_db=39.23, pbias_crossed=0, pbias_peak_db=-16.672, pbias_through_db=-76.488
-row stability, met on the schematic: 10.2542 dB (at least 6) at ff_hot_lv
+stability ff_hot_lv: gain_margin_db=9.7459, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1316.4, uncrossed_cases=0, pbias_margin_db=36.378, pbias_crossed=0, pbias_peak_db=-14.563, pbias_through_db=-83.955
+row stability, met on the schematic: 9.7459 dB (at least 6) at ff_hot_lv
 ```
 
 ## ff_hot_lv, tuning
 
 ```
-tuning ff_hot_lv: count=7, code=4, amp_ma_mid=5.0325, x_ohm_mid=-18.964, amp_ma_low=5.9707, x_ohm_low=-24.814, amp_ma_high=4.0696, x_ohm_high=-13.292, ppm_to_0v=21.188, ppm_to_vdd=-20.542, ppm_each_side=20.542
-row tuning, met on the schematic: 20.5423 ppm (at least 10) at ff_hot_lv
+tuning ff_hot_lv: count=7, code=4, amp_ma_mid=6.574, x_ohm_mid=-21.35, amp_ma_low=7.2442, x_ohm_low=-24.786, amp_ma_high=5.9563, x_ohm_high=-17.665, ppm_to_0v=12.444, ppm_to_vdd=-13.346, ppm_each_side=12.444
+row tuning, met on the schematic: 12.4438 ppm (at least 10) at ff_hot_lv
 ```
 
 ## ff_hot_lv, startup
 
 ```
-startup ff_hot_lv: bias_err_mv=1.1668, worst_node=11, amp_hi_v=0.00016163, ck_out_err_mv=0.019589, varactor_gate_err_mv=4.3463e-05
-row startup, met on the schematic: 1.16683 mV (at most 50) at ff_hot_lv
+startup ff_hot_lv: bias_err_mv=1.2094, worst_node=11, amp_hi_v=0.00016037, ck_out_err_mv=0.015701, varactor_gate_err_mv=5.5539e-05
+row startup, met on the schematic: 1.20942 mV (at most 50) at ff_hot_lv
 ```
 
 ## ff_hot_lv, detector_check
 
 ```
-detector_check ff_hot_lv: amp_hi_max_quiet=0.039581, held_quiet=-22.34, supply_quiet=-5.2231e-05, held_final=-22.86, held_sample=-23.321..0.092645, decision_60=0.00026975..0.00026975, decision_80=0.0011308..0.0011308, decision_40=0.00025394..0.00025394, supply_signal=-5.2688e-05, held_60=-10.222, held_80=-1.633, held_40=-16.83, track_up=2.8688e-06, track_down=3.7143e-06, pin_current_pp=0.00012183, pin_voltage_pp=0.15679, trip=6.4153e-06, sense_pp=0.16924, held_trip=0.21264, threshold_mv=84.621, decision_delay_ns=4.823, load_ff=198.72, detector_ma=0.052688, hold_settle_us=1.109, track_up_us=0.068772, track_down_us=0.11432, quiet_amp_hi_v=0.039581, held_quiet_mv=-22.34, held_trip_mv=0.21264, missing_measures=0
+detector_check ff_hot_lv: amp_hi_max_quiet=0.039581, held_quiet=-28.817, supply_quiet=-5.2288e-05, held_final=-29.57, held_sample=-29.992..0.094206, decision_60=0.00025368..0.00025368, decision_80=0.00029892, decision_40=0.00025547..0.00025547, supply_signal=-5.2531e-05, held_60=-16.673, held_80=-8.0784, held_40=-23.28, track_up=2.8624e-06, track_down=3.7144e-06, pin_current_pp=0.0001219, pin_voltage_pp=0.15679, trip=6.9647e-06, sense_pp=0.19432, held_trip=0.2615, threshold_mv=97.16, decision_delay_ns=4.184, load_ff=198.83, detector_ma=0.052531, hold_settle_us=1.109, track_up_us=0.062363, track_down_us=0.11438, quiet_amp_hi_v=0.039581, held_quiet_mv=-28.817, held_trip_mv=0.2615, missing_measures=0
 ```
 
 ## ff_hot_lv, buffer_check
@@ -314,28 +314,28 @@ buffer_check ff_hot_lv: edge_first=2.2798e-08..2.2849e-08, edge_last=4.8509e-08.
 ## ss_hot_lowrc, stability
 
 ```
-stability ss_hot_lowrc: gain_margin_db=10.238, worst_vtune_end=0, worst_count=8, worst_code=3, crossing_mhz=1054.4, uncrossed_cases=0, pbias_margin_db=39.021, pbias_crossed=0, pbias_peak_db=-16.15, pbias_through_db=-70.356
-row stability, met on the schematic: 10.2377 dB (at least 6) at ss_hot_lowrc
+stability ss_hot_lowrc: gain_margin_db=8.1693, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1000.7, uncrossed_cases=0, pbias_margin_db=36.107, pbias_crossed=0, pbias_peak_db=-14.624, pbias_through_db=-76.175
+row stability, met on the schematic: 8.16933 dB (at least 6) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, tuning
 
 ```
-tuning ss_hot_lowrc: count=8, code=4, amp_ma_mid=2.8315, x_ohm_mid=-10.181, amp_ma_low=3.4213, x_ohm_low=-15.307, amp_ma_high=1.8168, x_ohm_high=-4.2517, ppm_to_0v=18.564, ppm_to_vdd=-21.476, ppm_each_side=18.564
-row tuning, met on the schematic: 18.5639 ppm (at least 10) at ss_hot_lowrc
+tuning ss_hot_lowrc: count=8, code=4, amp_ma_mid=3.9514, x_ohm_mid=-9.8777, amp_ma_low=4.476, x_ohm_low=-13.517, amp_ma_high=3.1005, x_ohm_high=-3.7052, ppm_to_0v=13.182, ppm_to_vdd=-22.355, ppm_each_side=13.182
+row tuning, met on the schematic: 13.1818 ppm (at least 10) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, startup
 
 ```
-startup ss_hot_lowrc: bias_err_mv=1.0539, worst_node=11, amp_hi_v=1.044e-05, ck_out_err_mv=0.033913, varactor_gate_err_mv=1.5606e-05
-row startup, met on the schematic: 1.05393 mV (at most 50) at ss_hot_lowrc
+startup ss_hot_lowrc: bias_err_mv=1.1172, worst_node=11, amp_hi_v=9.1127e-06, ck_out_err_mv=0.024328, varactor_gate_err_mv=1.7381e-05
+row startup, met on the schematic: 1.11717 mV (at most 50) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, detector_check
 
 ```
-detector_check ss_hot_lowrc: amp_hi_max_quiet=0.02618, held_quiet=-21.9, supply_quiet=-5.241e-05, held_final=-22.404, held_sample=-22.425..0.089186, decision_60=1.2777e-05..1.2777e-05, decision_80=0.000373..0.000373, decision_40=1.1776e-05..1.1776e-05, supply_signal=-5.2755e-05, held_60=-9.7783, held_80=-1.1796, held_40=-16.373, track_up=2.8703e-06, track_down=3.7147e-06, pin_current_pp=0.00012148, pin_voltage_pp=0.15679, trip=6.367e-06, sense_pp=0.16707, held_trip=0.1802, threshold_mv=83.535, decision_delay_ns=6.533, load_ff=198.16, detector_ma=0.052755, hold_settle_us=1.159, track_up_us=0.070316, track_down_us=0.1147, quiet_amp_hi_v=0.02618, held_quiet_mv=-21.9, held_trip_mv=0.1802, missing_measures=0
+detector_check ss_hot_lowrc: amp_hi_max_quiet=0.02618, held_quiet=-28.243, supply_quiet=-5.2466e-05, held_final=-28.987, held_sample=-28.997..0.090354, decision_60=1.1734e-05, decision_80=1.4334e-05, decision_40=1.1781e-05..1.1781e-05, supply_signal=-5.2705e-05, held_60=-16.11, held_80=-7.5086, held_40=-22.702, track_up=2.8703e-06, track_down=3.7148e-06, pin_current_pp=0.00012156, pin_voltage_pp=0.15679, trip=6.9161e-06, sense_pp=0.19197, held_trip=0.25739, threshold_mv=95.987, decision_delay_ns=5.582, load_ff=198.28, detector_ma=0.052705, hold_settle_us=1.159, track_up_us=0.070274, track_down_us=0.11475, quiet_amp_hi_v=0.02618, held_quiet_mv=-28.243, held_trip_mv=0.25739, missing_measures=0
 ```
 
 ## ss_hot_lowrc, buffer_check
@@ -347,28 +347,28 @@ buffer_check ss_hot_lowrc: edge_first=2.13e-08..2.1378e-08, edge_last=4.7011e-08
 ## ff_cold_highrc, stability
 
 ```
-stability ff_cold_highrc: gain_margin_db=5.8344, worst_vtune_end=0, worst_count=8, worst_code=3, crossing_mhz=1229.6, uncrossed_cases=0, pbias_margin_db=39.898, pbias_crossed=0, pbias_peak_db=-17.011, pbias_through_db=-75.424
-row stability, missed on the schematic: 5.83443 dB (at least 6) at ff_cold_highrc
+stability ff_cold_highrc: gain_margin_db=7.1905, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1248, uncrossed_cases=0, pbias_margin_db=37.503, pbias_crossed=0, pbias_peak_db=-15.264, pbias_through_db=-84.296
+row stability, met on the schematic: 7.19053 dB (at least 6) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, tuning
 
 ```
-tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.227, x_ohm_mid=-12.176, amp_ma_low=6.3011, x_ohm_low=-18.179, amp_ma_high=4.3094, x_ohm_high=-5.8792, ppm_to_0v=21.744, ppm_to_vdd=-22.803, ppm_each_side=21.744
-row tuning, met on the schematic: 21.7436 ppm (at least 10) at ff_cold_highrc
+tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=6.484, x_ohm_mid=-14.389, amp_ma_low=7.1418, x_ohm_low=-17.249, amp_ma_high=5.9067, x_ohm_high=-11.007, ppm_to_0v=10.36, ppm_to_vdd=-12.247, ppm_each_side=10.36
+row tuning, met on the schematic: 10.3602 ppm (at least 10) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, startup
 
 ```
-startup ff_cold_highrc: bias_err_mv=0.83583, worst_node=11, amp_hi_v=4.3512e-07, ck_out_err_mv=0.0018025, varactor_gate_err_mv=7.2737e-06
-row startup, met on the schematic: 0.835826 mV (at most 50) at ff_cold_highrc
+startup ff_cold_highrc: bias_err_mv=0.90216, worst_node=11, amp_hi_v=3.888e-07, ck_out_err_mv=0.0030925, varactor_gate_err_mv=8.9308e-06
+row startup, met on the schematic: 0.902164 mV (at most 50) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, detector_check
 
 ```
-detector_check ff_cold_highrc: amp_hi_max_quiet=0.018616, held_quiet=-28.575, supply_quiet=-5.3203e-05, held_final=-29.258, held_sample=-29.258..0.16837, decision_60=1.5229e-06, decision_80=3.8756e-05..3.8756e-05, decision_40=1.5427e-06..1.5427e-06, supply_signal=-5.3567e-05, held_60=-12.754, held_80=-2.0493, held_40=-21.257, track_up=2.8687e-06, track_down=3.7144e-06, pin_current_pp=0.00012718, pin_voltage_pp=0.15681, trip=6.4141e-06, sense_pp=0.16919, held_trip=0.32511, threshold_mv=84.596, decision_delay_ns=3.583, load_ff=207.42, detector_ma=0.053567, hold_settle_us=1.459, track_up_us=0.068749, track_down_us=0.11438, quiet_amp_hi_v=0.018616, held_quiet_mv=-28.575, held_trip_mv=0.32511, missing_measures=0
+detector_check ff_cold_highrc: amp_hi_max_quiet=0.018616, held_quiet=-36.772, supply_quiet=-5.3299e-05, held_final=-37.722, held_sample=-37.722..0.17073, decision_60=1.591e-06..1.591e-06, decision_80=1.6398e-06..1.6398e-06, decision_40=1.6016e-06..1.6016e-06, supply_signal=-5.3583e-05, held_60=-20.985, held_80=-10.281, held_40=-29.488, track_up=2.8672e-06, track_down=3.7146e-06, pin_current_pp=0.00012728, pin_voltage_pp=0.15681, trip=6.9639e-06, sense_pp=0.19425, held_trip=-0.092891, threshold_mv=97.125, decision_delay_ns=3.355, load_ff=207.59, detector_ma=0.053583, hold_settle_us=1.459, track_up_us=0.067183, track_down_us=0.11465, quiet_amp_hi_v=0.018616, held_quiet_mv=-36.772, held_trip_mv=-0.092891, missing_measures=0
 ```
 
 ## ff_cold_highrc, buffer_check
