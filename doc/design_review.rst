@@ -317,3 +317,8 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - S
      - Stage 2 copies stage 1, wider pfets, smaller banks, new bias.
      - make crossings, backoff at 21 corners.
+   * - C2
+     - Pushing at ss_hot read 24.7 ppm/V on a coarse grid and 26.1 on a fine one.
+     - m
+     - Fine read around the settled amplitude, and the chain of C1.
+     - pushing at every corner.
