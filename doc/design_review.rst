@@ -322,3 +322,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - m
      - Fine read around the settled amplitude, and the chain of C1.
      - pushing at every corner.
+   * - C3
+     - Slow parts were said to hold 8 segments, but comparator offset can
+       make one step.
+     - m
+     - The datasheet and README limit that to the nominal ss corners.
+     - Documents only.

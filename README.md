@@ -103,8 +103,8 @@ judge.
 
 neg_re_mismatch gives the range over 12 mismatch samples at tt, where the
 comparator offset leaves some samples at 8 segments. tt and both
-ff corners stop at 7 of 8 segments after one step, and both ss corners hold
-all 8. hot_hold is -Re(Zc) at 85 C with the count that the part reached at
+ff corners stop at 7 of 8 segments after one step, and both nominal ss
+corners hold all 8. hot_hold is -Re(Zc) at 85 C with the count that the part reached at
 -30 C, since the count is held until reset. The phase noise is a Leeson
 estimate from a small-signal noise analysis, not a periodic noise analysis.
 

@@ -139,9 +139,13 @@ The detector's step over its replica is largest while the chain still
 amplifies linearly and falls once the chain limits, so the comparator can
 fire while the amplitude is still growing. At tt and both ff corners the
 logic takes its one step during start-up and the part settles at 7
-segments. Both ss corners stay at 8 segments. Since the count is held, a
-part that backed off cold must still start warm, and the row for -Re(Zc)
-held to 85 C covers it.
+segments. At the nominal ss corners the part stays at 8 segments, but the
+detector stays just below the comparator's trip there, so the comparator's
+offset can make a slow part step. Since the count is held, a part that
+backed off cold must still start warm, and the row for -Re(Zc) held to
+85 C covers the nominal corners. A slow part that steps cold through the
+comparator's offset gives 67.0 ohm at 85 C with 7 segments and otherwise
+nominal devices, 2 ohm over that row's 65 ohm (make crossings, ss_hot).
 
 ## 6 Power-up
 
