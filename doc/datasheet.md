@@ -108,9 +108,9 @@ ngspice has no periodic noise analysis. The two stretch rows are not met.
 
 ## 4 Trim code
 
-The part is specified at trim code 4. The phase resistor is 7.5 kohm with
-three switched branches in parallel, and code 4 gives 3.75 kohm. Over the
-codes it spans 2.73 kohm to 7.5 kohm. The stability and kick rows hold at
+The part is specified at trim code 4. The phase resistor is 25 kohm with
+three switched branches in parallel, and code 4 gives 12.8 kohm. Over the
+codes it spans 9.4 kohm to 25 kohm. The stability and kick rows hold at
 every code, so a host may trim without losing stability. The other rows are
 judged at code 4 alone.
 
