@@ -2,7 +2,7 @@
 
 # Records of morrow-pierce
 
-These records were made by `make records` on commit c902c9a with changes, each run a
+These records were made by `make records` on commit 76d7e08, each run a
 `signoff sim benches/records.toml` of one bench at one corner, with the core
 from its merged extraction and the other blocks from their schematics.
 
@@ -14,21 +14,21 @@ at enable with the logic co-simulated. Figures come from the model.
 
 | Corner | vtune (V) | t90 (us) | Steps | Stop count | Settled amplitude (mA) | Model against AC (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.0 | 18.1 | 1 | 7 | 4.72 | 0.8 |
-| tt | 0.9 | 17.7 | 1 | 7 | 3.79 | 1.4 |
-| tt | 1.8 | 29.1 | 0 | 8 | 3.53 | 1.9 |
-| ss_hot | 0.0 | 17.2 | 1 | 7 | 4.33 | 1.3 |
-| ss_hot | 0.9 | 23.2 | 0 | 8 | 3.98 | 1.9 |
-| ss_hot | 1.62 | 59.3 | 0 | 8 | 2.91 | 1.8 |
-| ss_cold | 0.0 | 15.7 | 1 | 7 | 3.07 | 1.1 |
-| ss_cold | 0.9 | 14.8 | 0 | 8 | 2.55 | 3.0 |
-| ss_cold | 1.62 | 39.4 | 0 | 8 | 2.13 | 2.5 |
-| ff_hot | 0.0 | 23.4 | 1 | 7 | 7.01 | 0.6 |
-| ff_hot | 0.9 | 20.8 | 1 | 7 | 5.80 | 0.6 |
-| ff_hot | 1.98 | 26.8 | 1 | 7 | 4.77 | 1.4 |
-| ff_cold | 0.0 | 22.6 | 1 | 7 | 4.77 | 0.9 |
-| ff_cold | 0.9 | 18.7 | 1 | 7 | 3.87 | 0.5 |
-| ff_cold | 1.98 | 23.5 | 1 | 7 | 3.23 | 1.6 |
+| tt | 0.0 | 16.7 | 1 | 7 | 5.33 | 0.9 |
+| tt | 0.9 | 16.8 | 1 | 7 | 4.89 | 0.7 |
+| tt | 1.8 | 18.2 | 1 | 7 | 4.11 | 1.8 |
+| ss_hot | 0.0 | 15.4 | 1 | 7 | 4.24 | 2.3 |
+| ss_hot | 0.9 | 20.2 | 0 | 8 | 4.36 | 2.6 |
+| ss_hot | 1.62 | 37.4 | 0 | 8 | 3.44 | 2.5 |
+| ss_cold | 0.0 | 14.0 | 1 | 7 | 3.46 | 1.2 |
+| ss_cold | 0.9 | 14.1 | 1 | 7 | 2.90 | 3.2 |
+| ss_cold | 1.62 | 20.2 | 0 | 8 | 2.73 | 3.2 |
+| ff_hot | 0.0 | 23.3 | 1 | 7 | 8.02 | 0.4 |
+| ff_hot | 0.9 | 22.3 | 1 | 7 | 7.53 | 0.2 |
+| ff_hot | 1.98 | 24.5 | 1 | 7 | 6.86 | 0.8 |
+| ff_cold | 0.0 | 26.4 | 1 | 7 | 6.43 | 0.6 |
+| ff_cold | 0.9 | 21.7 | 1 | 7 | 5.80 | 0.5 |
+| ff_cold | 1.98 | 20.8 | 1 | 7 | 5.26 | 0.5 |
 
 ## 2 Tuning, small signal
 
@@ -39,12 +39,12 @@ Figures come from the extracted core.
 
 | Corner | Pull at 0 V (ppm) | Pull at the supply (ppm) |
 |---|---|---|
-| tt | 194 | -162 |
-| ss_hot | 71 | -71 |
-| ss_cold | 43 | -268 |
-| ff_hot | 205 | -84 |
-| ff_cold | 230 | -77 |
+| tt | 123 | -197 |
+| ss_hot | 57 | -56 |
+| ss_cold | 34 | -367 |
+| ff_hot | 107 | -62 |
+| ff_cold | 95 | -55 |
 
 ## 3 Loop gain at ss_cold
 
-The smallest gain margin of the sustaining loop at ss_cold is 6.91 dB, at vtune end 0, count 8 and trim code 3, with the phase crossing at 1010 MHz. It comes from the extracted core.
+The smallest gain margin of the sustaining loop at ss_cold is 6.08 dB, at vtune end 0, count 8 and trim code 2, with the phase crossing at 952 MHz. It comes from the extracted core.
