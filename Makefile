@@ -77,19 +77,21 @@ sim: rtl
 
 #---- crossings of the ranges, outside CI ---------------------------------------
 # The shortest bench of each block at four crossing corners of
-# benches/crossings.toml, and the backoff bench at every crossing of the
-# supply and temperature ends at tt, ss and ff with either passive corner.
+# benches/crossings.toml, and the backoff and tuning benches at every
+# crossing of the supply and temperature ends at tt, ss and ff with either
+# passive corner.
 # make -j runs them side by side. Failures are written to doc/crossings.md
 # as well.
 CROSSING_CONFIG  := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc
-CROSSING_BENCHES := stability tuning startup detector_check buffer_check
+CROSSING_BENCHES := stability startup detector_check buffer_check
 BACKOFF_CORNERS  := tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv \
                     ss_cold ss_hot ss_cold_hv ss_hot_hv \
                     ss_cold_lowrc ss_hot_lowrc ss_cold_hv_lowrc ss_hot_hv_lowrc \
                     ff_cold ff_hot ff_cold_lv ff_hot_lv \
                     ff_cold_highrc ff_hot_highrc ff_cold_lv_highrc ff_hot_lv_highrc
-CROSSING_LOGS    := $(foreach c,$(BACKOFF_CORNERS),build/crossings/$(c)--backoff.log) \
+CROSSING_LOGS    := $(foreach c,$(BACKOFF_CORNERS),build/crossings/$(c)--backoff.log \
+                        build/crossings/$(c)--tuning.log) \
                     $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)--$(b).log))
 
 crossings: doc/crossings.md

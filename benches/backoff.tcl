@@ -33,6 +33,7 @@ if {[catch {
         oscbench::figure tau_us_$visited [expr {[dict get $point tau] * 1e6}]
         if {[dict exists $point verdict]} {
             oscbench::figure amp_hi_$visited [dict get $point verdict fraction]
+            oscbench::figure amp_hi_rise_$visited [dict get $point verdict rise]
         }
     }
     oscbench::figure stop_count $count

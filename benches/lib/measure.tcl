@@ -8,7 +8,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_wrdata column fundamental cdiv cabs carg \
         settled_amplitude leeson noise_factor_db kick_ratio \
-        ppm_from_reactance worst count_steps
+        ppm_from_reactance worst count_steps high_fraction
 
     variable boltzmann 1.380649e-23
     variable pi        3.14159265358979323846
@@ -575,4 +575,27 @@ proc measure::count_steps {times segments vdd} {
         set previous $count
     }
     return [list $steps $count]
+}
+
+# Share of the clock edges inside [start, stop] at which a logic waveform is
+# above vdd/2. The edges fall at edge, edge + period, and so on.
+proc measure::high_fraction {times values start stop period edge vdd} {
+    Times high_fraction $times $values
+    set period [Positive high_fraction period $period]
+    set edge   [Number high_fraction "the first edge" $edge]
+    set half   [expr {[Positive high_fraction vdd $vdd] / 2.0}]
+    Window high_fraction $times $values $start $stop
+    set first [expr {int(ceil(($start - $edge) / $period - 1e-9))}]
+    set samples 0
+    set high 0
+    for {set k $first} {$edge + $k * $period <= $stop} {incr k} {
+        incr samples
+        if {[ValueAt $times $values [expr {$edge + $k * $period}]] > $half} {
+            incr high
+        }
+    }
+    if {$samples == 0} {
+        return -code error "high_fraction: no clock edge between $start and $stop"
+    }
+    return [expr {double($high) / $samples}]
 }

@@ -282,20 +282,32 @@ proc oscbench::settle_bracketed {name count code {hint {}} args} {
     return $point
 }
 
-#---- comparator decision at a held amplitude ---------------------------------------
+#---- comparator decisions on held amplitudes ---------------------------------------
 # The detector runs on a 20 MHz clock with 1 ns edges through 100 ohm while
-# the motional current is held at amp. amp_hi is read at each falling clock
-# edge over the last 0.3 us, where the logic would sample it.
-proc oscbench::decision {name count code amp args} {
+# the motional current is held on each level of amps in turn, length
+# seconds a level. amp_hi is read at each falling clock edge over the last
+# 0.3 us of a level, where the logic would sample it. A level is high when
+# most of its edges are.
+proc oscbench::decisions {name count code amps args} {
     variable f0
-    set opt [dict merge {vtune 0.9 supply {vdd} length 1.5e-6} $args]
+    set opt [dict merge {vtune 0.9 supply {vdd} length 0.6e-6} $args]
     set length [dict get $opt length]
+    set pwl {0 0}
+    set ends {}
+    set t 0.0
+    foreach a $amps {
+        lappend pwl [format %.6e [expr {$t + 1e-9}]] $a
+        set t [expr {$t + $length}]
+        lappend pwl [format %.6e $t] $a
+        lappend ends $t
+    }
     set out [file join [cfg DIR] $name.txt]
     set text [join [list \
-        [deck_head "comparator decision, count $count, code $code"] \
+        [deck_head "comparator decisions, count $count, code $code"] \
         [dut $count $code [dict get $opt vtune] [dict get $opt supply]] \
         "xres bxin bxout saw_static" \
-        "bdrive bxout bxin i=[format %.6e $amp]*sin([expr {2*acos(-1)*$f0}]*time)" \
+        "vamp amp 0 pwl([join $pwl])" \
+        "bdrive bxout bxin i=v(amp)*sin([expr {2*acos(-1)*$f0}]*time)" \
         "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)" \
         "rclk clk_src clk 100" \
         ".option klu" \
@@ -303,35 +315,33 @@ proc oscbench::decision {name count code amp args} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save v(amp_hi) v(clk) i(vdd)" \
-        "tran 40p [format %.6e $length] 0 40p" \
+        "tran 40p [format %.6e $t] 0 40p" \
         "let ivdd = -i(vdd)" \
         "wrdata $out v(amp_hi) ivdd" \
         ".endc" ".end"] \n]
     run $name $text
     set data [measure::read_wrdata $out]
     set time [dict get $data time]
-    set high 0
-    set samples 0
-    for {set t [expr {$length - 0.3e-6}]} {$t < $length} {set t [expr {$t + 50e-9}]} {
-        set edge [expr {(floor($t / 50e-9)) * 50e-9 + 25.5e-9}]
-        if {$edge > $length} { break }
-        incr samples
-        if {[interp $time [dict get $data v(amp_hi)] $edge] > [cfg VDD] / 2.0} { incr high }
+    set levels {}
+    foreach t1 $ends {
+        set fraction [measure::high_fraction $time [dict get $data v(amp_hi)] \
+            [expr {$t1 - 0.3e-6}] $t1 50e-9 25.5e-9 [cfg VDD]]
+        lappend levels [dict create high [expr {$fraction > 0.5}] fraction $fraction \
+            idd [mean_between $time [dict get $data ivdd] [expr {$t1 - 0.1e-6}] $t1]]
     }
-    if {$samples == 0} { error "no clock edge in the decision window" }
-    set t1 $length
-    set t0 [expr {$t1 - 0.1e-6}]
-    return [dict create high [expr {2 * $high > $samples}] \
-        fraction [expr {double($high) / $samples}] \
-        idd [mean_between $time [dict get $data ivdd] $t0 $t1]]
+    return $levels
 }
 
 #---- back-off walk ----------------------------------------------------------------
 # Back-off as the logic takes it: from all segments on, the settled point of
-# each count and the comparator's decision there, down to the first count
-# whose decision finds the amplitude low, or to the floor, where the logic
-# takes no decision. The detector settled within 0.25 us of the drive at tt
-# and ff_cold, so 0.6 us decisions read their last 0.3 us settled.
+# each count and the comparator's decisions, down to the first count whose
+# decisions all find the amplitude low, or to the floor, where the logic
+# takes no decision. The detector can trip below the settled amplitude and
+# fall back under its trip there, so each count is also read on four levels
+# that the start-up passes on its way up (rise, the largest share of high
+# edges among them). A high level counts as a step. The detector settled
+# within 0.25 us of the drive at tt and ff_cold, so 0.6 us levels read their
+# last 0.3 us settled.
 proc oscbench::walk {code} {
     set floor [dict get [logic FLOOR] FLOOR]
     set points [dict create]
@@ -340,7 +350,21 @@ proc oscbench::walk {code} {
         set point [settle_bracketed df_$count $count $code $amp]
         set amp [dict get $point amp]
         if {$count > $floor} {
-            dict set point verdict [decision dec_$count $count $code $amp length 0.6e-6]
+            set levels {}
+            foreach ratio {0.4 0.55 0.7 0.85 1.0} {
+                lappend levels [expr {$ratio * $amp}]
+            }
+            set read [decisions dec_$count $count $code $levels]
+            set verdict [lindex $read end]
+            set rise 0.0
+            foreach level [lrange $read 0 end-1] {
+                set rise [expr {max($rise, [dict get $level fraction])}]
+                if {[dict get $level high]} {
+                    dict set verdict high 1
+                }
+            }
+            dict set verdict rise $rise
+            dict set point verdict $verdict
         }
         dict set points $count $point
         if {$count == $floor || ![dict get $point verdict high]} {

@@ -496,4 +496,62 @@ test count_steps-2.3 {no samples} -body {
     measure::count_steps {} [lrepeat 8 {}] 1.8
 } -returnCodes error -result {count_steps: no samples}
 
+# ============================================================================
+# high_fraction
+# ============================================================================
+
+# A logic waveform in 1 ns samples, high over the listed [from, to) spans.
+proc logic_wave {length spans vdd} {
+    set times [list]
+    set values [list]
+    for {set index 0} {$index <= $length} {incr index} {
+        set time [expr {$index * 1e-9}]
+        set value 0.0
+        foreach {from to} $spans {
+            if {$time >= $from - 1e-15 && $time < $to - 1e-15} {
+                set value $vdd
+            }
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test high_fraction-1.1 {three of five falling edges high} -body {
+    lassign [logic_wave 400 {0 200e-9} 1.8] times values
+    measure::high_fraction $times $values 50e-9 300e-9 50e-9 25.5e-9 1.8
+} -result 0.6
+
+test high_fraction-1.2 {high after the falling edge only} -body {
+    lassign [logic_wave 400 {20e-9 30e-9 70e-9 80e-9 120e-9 130e-9 170e-9 180e-9} 1.8] \
+        times values
+    list [measure::high_fraction $times $values 0 200e-9 50e-9 25.5e-9 1.8] \
+        [measure::high_fraction $times $values 0 200e-9 50e-9 0 1.8]
+} -result {1.0 0.0}
+
+test high_fraction-1.3 {threshold at vdd/2} -body {
+    lassign [logic_wave 100 {0 100e-9} 0.85] times values
+    list [measure::high_fraction $times $values 0 100e-9 50e-9 25.5e-9 1.8] \
+        [measure::high_fraction $times $values 0 100e-9 50e-9 25.5e-9 1.62]
+} -result {0.0 1.0}
+
+test high_fraction-2.1 {no samples} -body {
+    measure::high_fraction {} {} 0 1e-7 50e-9 25.5e-9 1.8
+} -returnCodes error -result {high_fraction: fewer than 2 samples}
+
+test high_fraction-2.2 {garbled value} -body {
+    measure::high_fraction {0 1e-7 2e-7} {0 high 0} 0 2e-7 50e-9 25.5e-9 1.8
+} -returnCodes error -match glob -result {high_fraction: the value list*}
+
+test high_fraction-2.3 {window outside the data} -body {
+    lassign [logic_wave 100 {} 1.8] times values
+    measure::high_fraction $times $values 50e-9 300e-9 50e-9 25.5e-9 1.8
+} -returnCodes error -match glob -result {high_fraction: the window*is not inside*}
+
+test high_fraction-2.4 {no edge in the window} -body {
+    lassign [logic_wave 100 {} 1.8] times values
+    measure::high_fraction $times $values 30e-9 70e-9 50e-9 25.5e-9 1.8
+} -returnCodes error -result {high_fraction: no clock edge between 30e-9 and 70e-9}
+
 cleanupTests

@@ -165,9 +165,9 @@ Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
 review with the run that covers it. `make crossings` runs the shortest
 bench of each block at the crossings of the ranges that no signoff corner
-holds, and the backoff bench at every crossing of the supply and
-temperature ends at tt, ss and ff with either passive corner, and writes
-doc/crossings.md.
+holds, and the backoff and tuning benches at every crossing of the supply
+and temperature ends at tt, ss and ff with either passive corner, and
+writes doc/crossings.md.
 
 ## 5 Tools
 

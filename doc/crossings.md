@@ -8,19 +8,26 @@ from its merged extraction and the other blocks from their schematics.
 ## tt_cold_lv, backoff
 
 ```
-backoff tt_cold_lv: amp_ma_8=4.4851, theta_pi_8=0.36183, x_ohm_8=-10.503, tau_us_8=4.5707, amp_hi_8=0.5, stop_count=8, steps=0, core_ma=4.4465, neg_re_ohm=116.2, neg_re_next_ohm=107.89, neg_re_floor_ohm=107.89, cold_neg_re_ohm=116.2, hot_neg_re_ohm=103.43
-row neg_re, met on the schematic: 116.196 ohm (at least 65, at most 390) at tt_cold_lv
-row core_current_backoff, missed on the schematic: 4.44649 mA (at most 4) at tt_cold_lv
-row hot_hold, met on the schematic: 103.428 ohm (at least 65) at tt_cold_lv
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at tt_cold_lv
-row held_cold, met on the schematic: 116.196 ohm (at least 65, at most 390) at tt_cold_lv
-row held_hot, met on the schematic: 103.428 ohm (at least 65, at most 390) at tt_cold_lv
+backoff tt_cold_lv: amp_ma_8=4.4851, theta_pi_8=0.36183, x_ohm_8=-10.503, tau_us_8=4.5707, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.8265, theta_pi_7=0.36526, x_ohm_7=-10.208, tau_us_7=3.6346, stop_count=7, steps=1, core_ma=4.1041, neg_re_ohm=107.89, neg_re_next_ohm=107.89, neg_re_floor_ohm=107.89, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
+row neg_re, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_cold_lv
+row core_current_backoff, missed on the schematic: 4.10409 mA (at most 4) at tt_cold_lv
+row hot_hold, met on the schematic: 84.4868 ohm (at least 65) at tt_cold_lv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_lv
+row held_cold, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_cold_lv
+row held_hot, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_cold_lv
+```
+
+## tt_cold_lv, tuning
+
+```
+tuning tt_cold_lv: count=7, code=4, amp_ma_mid=3.8265, x_ohm_mid=-10.208, amp_ma_low=4.3168, x_ohm_low=-13.633, amp_ma_high=3.2985, x_ohm_high=-5.8441, ppm_to_0v=12.405, ppm_to_vdd=-15.805, ppm_each_side=12.405
+row tuning, met on the schematic: 12.4045 ppm (at least 10) at tt_cold_lv
 ```
 
 ## tt_cold_hv, backoff
 
 ```
-backoff tt_cold_hv: amp_ma_8=5.327, theta_pi_8=0.35417, x_ohm_8=-11.579, tau_us_8=3.0282, amp_hi_8=1, amp_ma_7=4.6364, theta_pi_7=0.35675, x_ohm_7=-11.355, tau_us_7=4.6434, stop_count=7, steps=1, core_ma=4.5436, neg_re_ohm=116.38, neg_re_next_ohm=116.38, neg_re_floor_ohm=116.38, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
+backoff tt_cold_hv: amp_ma_8=5.327, theta_pi_8=0.35417, x_ohm_8=-11.579, tau_us_8=3.0282, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.6364, theta_pi_7=0.35675, x_ohm_7=-11.355, tau_us_7=4.6434, stop_count=7, steps=1, core_ma=4.5436, neg_re_ohm=116.38, neg_re_next_ohm=116.38, neg_re_floor_ohm=116.38, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
 row neg_re, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_cold_hv
 row core_current_backoff, missed on the schematic: 4.54357 mA (at most 4) at tt_cold_hv
 row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_cold_hv
@@ -29,10 +36,17 @@ row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at t
 row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_cold_hv
 ```
 
+## tt_cold_hv, tuning
+
+```
+tuning tt_cold_hv: count=7, code=4, amp_ma_mid=4.6364, x_ohm_mid=-11.355, amp_ma_low=5.1651, x_ohm_low=-14.582, amp_ma_high=4.0763, x_ohm_high=-6.9203, ppm_to_0v=11.688, ppm_to_vdd=-16.06, ppm_each_side=11.688
+row tuning, met on the schematic: 11.6875 ppm (at least 10) at tt_cold_hv
+```
+
 ## tt_hot_lv, backoff
 
 ```
-backoff tt_hot_lv: amp_ma_8=5.9745, theta_pi_8=0.34274, x_ohm_8=-14.628, tau_us_8=5.2409, amp_hi_8=1, amp_ma_7=5.0834, theta_pi_7=0.34699, x_ohm_7=-14.126, tau_us_7=4.1442, stop_count=7, steps=1, core_ma=5.3198, neg_re_ohm=84.487, neg_re_next_ohm=84.487, neg_re_floor_ohm=84.487, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
+backoff tt_hot_lv: amp_ma_8=5.9745, theta_pi_8=0.34274, x_ohm_8=-14.628, tau_us_8=5.2409, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.0834, theta_pi_7=0.34699, x_ohm_7=-14.126, tau_us_7=4.1442, stop_count=7, steps=1, core_ma=5.3198, neg_re_ohm=84.487, neg_re_next_ohm=84.487, neg_re_floor_ohm=84.487, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
 row neg_re, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
 row core_current_backoff, missed on the schematic: 5.31976 mA (at most 4) at tt_hot_lv
 row hot_hold, met on the schematic: 84.4868 ohm (at least 65) at tt_hot_lv
@@ -41,10 +55,17 @@ row held_cold, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt
 row held_hot, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
 ```
 
+## tt_hot_lv, tuning
+
+```
+tuning tt_hot_lv: count=7, code=4, amp_ma_mid=5.0834, x_ohm_mid=-14.126, amp_ma_low=5.718, x_ohm_low=-17.561, amp_ma_high=4.2887, x_ohm_high=-9.2552, ppm_to_0v=12.44, ppm_to_vdd=-17.64, ppm_each_side=12.44
+row tuning, met on the schematic: 12.4396 ppm (at least 10) at tt_hot_lv
+```
+
 ## tt_hot_hv, backoff
 
 ```
-backoff tt_hot_hv: amp_ma_8=6.6776, theta_pi_8=0.35207, x_ohm_8=-13.21, tau_us_8=3.9732, amp_hi_8=1, amp_ma_7=5.6919, theta_pi_7=0.35478, x_ohm_7=-12.776, tau_us_7=3.8096, stop_count=7, steps=1, core_ma=5.8325, neg_re_ohm=106.42, neg_re_next_ohm=106.42, neg_re_floor_ohm=106.42, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
+backoff tt_hot_hv: amp_ma_8=6.6776, theta_pi_8=0.35207, x_ohm_8=-13.21, tau_us_8=3.9732, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.6919, theta_pi_7=0.35478, x_ohm_7=-12.776, tau_us_7=3.8096, stop_count=7, steps=1, core_ma=5.8325, neg_re_ohm=106.42, neg_re_next_ohm=106.42, neg_re_floor_ohm=106.42, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
 row neg_re, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
 row core_current_backoff, missed on the schematic: 5.83246 mA (at most 4) at tt_hot_hv
 row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_hot_hv
@@ -53,34 +74,55 @@ row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at t
 row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
 ```
 
+## tt_hot_hv, tuning
+
+```
+tuning tt_hot_hv: count=7, code=4, amp_ma_mid=5.6919, x_ohm_mid=-12.776, amp_ma_low=6.3551, x_ohm_low=-15.992, amp_ma_high=4.8783, x_ohm_high=-8.0887, ppm_to_0v=11.65, ppm_to_vdd=-16.975, ppm_each_side=11.65
+row tuning, met on the schematic: 11.6502 ppm (at least 10) at tt_hot_hv
+```
+
 ## ss_cold, backoff
 
 ```
-backoff ss_cold: amp_ma_8=3.4769, theta_pi_8=0.40098, x_ohm_8=-1.7198, tau_us_8=3.9435, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.3019, neg_re_ohm=148.15, neg_re_next_ohm=113.34, neg_re_floor_ohm=113.34, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
-row neg_re, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_cold
-row core_current_backoff, missed on the schematic: 4.30195 mA (at most 4) at ss_cold
-row hot_hold, met on the schematic: 97.0705 ohm (at least 65) at ss_cold
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold
-row held_cold, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_cold
-row held_hot, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_cold
+backoff ss_cold: amp_ma_8=3.4769, theta_pi_8=0.40098, x_ohm_8=-1.7198, tau_us_8=3.9435, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=2.814, theta_pi_7=0.40791, x_ohm_7=-0.6534, tau_us_7=4.6139, stop_count=7, steps=1, core_ma=3.9423, neg_re_ohm=113.34, neg_re_next_ohm=113.34, neg_re_floor_ohm=113.34, cold_neg_re_ohm=113.34, hot_neg_re_ohm=66.967
+row neg_re, met on the schematic: 113.34 ohm (at least 65, at most 390) at ss_cold
+row core_current_backoff, met on the schematic: 3.94233 mA (at most 4) at ss_cold
+row hot_hold, met on the schematic: 66.9673 ohm (at least 65) at ss_cold
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold
+row held_cold, met on the schematic: 113.34 ohm (at least 65, at most 390) at ss_cold
+row held_hot, met on the schematic: 66.9673 ohm (at least 65, at most 390) at ss_cold
+```
+
+## ss_cold, tuning
+
+```
+tuning ss_cold: count=7, code=4, amp_ma_mid=2.814, x_ohm_mid=-0.6534, amp_ma_low=3.2722, x_ohm_low=-4.7706, amp_ma_high=2.1338, x_ohm_high=5.4638, ppm_to_0v=14.911, ppm_to_vdd=-22.155, ppm_each_side=14.911
+row tuning, met on the schematic: 14.9112 ppm (at least 10) at ss_cold
 ```
 
 ## ss_hot, backoff
 
 ```
-backoff ss_hot: amp_ma_8=4.3968, theta_pi_8=0.38712, x_ohm_8=-6.3472, tau_us_8=5.7488, amp_hi_8=0, stop_count=8, steps=0, core_ma=5.4276, neg_re_ohm=97.07, neg_re_next_ohm=66.967, neg_re_floor_ohm=66.967, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
+backoff ss_hot: amp_ma_8=4.3968, theta_pi_8=0.38712, x_ohm_8=-6.3472, tau_us_8=5.7488, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=5.4061, neg_re_ohm=97.07, neg_re_next_ohm=66.967, neg_re_floor_ohm=66.967, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
 row neg_re, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
-row core_current_backoff, missed on the schematic: 5.42755 mA (at most 4) at ss_hot
+row core_current_backoff, missed on the schematic: 5.40609 mA (at most 4) at ss_hot
 row hot_hold, met on the schematic: 97.0705 ohm (at least 65) at ss_hot
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot
 row held_cold, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_hot
 row held_hot, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
 ```
 
+## ss_hot, tuning
+
+```
+tuning ss_hot: count=8, code=4, amp_ma_mid=4.3968, x_ohm_mid=-6.3472, amp_ma_low=4.9756, x_ohm_low=-10.175, amp_ma_high=3.3323, x_ohm_high=0.68449, ppm_to_0v=13.865, ppm_to_vdd=-25.466, ppm_each_side=13.865
+row tuning, met on the schematic: 13.8651 ppm (at least 10) at ss_hot
+```
+
 ## ss_cold_hv, backoff
 
 ```
-backoff ss_cold_hv: amp_ma_8=4.1781, theta_pi_8=0.39029, x_ohm_8=-3.6886, tau_us_8=5.3858, amp_hi_8=1, amp_ma_7=3.5619, theta_pi_7=0.39514, x_ohm_7=-3.0404, tau_us_7=3.7481, stop_count=7, steps=1, core_ma=4.3842, neg_re_ohm=156.25, neg_re_next_ohm=156.25, neg_re_floor_ohm=156.25, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
+backoff ss_cold_hv: amp_ma_8=4.1781, theta_pi_8=0.39029, x_ohm_8=-3.6886, tau_us_8=5.3858, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.5619, theta_pi_7=0.39514, x_ohm_7=-3.0404, tau_us_7=3.7481, stop_count=7, steps=1, core_ma=4.3842, neg_re_ohm=156.25, neg_re_next_ohm=156.25, neg_re_floor_ohm=156.25, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
 row neg_re, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_cold_hv
 row core_current_backoff, missed on the schematic: 4.3842 mA (at most 4) at ss_cold_hv
 row hot_hold, met on the schematic: 103.842 ohm (at least 65) at ss_cold_hv
@@ -89,58 +131,93 @@ row held_cold, met on the schematic: 156.247 ohm (at least 65, at most 390) at s
 row held_hot, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_cold_hv
 ```
 
+## ss_cold_hv, tuning
+
+```
+tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.5619, x_ohm_mid=-3.0404, amp_ma_low=4.0486, x_ohm_low=-6.5942, amp_ma_high=2.8351, x_ohm_high=3.3623, ppm_to_0v=12.871, ppm_to_vdd=-23.189, ppm_each_side=12.871
+row tuning, met on the schematic: 12.8709 ppm (at least 10) at ss_cold_hv
+```
+
 ## ss_hot_hv, backoff
 
 ```
-backoff ss_hot_hv: amp_ma_8=4.8608, theta_pi_8=0.39403, x_ohm_8=-4.2032, tau_us_8=4.3298, amp_hi_8=0.5, stop_count=8, steps=0, core_ma=5.9961, neg_re_ohm=143.41, neg_re_next_ohm=103.84, neg_re_floor_ohm=103.84, cold_neg_re_ohm=161.67, hot_neg_re_ohm=143.41
-row neg_re, met on the schematic: 143.415 ohm (at least 65, at most 390) at ss_hot_hv
-row core_current_backoff, missed on the schematic: 5.99614 mA (at most 4) at ss_hot_hv
-row hot_hold, met on the schematic: 143.415 ohm (at least 65) at ss_hot_hv
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_hv
-row held_cold, met on the schematic: 161.67 ohm (at least 65, at most 390) at ss_hot_hv
-row held_hot, met on the schematic: 143.415 ohm (at least 65, at most 390) at ss_hot_hv
+backoff ss_hot_hv: amp_ma_8=4.8608, theta_pi_8=0.39403, x_ohm_8=-4.2032, tau_us_8=4.3298, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.0481, theta_pi_7=0.39903, x_ohm_7=-3.3136, tau_us_7=4.4541, stop_count=7, steps=1, core_ma=5.512, neg_re_ohm=103.84, neg_re_next_ohm=103.84, neg_re_floor_ohm=103.84, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
+row neg_re, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_hot_hv
+row core_current_backoff, missed on the schematic: 5.51201 mA (at most 4) at ss_hot_hv
+row hot_hold, met on the schematic: 103.842 ohm (at least 65) at ss_hot_hv
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv
+row held_cold, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_hot_hv
+row held_hot, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_hot_hv
+```
+
+## ss_hot_hv, tuning
+
+```
+tuning ss_hot_hv: count=7, code=4, amp_ma_mid=4.0481, x_ohm_mid=-3.3136, amp_ma_low=4.6399, x_ohm_low=-6.9694, amp_ma_high=3.0805, x_ohm_high=3.299, ppm_to_0v=13.24, ppm_to_vdd=-23.948, ppm_each_side=13.24
+row tuning, met on the schematic: 13.2401 ppm (at least 10) at ss_hot_hv
 ```
 
 ## ss_cold_lowrc, backoff
 
 ```
-backoff ss_cold_lowrc: amp_ma_8=1.6978, theta_pi_8=0.43505, x_ohm_8=-0.029518, tau_us_8=4.0223, amp_hi_8=0, stop_count=8, steps=0, core_ma=2.7152, neg_re_ohm=70.99, neg_re_next_ohm=48.577, neg_re_floor_ohm=48.577, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
+backoff ss_cold_lowrc: amp_ma_8=1.6978, theta_pi_8=0.43505, x_ohm_8=-0.029518, tau_us_8=4.0223, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=2.7031, neg_re_ohm=70.99, neg_re_next_ohm=48.577, neg_re_floor_ohm=48.577, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
 row neg_re, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
-row core_current_backoff, met on the schematic: 2.71522 mA (at most 4) at ss_cold_lowrc
+row core_current_backoff, met on the schematic: 2.70307 mA (at most 4) at ss_cold_lowrc
 row hot_hold, met on the schematic: 94.4639 ohm (at least 65) at ss_cold_lowrc
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_lowrc
 row held_cold, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
 row held_hot, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_cold_lowrc
 ```
 
+## ss_cold_lowrc, tuning
+
+```
+tuning ss_cold_lowrc: count=8, code=4, amp_ma_mid=1.6978, x_ohm_mid=-0.029518, amp_ma_low=1.9032, x_ohm_low=-1.9049, amp_ma_high=1.2771, x_ohm_high=2.888, ppm_to_0v=6.7919, ppm_to_vdd=-10.566, ppm_each_side=6.7919
+row tuning, missed on the schematic: 6.79189 ppm (at least 10) at ss_cold_lowrc
+```
+
 ## ss_hot_lowrc, backoff
 
 ```
-backoff ss_hot_lowrc: amp_ma_8=3.9514, theta_pi_8=0.38742, x_ohm_8=-9.8777, tau_us_8=3.0289, amp_hi_8=0, stop_count=8, steps=0, core_ma=4.7271, neg_re_ohm=94.464, neg_re_next_ohm=69.848, neg_re_floor_ohm=69.848, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
-row neg_re, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_hot_lowrc
-row core_current_backoff, missed on the schematic: 4.7271 mA (at most 4) at ss_hot_lowrc
-row hot_hold, met on the schematic: 94.4639 ohm (at least 65) at ss_hot_lowrc
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot_lowrc
-row held_cold, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_hot_lowrc
-row held_hot, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_hot_lowrc
+backoff ss_hot_lowrc: amp_ma_8=3.9514, theta_pi_8=0.38742, x_ohm_8=-9.8777, tau_us_8=3.0289, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.279, theta_pi_7=0.3949, x_ohm_7=-8.8879, tau_us_7=4.5639, stop_count=7, steps=1, core_ma=4.3514, neg_re_ohm=69.848, neg_re_next_ohm=69.848, neg_re_floor_ohm=69.848, cold_neg_re_ohm=48.577, hot_neg_re_ohm=69.848
+row neg_re, met on the schematic: 69.8481 ohm (at least 65, at most 390) at ss_hot_lowrc
+row core_current_backoff, missed on the schematic: 4.35145 mA (at most 4) at ss_hot_lowrc
+row hot_hold, met on the schematic: 69.8481 ohm (at least 65) at ss_hot_lowrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_lowrc
+row held_cold, missed on the schematic: 48.5771 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_hot, met on the schematic: 69.8481 ohm (at least 65, at most 390) at ss_hot_lowrc
+```
+
+## ss_hot_lowrc, tuning
+
+```
+tuning ss_hot_lowrc: count=7, code=4, amp_ma_mid=3.279, x_ohm_mid=-8.8879, amp_ma_low=3.7988, x_ohm_low=-12.769, amp_ma_high=2.5011, x_ohm_high=-2.968, ppm_to_0v=14.056, ppm_to_vdd=-21.44, ppm_each_side=14.056
+row tuning, met on the schematic: 14.0562 ppm (at least 10) at ss_hot_lowrc
 ```
 
 ## ss_cold_hv_lowrc, backoff
 
 ```
-backoff ss_cold_hv_lowrc: amp_ma_8=2.1965, theta_pi_8=0.42766, x_ohm_8=-0.25047, tau_us_8=4.5806, amp_hi_8=0, stop_count=8, steps=0, core_ma=3.0773, neg_re_ohm=118.44, neg_re_next_ohm=85.542, neg_re_floor_ohm=85.542, cold_neg_re_ohm=118.44, hot_neg_re_ohm=122.65
+backoff ss_cold_hv_lowrc: amp_ma_8=2.1965, theta_pi_8=0.42766, x_ohm_8=-0.25047, tau_us_8=4.5806, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=3.0559, neg_re_ohm=118.44, neg_re_next_ohm=85.542, neg_re_floor_ohm=85.542, cold_neg_re_ohm=118.44, hot_neg_re_ohm=122.65
 row neg_re, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row core_current_backoff, met on the schematic: 3.07728 mA (at most 4) at ss_cold_hv_lowrc
+row core_current_backoff, met on the schematic: 3.0559 mA (at most 4) at ss_cold_hv_lowrc
 row hot_hold, met on the schematic: 122.652 ohm (at least 65) at ss_cold_hv_lowrc
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv_lowrc
 row held_cold, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
 row held_hot, met on the schematic: 122.652 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
 ```
 
+## ss_cold_hv_lowrc, tuning
+
+```
+tuning ss_cold_hv_lowrc: count=8, code=4, amp_ma_mid=2.1965, x_ohm_mid=-0.25047, amp_ma_low=2.5686, x_ohm_low=-4.7053, amp_ma_high=1.6901, x_ohm_high=3.979, ppm_to_0v=16.134, ppm_to_vdd=-15.318, ppm_each_side=15.318
+row tuning, met on the schematic: 15.3176 ppm (at least 10) at ss_cold_hv_lowrc
+```
+
 ## ss_hot_hv_lowrc, backoff
 
 ```
-backoff ss_hot_hv_lowrc: amp_ma_8=4.7258, theta_pi_8=0.38136, x_ohm_8=-10.317, tau_us_8=4.2562, amp_hi_8=1, amp_ma_7=3.947, theta_pi_7=0.38671, x_ohm_7=-9.61, tau_us_7=4.035, stop_count=7, steps=1, core_ma=4.7718, neg_re_ohm=100.17, neg_re_next_ohm=100.17, neg_re_floor_ohm=100.17, cold_neg_re_ohm=85.542, hot_neg_re_ohm=100.17
+backoff ss_hot_hv_lowrc: amp_ma_8=4.7258, theta_pi_8=0.38136, x_ohm_8=-10.317, tau_us_8=4.2562, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=3.947, theta_pi_7=0.38671, x_ohm_7=-9.61, tau_us_7=4.035, stop_count=7, steps=1, core_ma=4.7718, neg_re_ohm=100.17, neg_re_next_ohm=100.17, neg_re_floor_ohm=100.17, cold_neg_re_ohm=85.542, hot_neg_re_ohm=100.17
 row neg_re, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
 row core_current_backoff, missed on the schematic: 4.77183 mA (at most 4) at ss_hot_hv_lowrc
 row hot_hold, met on the schematic: 100.172 ohm (at least 65) at ss_hot_hv_lowrc
@@ -149,10 +226,17 @@ row held_cold, met on the schematic: 85.5416 ohm (at least 65, at most 390) at s
 row held_hot, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
 ```
 
+## ss_hot_hv_lowrc, tuning
+
+```
+tuning ss_hot_hv_lowrc: count=7, code=4, amp_ma_mid=3.947, x_ohm_mid=-9.61, amp_ma_low=4.4554, x_ohm_low=-12.971, amp_ma_high=3.1041, x_ohm_high=-3.621, ppm_to_0v=12.174, ppm_to_vdd=-21.69, ppm_each_side=12.174
+row tuning, met on the schematic: 12.1738 ppm (at least 10) at ss_hot_hv_lowrc
+```
+
 ## ff_cold, backoff
 
 ```
-backoff ff_cold: amp_ma_8=6.634, theta_pi_8=0.30893, x_ohm_8=-19.145, tau_us_8=3.7073, amp_hi_8=1, amp_ma_7=5.7458, theta_pi_7=0.30903, x_ohm_7=-19.049, tau_us_7=4.5899, stop_count=7, steps=1, core_ma=4.682, neg_re_ohm=76.448, neg_re_next_ohm=76.448, neg_re_floor_ohm=76.448, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
+backoff ff_cold: amp_ma_8=6.634, theta_pi_8=0.30893, x_ohm_8=-19.145, tau_us_8=3.7073, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.7458, theta_pi_7=0.30903, x_ohm_7=-19.049, tau_us_7=4.5899, stop_count=7, steps=1, core_ma=4.682, neg_re_ohm=76.448, neg_re_next_ohm=76.448, neg_re_floor_ohm=76.448, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
 row neg_re, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_cold
 row core_current_backoff, missed on the schematic: 4.68204 mA (at most 4) at ff_cold
 row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_cold
@@ -161,10 +245,17 @@ row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_cold
 ```
 
+## ff_cold, tuning
+
+```
+tuning ff_cold: count=7, code=4, amp_ma_mid=5.7458, x_ohm_mid=-19.049, amp_ma_low=6.2909, x_ohm_low=-22.11, amp_ma_high=5.2883, x_ohm_high=-15.452, ppm_to_0v=11.085, ppm_to_vdd=-13.029, ppm_each_side=11.085
+row tuning, met on the schematic: 11.0848 ppm (at least 10) at ff_cold
+```
+
 ## ff_hot, backoff
 
 ```
-backoff ff_hot: amp_ma_8=8.6295, theta_pi_8=0.302, x_ohm_8=-20.921, tau_us_8=4.2286, amp_hi_8=1, amp_ma_7=7.439, theta_pi_7=0.30281, x_ohm_7=-20.64, tau_us_7=4.9203, stop_count=7, steps=1, core_ma=6.2832, neg_re_ohm=73.932, neg_re_next_ohm=73.932, neg_re_floor_ohm=73.932, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
+backoff ff_hot: amp_ma_8=8.6295, theta_pi_8=0.302, x_ohm_8=-20.921, tau_us_8=4.2286, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=7.439, theta_pi_7=0.30281, x_ohm_7=-20.64, tau_us_7=4.9203, stop_count=7, steps=1, core_ma=6.2832, neg_re_ohm=73.932, neg_re_next_ohm=73.932, neg_re_floor_ohm=73.932, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
 row neg_re, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
 row core_current_backoff, missed on the schematic: 6.28325 mA (at most 4) at ff_hot
 row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_hot
@@ -173,10 +264,17 @@ row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
 ```
 
+## ff_hot, tuning
+
+```
+tuning ff_hot: count=7, code=4, amp_ma_mid=7.439, x_ohm_mid=-20.64, amp_ma_low=8.18, x_ohm_low=-23.901, amp_ma_high=6.7715, x_ohm_high=-16.912, ppm_to_0v=11.81, ppm_to_vdd=-13.502, ppm_each_side=11.81
+row tuning, met on the schematic: 11.8105 ppm (at least 10) at ff_hot
+```
+
 ## ff_cold_lv, backoff
 
 ```
-backoff ff_cold_lv: amp_ma_8=5.5065, theta_pi_8=0.31377, x_ohm_8=-18.431, tau_us_8=5.4349, amp_hi_8=1, amp_ma_7=4.8916, theta_pi_7=0.31438, x_ohm_7=-18.529, tau_us_7=4.4236, stop_count=7, steps=1, core_ma=4.22, neg_re_ohm=75.283, neg_re_next_ohm=75.283, neg_re_floor_ohm=75.283, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
+backoff ff_cold_lv: amp_ma_8=5.5065, theta_pi_8=0.31377, x_ohm_8=-18.431, tau_us_8=5.4349, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8916, theta_pi_7=0.31438, x_ohm_7=-18.529, tau_us_7=4.4236, stop_count=7, steps=1, core_ma=4.22, neg_re_ohm=75.283, neg_re_next_ohm=75.283, neg_re_floor_ohm=75.283, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
 row neg_re, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_cold_lv
 row core_current_backoff, missed on the schematic: 4.21999 mA (at most 4) at ff_cold_lv
 row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_cold_lv
@@ -185,10 +283,17 @@ row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_cold_lv
 ```
 
+## ff_cold_lv, tuning
+
+```
+tuning ff_cold_lv: count=7, code=4, amp_ma_mid=4.8916, x_ohm_mid=-18.529, amp_ma_low=5.3671, x_ohm_low=-21.636, amp_ma_high=4.4588, x_ohm_high=-15.138, ppm_to_0v=11.251, ppm_to_vdd=-12.283, ppm_each_side=11.251
+row tuning, met on the schematic: 11.2514 ppm (at least 10) at ff_cold_lv
+```
+
 ## ff_hot_lv, backoff
 
 ```
-backoff ff_hot_lv: amp_ma_8=7.4869, theta_pi_8=0.29293, x_ohm_8=-21.587, tau_us_8=3.1416, amp_hi_8=1, amp_ma_7=6.574, theta_pi_7=0.29496, x_ohm_7=-21.35, tau_us_7=4.918, stop_count=7, steps=1, core_ma=5.6724, neg_re_ohm=67.304, neg_re_next_ohm=67.304, neg_re_floor_ohm=67.304, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
+backoff ff_hot_lv: amp_ma_8=7.4869, theta_pi_8=0.29293, x_ohm_8=-21.587, tau_us_8=3.1416, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.574, theta_pi_7=0.29496, x_ohm_7=-21.35, tau_us_7=4.918, stop_count=7, steps=1, core_ma=5.6724, neg_re_ohm=67.304, neg_re_next_ohm=67.304, neg_re_floor_ohm=67.304, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
 row neg_re, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
 row core_current_backoff, missed on the schematic: 5.67238 mA (at most 4) at ff_hot_lv
 row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_hot_lv
@@ -197,10 +302,17 @@ row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
 ```
 
+## ff_hot_lv, tuning
+
+```
+tuning ff_hot_lv: count=7, code=4, amp_ma_mid=6.574, x_ohm_mid=-21.35, amp_ma_low=7.2442, x_ohm_low=-24.786, amp_ma_high=5.9563, x_ohm_high=-17.665, ppm_to_0v=12.444, ppm_to_vdd=-13.346, ppm_each_side=12.444
+row tuning, met on the schematic: 12.4438 ppm (at least 10) at ff_hot_lv
+```
+
 ## ff_cold_highrc, backoff
 
 ```
-backoff ff_cold_highrc: amp_ma_8=7.339, theta_pi_8=0.32337, x_ohm_8=-14.34, tau_us_8=3.0483, amp_hi_8=1, amp_ma_7=6.484, theta_pi_7=0.32279, x_ohm_7=-14.389, tau_us_7=4.6221, stop_count=7, steps=1, core_ma=5.5717, neg_re_ohm=93.259, neg_re_next_ohm=93.259, neg_re_floor_ohm=93.259, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
+backoff ff_cold_highrc: amp_ma_8=7.339, theta_pi_8=0.32337, x_ohm_8=-14.34, tau_us_8=3.0483, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.484, theta_pi_7=0.32279, x_ohm_7=-14.389, tau_us_7=4.6221, stop_count=7, steps=1, core_ma=5.5717, neg_re_ohm=93.259, neg_re_next_ohm=93.259, neg_re_floor_ohm=93.259, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
 row neg_re, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_cold_highrc
 row core_current_backoff, missed on the schematic: 5.57172 mA (at most 4) at ff_cold_highrc
 row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_cold_highrc
@@ -209,10 +321,17 @@ row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_cold_highrc
 ```
 
+## ff_cold_highrc, tuning
+
+```
+tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=6.484, x_ohm_mid=-14.389, amp_ma_low=7.1418, x_ohm_low=-17.249, amp_ma_high=5.9067, x_ohm_high=-11.007, ppm_to_0v=10.36, ppm_to_vdd=-12.247, ppm_each_side=10.36
+row tuning, met on the schematic: 10.3602 ppm (at least 10) at ff_cold_highrc
+```
+
 ## ff_hot_highrc, backoff
 
 ```
-backoff ff_hot_highrc: amp_ma_8=8.0705, theta_pi_8=0.32482, x_ohm_8=-15.171, tau_us_8=5.0915, amp_hi_8=1, amp_ma_7=6.9833, theta_pi_7=0.32533, x_ohm_7=-14.959, tau_us_7=5.1934, stop_count=7, steps=1, core_ma=6.6008, neg_re_ohm=81.272, neg_re_next_ohm=81.272, neg_re_floor_ohm=81.272, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
+backoff ff_hot_highrc: amp_ma_8=8.0705, theta_pi_8=0.32482, x_ohm_8=-15.171, tau_us_8=5.0915, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.9833, theta_pi_7=0.32533, x_ohm_7=-14.959, tau_us_7=5.1934, stop_count=7, steps=1, core_ma=6.6008, neg_re_ohm=81.272, neg_re_next_ohm=81.272, neg_re_floor_ohm=81.272, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
 row neg_re, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
 row core_current_backoff, missed on the schematic: 6.60081 mA (at most 4) at ff_hot_highrc
 row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_hot_highrc
@@ -221,10 +340,17 @@ row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
 ```
 
+## ff_hot_highrc, tuning
+
+```
+tuning ff_hot_highrc: count=7, code=4, amp_ma_mid=6.9833, x_ohm_mid=-14.959, amp_ma_low=7.767, x_ohm_low=-18.044, amp_ma_high=6.1911, x_ohm_high=-11.256, ppm_to_0v=11.177, ppm_to_vdd=-13.411, ppm_each_side=11.177
+row tuning, met on the schematic: 11.1765 ppm (at least 10) at ff_hot_highrc
+```
+
 ## ff_cold_lv_highrc, backoff
 
 ```
-backoff ff_cold_lv_highrc: amp_ma_8=6.4282, theta_pi_8=0.32177, x_ohm_8=-14.392, tau_us_8=4.2489, amp_hi_8=1, amp_ma_7=5.551, theta_pi_7=0.32199, x_ohm_7=-14.335, tau_us_7=4.9575, stop_count=7, steps=1, core_ma=5.0387, neg_re_ohm=87.463, neg_re_next_ohm=87.463, neg_re_floor_ohm=87.463, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
+backoff ff_cold_lv_highrc: amp_ma_8=6.4282, theta_pi_8=0.32177, x_ohm_8=-14.392, tau_us_8=4.2489, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.551, theta_pi_7=0.32199, x_ohm_7=-14.335, tau_us_7=4.9575, stop_count=7, steps=1, core_ma=5.0387, neg_re_ohm=87.463, neg_re_next_ohm=87.463, neg_re_floor_ohm=87.463, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
 row neg_re, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_cold_lv_highrc
 row core_current_backoff, missed on the schematic: 5.03866 mA (at most 4) at ff_cold_lv_highrc
 row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_cold_lv_highrc
@@ -233,10 +359,17 @@ row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_cold_lv_highrc
 ```
 
+## ff_cold_lv_highrc, tuning
+
+```
+tuning ff_cold_lv_highrc: count=7, code=4, amp_ma_mid=5.551, x_ohm_mid=-14.335, amp_ma_low=6.1715, x_ohm_low=-17.401, amp_ma_high=5.0464, x_ohm_high=-11.069, ppm_to_0v=11.102, ppm_to_vdd=-11.828, ppm_each_side=11.102
+row tuning, met on the schematic: 11.1018 ppm (at least 10) at ff_cold_lv_highrc
+```
+
 ## ff_hot_lv_highrc, backoff
 
 ```
-backoff ff_hot_lv_highrc: amp_ma_8=7.2088, theta_pi_8=0.31045, x_ohm_8=-16.568, tau_us_8=3.6894, amp_hi_8=1, amp_ma_7=6.2103, theta_pi_7=0.31279, x_ohm_7=-16.253, tau_us_7=5.5087, stop_count=7, steps=1, core_ma=5.9581, neg_re_ohm=66.737, neg_re_next_ohm=66.737, neg_re_floor_ohm=66.737, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
+backoff ff_hot_lv_highrc: amp_ma_8=7.2088, theta_pi_8=0.31045, x_ohm_8=-16.568, tau_us_8=3.6894, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.2103, theta_pi_7=0.31279, x_ohm_7=-16.253, tau_us_7=5.5087, stop_count=7, steps=1, core_ma=5.9581, neg_re_ohm=66.737, neg_re_next_ohm=66.737, neg_re_floor_ohm=66.737, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
 row neg_re, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
 row core_current_backoff, missed on the schematic: 5.95808 mA (at most 4) at ff_hot_lv_highrc
 row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_hot_lv_highrc
@@ -245,18 +378,18 @@ row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at f
 row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
 ```
 
+## ff_hot_lv_highrc, tuning
+
+```
+tuning ff_hot_lv_highrc: count=7, code=4, amp_ma_mid=6.2103, x_ohm_mid=-16.253, amp_ma_low=6.9545, x_ohm_low=-19.573, amp_ma_high=5.4846, x_ohm_high=-12.502, ppm_to_0v=12.024, ppm_to_vdd=-13.583, ppm_each_side=12.024
+row tuning, met on the schematic: 12.0243 ppm (at least 10) at ff_hot_lv_highrc
+```
+
 ## ss_cold_hv, stability
 
 ```
 stability ss_cold_hv: gain_margin_db=4.9877, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=963.83, uncrossed_cases=0, pbias_margin_db=37.228, pbias_crossed=0, pbias_peak_db=-15.405, pbias_through_db=-80.545
 row stability, missed on the schematic: 4.9877 dB (at least 6) at ss_cold_hv
-```
-
-## ss_cold_hv, tuning
-
-```
-tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.5619, x_ohm_mid=-3.0404, amp_ma_low=4.0486, x_ohm_low=-6.5942, amp_ma_high=2.8351, x_ohm_high=3.3623, ppm_to_0v=12.871, ppm_to_vdd=-23.189, ppm_each_side=12.871
-row tuning, met on the schematic: 12.8709 ppm (at least 10) at ss_cold_hv
 ```
 
 ## ss_cold_hv, startup
@@ -285,13 +418,6 @@ stability ff_hot_lv: gain_margin_db=9.7459, worst_vtune_end=0, worst_count=8, wo
 row stability, met on the schematic: 9.7459 dB (at least 6) at ff_hot_lv
 ```
 
-## ff_hot_lv, tuning
-
-```
-tuning ff_hot_lv: count=7, code=4, amp_ma_mid=6.574, x_ohm_mid=-21.35, amp_ma_low=7.2442, x_ohm_low=-24.786, amp_ma_high=5.9563, x_ohm_high=-17.665, ppm_to_0v=12.444, ppm_to_vdd=-13.346, ppm_each_side=12.444
-row tuning, met on the schematic: 12.4438 ppm (at least 10) at ff_hot_lv
-```
-
 ## ff_hot_lv, startup
 
 ```
@@ -318,13 +444,6 @@ stability ss_hot_lowrc: gain_margin_db=8.1693, worst_vtune_end=0, worst_count=8,
 row stability, met on the schematic: 8.16933 dB (at least 6) at ss_hot_lowrc
 ```
 
-## ss_hot_lowrc, tuning
-
-```
-tuning ss_hot_lowrc: count=8, code=4, amp_ma_mid=3.9514, x_ohm_mid=-9.8777, amp_ma_low=4.476, x_ohm_low=-13.517, amp_ma_high=3.1005, x_ohm_high=-3.7052, ppm_to_0v=13.182, ppm_to_vdd=-22.355, ppm_each_side=13.182
-row tuning, met on the schematic: 13.1818 ppm (at least 10) at ss_hot_lowrc
-```
-
 ## ss_hot_lowrc, startup
 
 ```
@@ -349,13 +468,6 @@ buffer_check ss_hot_lowrc: edge_first=2.13e-08..2.1378e-08, edge_last=4.7011e-08
 ```
 stability ff_cold_highrc: gain_margin_db=7.1905, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1248, uncrossed_cases=0, pbias_margin_db=37.503, pbias_crossed=0, pbias_peak_db=-15.264, pbias_through_db=-84.296
 row stability, met on the schematic: 7.19053 dB (at least 6) at ff_cold_highrc
-```
-
-## ff_cold_highrc, tuning
-
-```
-tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=6.484, x_ohm_mid=-14.389, amp_ma_low=7.1418, x_ohm_low=-17.249, amp_ma_high=5.9067, x_ohm_high=-11.007, ppm_to_0v=10.36, ppm_to_vdd=-12.247, ppm_each_side=10.36
-row tuning, met on the schematic: 10.3602 ppm (at least 10) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, startup
