@@ -328,3 +328,10 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - m
      - The datasheet and README limit that to the nominal ss corners.
      - Documents only.
+   * - C4
+     - A count of 7 reached at 85 C with slow devices and low passives gave
+       48.6 ohm at -30 C, and tuning there read 6.79 ppm.
+     - S
+     - The walk reads the comparator on the way up. Widlar sink and
+       mobility-set supply tracking in the bias.
+     - make crossings, backoff and tuning at 20 corners.

@@ -24,36 +24,49 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * sink
 * Self-cascoded, because the leg current is the difference of two larger ones
 * and a plain sink moved it about 4% over the supply.
-xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=13   l=1      $ 55 uA from the 20 uA reference
-+ ad=3.77 as=3.77 pd=26.58 ps=26.58
-xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=104  l=1      $ eight times xmnp, the cascode
+xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=8.5  l=1      $ 38 uA from the 20 uA reference
++ ad=2.47 as=2.47 pd=17.58 ps=17.58
+xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=104  l=1      $ the cascode, wide to hold sp low
 + ad=30.16 as=30.16 pd=208.58 ps=208.58
+
+* poly-tracking sink
+* The return rises as the poly resistors fall. With slow devices and low
+* resistors at -30 C it took the leg to 17 uA, where 7 segments gave 49 ohm.
+* xmw is a Widlar copy of nbias, the delta-Vgs of xmw and xmnr over xrw, so
+* it also rises as the resistors fall. From the high to the low resistors at
+* ss, -30 C the leg then falls 16% rather than 36%.
+xmw   dp    nbias sw  vss sky130_fd_pr__nfet_01v8     w=40   l=1      $ ten times xmnr, 15 uA at tt
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrw   sw    vss   vss sky130_fd_pr__res_high_po w=0.35 l=9            $ about 9 kohm
 
 * temperature-falling return
 xmnc  cb    nbias vss vss sky130_fd_pr__nfet_01v8     w=1    l=1      $ 5 uA into xmpc1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc1 cb    ca    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160  l=1      $ deep weak inversion, 0.39 V at tt, falls 1.6 mV/K
 + ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=18           $ 18.8 kohm, 20 uA at tt and 27 C
+xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=22           $ 22.9 kohm, 17 uA at tt and 27 C
 xmpc2 dp    cb    ca  ca  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.5    $ wide, so cb keeps xmnc saturated at ss_cold
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xccb  cb    vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ 0.2 pF, dominant pole of the xmpc loop
 
 * supply tracking
 * The stage pfets see 0.36 V more drain voltage at 1.98 V than at 1.62 V, and
-* their current rises about 12% with it at ss, -30 C, where the chain's lag
-* follows the stage-2 output conductance. xpsm returns a current that rises
-* with the supply into dp, so the leg falls about 3% instead and pushing at
-* ss, -30 C stays under 20 ppm/V.
-xpsd  sd    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2      $ 11 uA at tt, set by the supply over xrsd
+* their current rises with it. At ss, -30 C the reactance then falls with the
+* supply, and at 85 C it rises, so the correction must be stronger cold than
+* hot. xpsm returns a current that rises with the supply into dp. It is set
+* by a long nfet rather than poly, whose mobility gives it about 1.6 times
+* the slope at -30 C that it has at 85 C. The leg falls 3.4% over the supply
+* at ss, -30 C and 1.3% at 85 C.
+xpsd  sd    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2      $ 4.7 uA at tt, set by the supply over xnsd
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsd  sd    vss   vss sky130_fd_pr__res_high_po w=0.35 l=62           $ 63 kohm
-xpsm  dp    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2      $ a quarter of xpsd, 2.8 uA at tt
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnsd  sd    vdd   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=12     $ long, its gate at the supply
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpsm  dp    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.9  l=2      $ 0.45 of xpsd, 2.1 uA at tt
++ ad=0.26 as=0.26 pd=2.38 ps=2.38
 
 * pbias reference, a scaled copy of the stage pfet leg
 * w=4 against 36 um per segment, 60 um in stage 1 and 120 um in stage 2,
-* 8 uA/um at the 32 uA of tt
+* 8.5 uA/um at the 34 uA of tt
 xmpr dp dp spr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpr swr spr vss sky130_fd_pr__res_high_po w=11.46 l=34.2

@@ -12,39 +12,39 @@
 + a4=0.004
 + a5=0.0055
 + a6=0.008
-+ r8_1=115.946
-+ x8_1=-51.6187
-+ d8_1=-0.0332378
-+ r8_2=85.4783
-+ x8_2=1.28033
-+ d8_2=0.00758934
-+ r8_3=33.7021
-+ x8_3=2.25093
-+ d8_3=0.0218719
-+ r8_4=19.2467
-+ x8_4=-6.45299
-+ d8_4=0.0156943
-+ r8_5=12.7851
-+ x8_5=-11.9978
-+ d8_5=0.00622393
-+ r8_6=7.58599
-+ x8_6=-17.4131
-+ d8_6=-0.00110219
-+ r7_1=107.786
-+ x7_1=-23.7441
-+ d7_1=-0.0333873
-+ r7_2=68.5956
-+ x7_2=7.10215
-+ d7_2=-0.00298736
-+ r7_3=27.6182
-+ x7_3=-0.152577
-+ d7_3=0.00932117
-+ r7_4=16.0485
-+ x7_4=-8.68139
-+ d7_4=0.00444033
-+ r7_5=10.7233
-+ x7_5=-13.8661
-+ d7_5=-0.00312506
-+ r7_6=6.34813
-+ x7_6=-18.8586
-+ d7_6=-0.00628911
++ r8_1=112.639
++ x8_1=-59.7263
++ d8_1=-0.0332441
++ r8_2=91.2679
++ x8_2=-5.9919
++ d8_2=0.0109753
++ r8_3=36.9891
++ x8_3=1.69253
++ d8_3=0.0273045
++ r8_4=21.2547
++ x8_4=-6.37084
++ d8_4=0.0213903
++ r8_5=14.1883
++ x8_5=-11.7944
++ d8_5=0.0117192
++ r8_6=8.49922
++ x8_6=-17.1867
++ d8_6=0.00357854
++ r7_1=108.519
++ x7_1=-32.1966
++ d7_1=-0.0333693
++ r7_2=74.2397
++ x7_2=3.04025
++ d7_2=-0.000129337
++ r7_3=30.3692
++ x7_3=-0.305373
++ d7_3=0.0137484
++ r7_4=17.7432
++ x7_4=-8.47496
++ d7_4=0.00907602
++ r7_5=11.9248
++ x7_5=-13.6142
++ d7_5=0.00127613
++ r7_6=7.15037
++ x7_6=-18.6159
++ d7_6=-0.00269544

@@ -8,395 +8,395 @@ from its merged extraction and the other blocks from their schematics.
 ## tt_cold_lv, backoff
 
 ```
-backoff tt_cold_lv: amp_ma_8=4.4851, theta_pi_8=0.36183, x_ohm_8=-10.503, tau_us_8=4.5707, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.8265, theta_pi_7=0.36526, x_ohm_7=-10.208, tau_us_7=3.6346, stop_count=7, steps=1, core_ma=4.1041, neg_re_ohm=107.89, neg_re_next_ohm=107.89, neg_re_floor_ohm=107.89, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
-row neg_re, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_cold_lv
-row core_current_backoff, missed on the schematic: 4.10409 mA (at most 4) at tt_cold_lv
-row hot_hold, met on the schematic: 84.4868 ohm (at least 65) at tt_cold_lv
+backoff tt_cold_lv: amp_ma_8=4.775, theta_pi_8=0.35686, x_ohm_8=-11.288, tau_us_8=3.9989, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.0721, theta_pi_7=0.35994, x_ohm_7=-10.987, tau_us_7=3.6049, stop_count=7, steps=1, core_ma=4.2342, neg_re_ohm=108.69, neg_re_next_ohm=108.69, neg_re_floor_ohm=108.69, cold_neg_re_ohm=108.69, hot_neg_re_ohm=88.328
+row neg_re, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_cold_lv
+row core_current_backoff, missed on the schematic: 4.23423 mA (at most 4) at tt_cold_lv
+row hot_hold, met on the schematic: 88.3277 ohm (at least 65) at tt_cold_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_lv
-row held_cold, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_cold_lv
-row held_hot, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_cold_lv
+row held_cold, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_cold_lv
+row held_hot, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_cold_lv
 ```
 
 ## tt_cold_lv, tuning
 
 ```
-tuning tt_cold_lv: count=7, code=4, amp_ma_mid=3.8265, x_ohm_mid=-10.208, amp_ma_low=4.3168, x_ohm_low=-13.633, amp_ma_high=3.2985, x_ohm_high=-5.8441, ppm_to_0v=12.405, ppm_to_vdd=-15.805, ppm_each_side=12.405
-row tuning, met on the schematic: 12.4045 ppm (at least 10) at tt_cold_lv
+tuning tt_cold_lv: count=7, code=4, amp_ma_mid=4.0721, x_ohm_mid=-10.987, amp_ma_low=4.5769, x_ohm_low=-14.362, amp_ma_high=3.5453, x_ohm_high=-6.7099, ppm_to_0v=12.221, ppm_to_vdd=-15.491, ppm_each_side=12.221
+row tuning, met on the schematic: 12.2209 ppm (at least 10) at tt_cold_lv
 ```
 
 ## tt_cold_hv, backoff
 
 ```
-backoff tt_cold_hv: amp_ma_8=5.327, theta_pi_8=0.35417, x_ohm_8=-11.579, tau_us_8=3.0282, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.6364, theta_pi_7=0.35675, x_ohm_7=-11.355, tau_us_7=4.6434, stop_count=7, steps=1, core_ma=4.5436, neg_re_ohm=116.38, neg_re_next_ohm=116.38, neg_re_floor_ohm=116.38, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
-row neg_re, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_cold_hv
-row core_current_backoff, missed on the schematic: 4.54357 mA (at most 4) at tt_cold_hv
-row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_cold_hv
+backoff tt_cold_hv: amp_ma_8=5.4864, theta_pi_8=0.35112, x_ohm_8=-11.963, tau_us_8=2.7925, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8391, theta_pi_7=0.35357, x_ohm_7=-11.822, tau_us_7=4.5342, stop_count=7, steps=1, core_ma=4.6581, neg_re_ohm=114.24, neg_re_next_ohm=114.24, neg_re_floor_ohm=114.24, cold_neg_re_ohm=114.24, hot_neg_re_ohm=107.71
+row neg_re, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_cold_hv
+row core_current_backoff, missed on the schematic: 4.65805 mA (at most 4) at tt_cold_hv
+row hot_hold, met on the schematic: 107.708 ohm (at least 65) at tt_cold_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_hv
-row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_cold_hv
-row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_cold_hv
+row held_cold, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_cold_hv
+row held_hot, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_cold_hv
 ```
 
 ## tt_cold_hv, tuning
 
 ```
-tuning tt_cold_hv: count=7, code=4, amp_ma_mid=4.6364, x_ohm_mid=-11.355, amp_ma_low=5.1651, x_ohm_low=-14.582, amp_ma_high=4.0763, x_ohm_high=-6.9203, ppm_to_0v=11.688, ppm_to_vdd=-16.06, ppm_each_side=11.688
-row tuning, met on the schematic: 11.6875 ppm (at least 10) at tt_cold_hv
+tuning tt_cold_hv: count=7, code=4, amp_ma_mid=4.8391, x_ohm_mid=-11.822, amp_ma_low=5.3772, x_ohm_low=-15.023, amp_ma_high=4.2679, x_ohm_high=-7.4299, ppm_to_0v=11.592, ppm_to_vdd=-15.907, ppm_each_side=11.592
+row tuning, met on the schematic: 11.5925 ppm (at least 10) at tt_cold_hv
 ```
 
 ## tt_hot_lv, backoff
 
 ```
-backoff tt_hot_lv: amp_ma_8=5.9745, theta_pi_8=0.34274, x_ohm_8=-14.628, tau_us_8=5.2409, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.0834, theta_pi_7=0.34699, x_ohm_7=-14.126, tau_us_7=4.1442, stop_count=7, steps=1, core_ma=5.3198, neg_re_ohm=84.487, neg_re_next_ohm=84.487, neg_re_floor_ohm=84.487, cold_neg_re_ohm=107.89, hot_neg_re_ohm=84.487
-row neg_re, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
-row core_current_backoff, missed on the schematic: 5.31976 mA (at most 4) at tt_hot_lv
-row hot_hold, met on the schematic: 84.4868 ohm (at least 65) at tt_hot_lv
+backoff tt_hot_lv: amp_ma_8=6.5703, theta_pi_8=0.33145, x_ohm_8=-16.079, tau_us_8=4.3328, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.5811, theta_pi_7=0.3354, x_ohm_7=-15.61, tau_us_7=4.0821, stop_count=7, steps=1, core_ma=5.5404, neg_re_ohm=88.328, neg_re_next_ohm=88.328, neg_re_floor_ohm=88.328, cold_neg_re_ohm=108.69, hot_neg_re_ohm=88.328
+row neg_re, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_hot_lv
+row core_current_backoff, missed on the schematic: 5.54038 mA (at most 4) at tt_hot_lv
+row hot_hold, met on the schematic: 88.3277 ohm (at least 65) at tt_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_lv
-row held_cold, met on the schematic: 107.89 ohm (at least 65, at most 390) at tt_hot_lv
-row held_hot, met on the schematic: 84.4868 ohm (at least 65, at most 390) at tt_hot_lv
+row held_cold, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_hot_lv
+row held_hot, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_hot_lv
 ```
 
 ## tt_hot_lv, tuning
 
 ```
-tuning tt_hot_lv: count=7, code=4, amp_ma_mid=5.0834, x_ohm_mid=-14.126, amp_ma_low=5.718, x_ohm_low=-17.561, amp_ma_high=4.2887, x_ohm_high=-9.2552, ppm_to_0v=12.44, ppm_to_vdd=-17.64, ppm_each_side=12.44
-row tuning, met on the schematic: 12.4396 ppm (at least 10) at tt_hot_lv
+tuning tt_hot_lv: count=7, code=4, amp_ma_mid=5.5811, x_ohm_mid=-15.61, amp_ma_low=6.2295, x_ohm_low=-18.936, amp_ma_high=4.8024, x_ohm_high=-10.961, ppm_to_0v=12.047, ppm_to_vdd=-16.836, ppm_each_side=12.047
+row tuning, met on the schematic: 12.0467 ppm (at least 10) at tt_hot_lv
 ```
 
 ## tt_hot_hv, backoff
 
 ```
-backoff tt_hot_hv: amp_ma_8=6.6776, theta_pi_8=0.35207, x_ohm_8=-13.21, tau_us_8=3.9732, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.6919, theta_pi_7=0.35478, x_ohm_7=-12.776, tau_us_7=3.8096, stop_count=7, steps=1, core_ma=5.8325, neg_re_ohm=106.42, neg_re_next_ohm=106.42, neg_re_floor_ohm=106.42, cold_neg_re_ohm=116.38, hot_neg_re_ohm=106.42
-row neg_re, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
-row core_current_backoff, missed on the schematic: 5.83246 mA (at most 4) at tt_hot_hv
-row hot_hold, met on the schematic: 106.422 ohm (at least 65) at tt_hot_hv
+backoff tt_hot_hv: amp_ma_8=7.197, theta_pi_8=0.34402, x_ohm_8=-14.377, tau_us_8=3.3657, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.2161, theta_pi_7=0.34646, x_ohm_7=-13.991, tau_us_7=5.0405, stop_count=7, steps=1, core_ma=6.1422, neg_re_ohm=107.71, neg_re_next_ohm=107.71, neg_re_floor_ohm=107.71, cold_neg_re_ohm=114.24, hot_neg_re_ohm=107.71
+row neg_re, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_hot_hv
+row core_current_backoff, missed on the schematic: 6.1422 mA (at most 4) at tt_hot_hv
+row hot_hold, met on the schematic: 107.708 ohm (at least 65) at tt_hot_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_hv
-row held_cold, met on the schematic: 116.377 ohm (at least 65, at most 390) at tt_hot_hv
-row held_hot, met on the schematic: 106.422 ohm (at least 65, at most 390) at tt_hot_hv
+row held_cold, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_hot_hv
+row held_hot, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_hot_hv
 ```
 
 ## tt_hot_hv, tuning
 
 ```
-tuning tt_hot_hv: count=7, code=4, amp_ma_mid=5.6919, x_ohm_mid=-12.776, amp_ma_low=6.3551, x_ohm_low=-15.992, amp_ma_high=4.8783, x_ohm_high=-8.0887, ppm_to_0v=11.65, ppm_to_vdd=-16.975, ppm_each_side=11.65
-row tuning, met on the schematic: 11.6502 ppm (at least 10) at tt_hot_hv
+tuning tt_hot_hv: count=7, code=4, amp_ma_mid=6.2161, x_ohm_mid=-13.991, amp_ma_low=6.9171, x_ohm_low=-17.179, amp_ma_high=5.3858, x_ohm_high=-9.3231, ppm_to_0v=11.548, ppm_to_vdd=-16.904, ppm_each_side=11.548
+row tuning, met on the schematic: 11.548 ppm (at least 10) at tt_hot_hv
 ```
 
 ## ss_cold, backoff
 
 ```
-backoff ss_cold: amp_ma_8=3.4769, theta_pi_8=0.40098, x_ohm_8=-1.7198, tau_us_8=3.9435, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=2.814, theta_pi_7=0.40791, x_ohm_7=-0.6534, tau_us_7=4.6139, stop_count=7, steps=1, core_ma=3.9423, neg_re_ohm=113.34, neg_re_next_ohm=113.34, neg_re_floor_ohm=113.34, cold_neg_re_ohm=113.34, hot_neg_re_ohm=66.967
-row neg_re, met on the schematic: 113.34 ohm (at least 65, at most 390) at ss_cold
-row core_current_backoff, met on the schematic: 3.94233 mA (at most 4) at ss_cold
-row hot_hold, met on the schematic: 66.9673 ohm (at least 65) at ss_cold
-row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold
-row held_cold, met on the schematic: 113.34 ohm (at least 65, at most 390) at ss_cold
-row held_hot, met on the schematic: 66.9673 ohm (at least 65, at most 390) at ss_cold
+backoff ss_cold: amp_ma_8=3.4371, theta_pi_8=0.40199, x_ohm_8=-1.4842, tau_us_8=4.0505, amp_hi_8=0, amp_hi_rise_8=0.5, stop_count=8, steps=0, core_ma=4.2404, neg_re_ohm=147.69, neg_re_next_ohm=112.26, neg_re_floor_ohm=112.26, cold_neg_re_ohm=147.69, hot_neg_re_ohm=101.47
+row neg_re, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_cold
+row core_current_backoff, missed on the schematic: 4.24039 mA (at most 4) at ss_cold
+row hot_hold, met on the schematic: 101.47 ohm (at least 65) at ss_cold
+row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold
+row held_cold, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_cold
+row held_hot, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_cold
 ```
 
 ## ss_cold, tuning
 
 ```
-tuning ss_cold: count=7, code=4, amp_ma_mid=2.814, x_ohm_mid=-0.6534, amp_ma_low=3.2722, x_ohm_low=-4.7706, amp_ma_high=2.1338, x_ohm_high=5.4638, ppm_to_0v=14.911, ppm_to_vdd=-22.155, ppm_each_side=14.911
-row tuning, met on the schematic: 14.9112 ppm (at least 10) at ss_cold
+tuning ss_cold: count=8, code=4, amp_ma_mid=3.4371, x_ohm_mid=-1.4842, amp_ma_low=3.7674, x_ohm_low=-5.1859, amp_ma_high=2.6052, x_ohm_high=5.0721, ppm_to_0v=13.407, ppm_to_vdd=-23.745, ppm_each_side=13.407
+row tuning, met on the schematic: 13.4066 ppm (at least 10) at ss_cold
 ```
 
 ## ss_hot, backoff
 
 ```
-backoff ss_hot: amp_ma_8=4.3968, theta_pi_8=0.38712, x_ohm_8=-6.3472, tau_us_8=5.7488, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=5.4061, neg_re_ohm=97.07, neg_re_next_ohm=66.967, neg_re_floor_ohm=66.967, cold_neg_re_ohm=148.15, hot_neg_re_ohm=97.07
-row neg_re, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
-row core_current_backoff, missed on the schematic: 5.40609 mA (at most 4) at ss_hot
-row hot_hold, met on the schematic: 97.0705 ohm (at least 65) at ss_hot
+backoff ss_hot: amp_ma_8=4.715, theta_pi_8=0.38014, x_ohm_8=-7.6658, tau_us_8=5.0088, amp_hi_8=0, amp_hi_rise_8=0.33333, stop_count=8, steps=0, core_ma=5.517, neg_re_ohm=101.47, neg_re_next_ohm=70.845, neg_re_floor_ohm=70.845, cold_neg_re_ohm=147.69, hot_neg_re_ohm=101.47
+row neg_re, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_hot
+row core_current_backoff, missed on the schematic: 5.51702 mA (at most 4) at ss_hot
+row hot_hold, met on the schematic: 101.47 ohm (at least 65) at ss_hot
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot
-row held_cold, met on the schematic: 148.152 ohm (at least 65, at most 390) at ss_hot
-row held_hot, met on the schematic: 97.0705 ohm (at least 65, at most 390) at ss_hot
+row held_cold, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_hot
+row held_hot, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_hot
 ```
 
 ## ss_hot, tuning
 
 ```
-tuning ss_hot: count=8, code=4, amp_ma_mid=4.3968, x_ohm_mid=-6.3472, amp_ma_low=4.9756, x_ohm_low=-10.175, amp_ma_high=3.3323, x_ohm_high=0.68449, ppm_to_0v=13.865, ppm_to_vdd=-25.466, ppm_each_side=13.865
-row tuning, met on the schematic: 13.8651 ppm (at least 10) at ss_hot
+tuning ss_hot: count=8, code=4, amp_ma_mid=4.715, x_ohm_mid=-7.6658, amp_ma_low=5.2719, x_ohm_low=-11.32, amp_ma_high=3.6285, x_ohm_high=-1.0383, ppm_to_0v=13.235, ppm_to_vdd=-24.003, ppm_each_side=13.235
+row tuning, met on the schematic: 13.2353 ppm (at least 10) at ss_hot
 ```
 
 ## ss_cold_hv, backoff
 
 ```
-backoff ss_cold_hv: amp_ma_8=4.1781, theta_pi_8=0.39029, x_ohm_8=-3.6886, tau_us_8=5.3858, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.5619, theta_pi_7=0.39514, x_ohm_7=-3.0404, tau_us_7=3.7481, stop_count=7, steps=1, core_ma=4.3842, neg_re_ohm=156.25, neg_re_next_ohm=156.25, neg_re_floor_ohm=156.25, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
-row neg_re, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_cold_hv
-row core_current_backoff, missed on the schematic: 4.3842 mA (at most 4) at ss_cold_hv
-row hot_hold, met on the schematic: 103.842 ohm (at least 65) at ss_cold_hv
+backoff ss_cold_hv: amp_ma_8=4.0537, theta_pi_8=0.39199, x_ohm_8=-3.2915, tau_us_8=5.71, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.473, theta_pi_7=0.39701, x_ohm_7=-2.6357, tau_us_7=3.7276, stop_count=7, steps=1, core_ma=4.3136, neg_re_ohm=155.88, neg_re_next_ohm=155.88, neg_re_floor_ohm=155.88, cold_neg_re_ohm=155.88, hot_neg_re_ohm=109.07
+row neg_re, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_cold_hv
+row core_current_backoff, missed on the schematic: 4.3136 mA (at most 4) at ss_cold_hv
+row hot_hold, met on the schematic: 109.066 ohm (at least 65) at ss_cold_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_hv
-row held_cold, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_cold_hv
-row held_hot, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_cold_hv
+row held_cold, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_cold_hv
+row held_hot, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_cold_hv
 ```
 
 ## ss_cold_hv, tuning
 
 ```
-tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.5619, x_ohm_mid=-3.0404, amp_ma_low=4.0486, x_ohm_low=-6.5942, amp_ma_high=2.8351, x_ohm_high=3.3623, ppm_to_0v=12.871, ppm_to_vdd=-23.189, ppm_each_side=12.871
-row tuning, met on the schematic: 12.8709 ppm (at least 10) at ss_cold_hv
+tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.473, x_ohm_mid=-2.6357, amp_ma_low=3.959, x_ohm_low=-6.2478, amp_ma_high=2.7506, x_ohm_high=3.8881, ppm_to_0v=13.082, ppm_to_vdd=-23.627, ppm_each_side=13.082
+row tuning, met on the schematic: 13.0819 ppm (at least 10) at ss_cold_hv
 ```
 
 ## ss_hot_hv, backoff
 
 ```
-backoff ss_hot_hv: amp_ma_8=4.8608, theta_pi_8=0.39403, x_ohm_8=-4.2032, tau_us_8=4.3298, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.0481, theta_pi_7=0.39903, x_ohm_7=-3.3136, tau_us_7=4.4541, stop_count=7, steps=1, core_ma=5.512, neg_re_ohm=103.84, neg_re_next_ohm=103.84, neg_re_floor_ohm=103.84, cold_neg_re_ohm=156.25, hot_neg_re_ohm=103.84
-row neg_re, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_hot_hv
-row core_current_backoff, missed on the schematic: 5.51201 mA (at most 4) at ss_hot_hv
-row hot_hold, met on the schematic: 103.842 ohm (at least 65) at ss_hot_hv
+backoff ss_hot_hv: amp_ma_8=5.1323, theta_pi_8=0.38921, x_ohm_8=-5.2561, tau_us_8=3.8446, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.3133, theta_pi_7=0.39401, x_ohm_7=-4.4251, tau_us_7=4.34, stop_count=7, steps=1, core_ma=5.6452, neg_re_ohm=109.07, neg_re_next_ohm=109.07, neg_re_floor_ohm=109.07, cold_neg_re_ohm=155.88, hot_neg_re_ohm=109.07
+row neg_re, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_hot_hv
+row core_current_backoff, missed on the schematic: 5.64523 mA (at most 4) at ss_hot_hv
+row hot_hold, met on the schematic: 109.066 ohm (at least 65) at ss_hot_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv
-row held_cold, met on the schematic: 156.247 ohm (at least 65, at most 390) at ss_hot_hv
-row held_hot, met on the schematic: 103.842 ohm (at least 65, at most 390) at ss_hot_hv
+row held_cold, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_hot_hv
+row held_hot, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_hot_hv
 ```
 
 ## ss_hot_hv, tuning
 
 ```
-tuning ss_hot_hv: count=7, code=4, amp_ma_mid=4.0481, x_ohm_mid=-3.3136, amp_ma_low=4.6399, x_ohm_low=-6.9694, amp_ma_high=3.0805, x_ohm_high=3.299, ppm_to_0v=13.24, ppm_to_vdd=-23.948, ppm_each_side=13.24
-row tuning, met on the schematic: 13.2401 ppm (at least 10) at ss_hot_hv
+tuning ss_hot_hv: count=7, code=4, amp_ma_mid=4.3133, x_ohm_mid=-4.4251, amp_ma_low=4.9249, x_ohm_low=-8.0156, amp_ma_high=3.3247, x_ohm_high=2.0759, ppm_to_0v=13.004, ppm_to_vdd=-23.544, ppm_each_side=13.004
+row tuning, met on the schematic: 13.0037 ppm (at least 10) at ss_hot_hv
 ```
 
 ## ss_cold_lowrc, backoff
 
 ```
-backoff ss_cold_lowrc: amp_ma_8=1.6978, theta_pi_8=0.43505, x_ohm_8=-0.029518, tau_us_8=4.0223, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=2.7031, neg_re_ohm=70.99, neg_re_next_ohm=48.577, neg_re_floor_ohm=48.577, cold_neg_re_ohm=70.99, hot_neg_re_ohm=94.464
-row neg_re, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
-row core_current_backoff, met on the schematic: 2.70307 mA (at most 4) at ss_cold_lowrc
-row hot_hold, met on the schematic: 94.4639 ohm (at least 65) at ss_cold_lowrc
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_lowrc
-row held_cold, met on the schematic: 70.9895 ohm (at least 65, at most 390) at ss_cold_lowrc
-row held_hot, met on the schematic: 94.4639 ohm (at least 65, at most 390) at ss_cold_lowrc
+backoff ss_cold_lowrc: amp_ma_8=3.3159, theta_pi_8=0.39266, x_ohm_8=-7.9796, tau_us_8=4.0771, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=2.648, theta_pi_7=0.40097, x_ohm_7=-6.8975, tau_us_7=4.4541, stop_count=7, steps=1, core_ma=3.326, neg_re_ohm=99.603, neg_re_next_ohm=99.603, neg_re_floor_ohm=99.603, cold_neg_re_ohm=99.603, hot_neg_re_ohm=92.392
+row neg_re, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_cold_lowrc
+row core_current_backoff, met on the schematic: 3.32603 mA (at most 4) at ss_cold_lowrc
+row hot_hold, met on the schematic: 92.3916 ohm (at least 65) at ss_cold_lowrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_lowrc
+row held_cold, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_hot, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_cold_lowrc
 ```
 
 ## ss_cold_lowrc, tuning
 
 ```
-tuning ss_cold_lowrc: count=8, code=4, amp_ma_mid=1.6978, x_ohm_mid=-0.029518, amp_ma_low=1.9032, x_ohm_low=-1.9049, amp_ma_high=1.2771, x_ohm_high=2.888, ppm_to_0v=6.7919, ppm_to_vdd=-10.566, ppm_each_side=6.7919
-row tuning, missed on the schematic: 6.79189 ppm (at least 10) at ss_cold_lowrc
+tuning ss_cold_lowrc: count=7, code=4, amp_ma_mid=2.648, x_ohm_mid=-6.8975, amp_ma_low=3.0484, x_ohm_low=-10.807, amp_ma_high=2.0638, x_ohm_high=-1.8728, ppm_to_0v=14.159, ppm_to_vdd=-18.198, ppm_each_side=14.159
+row tuning, met on the schematic: 14.159 ppm (at least 10) at ss_cold_lowrc
 ```
 
 ## ss_hot_lowrc, backoff
 
 ```
-backoff ss_hot_lowrc: amp_ma_8=3.9514, theta_pi_8=0.38742, x_ohm_8=-9.8777, tau_us_8=3.0289, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.279, theta_pi_7=0.3949, x_ohm_7=-8.8879, tau_us_7=4.5639, stop_count=7, steps=1, core_ma=4.3514, neg_re_ohm=69.848, neg_re_next_ohm=69.848, neg_re_floor_ohm=69.848, cold_neg_re_ohm=48.577, hot_neg_re_ohm=69.848
-row neg_re, met on the schematic: 69.8481 ohm (at least 65, at most 390) at ss_hot_lowrc
-row core_current_backoff, missed on the schematic: 4.35145 mA (at most 4) at ss_hot_lowrc
-row hot_hold, met on the schematic: 69.8481 ohm (at least 65) at ss_hot_lowrc
+backoff ss_hot_lowrc: amp_ma_8=5.6849, theta_pi_8=0.3483, x_ohm_8=-15.95, tau_us_8=5.6106, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8582, theta_pi_7=0.35376, x_ohm_7=-15.351, tau_us_7=3.9842, stop_count=7, steps=1, core_ma=5.0706, neg_re_ohm=92.392, neg_re_next_ohm=92.392, neg_re_floor_ohm=92.392, cold_neg_re_ohm=99.603, hot_neg_re_ohm=92.392
+row neg_re, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_hot_lowrc
+row core_current_backoff, missed on the schematic: 5.07059 mA (at most 4) at ss_hot_lowrc
+row hot_hold, met on the schematic: 92.3916 ohm (at least 65) at ss_hot_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_lowrc
-row held_cold, missed on the schematic: 48.5771 ohm (at least 65, at most 390) at ss_hot_lowrc
-row held_hot, met on the schematic: 69.8481 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_cold, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_hot, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, tuning
 
 ```
-tuning ss_hot_lowrc: count=7, code=4, amp_ma_mid=3.279, x_ohm_mid=-8.8879, amp_ma_low=3.7988, x_ohm_low=-12.769, amp_ma_high=2.5011, x_ohm_high=-2.968, ppm_to_0v=14.056, ppm_to_vdd=-21.44, ppm_each_side=14.056
-row tuning, met on the schematic: 14.0562 ppm (at least 10) at ss_hot_lowrc
+tuning ss_hot_lowrc: count=7, code=4, amp_ma_mid=4.8582, x_ohm_mid=-15.351, amp_ma_low=5.4361, x_ohm_low=-18.7, amp_ma_high=4.0122, x_ohm_high=-9.7125, ppm_to_0v=12.129, ppm_to_vdd=-20.421, ppm_each_side=12.129
+row tuning, met on the schematic: 12.1288 ppm (at least 10) at ss_hot_lowrc
 ```
 
 ## ss_cold_hv_lowrc, backoff
 
 ```
-backoff ss_cold_hv_lowrc: amp_ma_8=2.1965, theta_pi_8=0.42766, x_ohm_8=-0.25047, tau_us_8=4.5806, amp_hi_8=0, amp_hi_rise_8=0, stop_count=8, steps=0, core_ma=3.0559, neg_re_ohm=118.44, neg_re_next_ohm=85.542, neg_re_floor_ohm=85.542, cold_neg_re_ohm=118.44, hot_neg_re_ohm=122.65
-row neg_re, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row core_current_backoff, met on the schematic: 3.0559 mA (at most 4) at ss_cold_hv_lowrc
-row hot_hold, met on the schematic: 122.652 ohm (at least 65) at ss_cold_hv_lowrc
-row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold_hv_lowrc
-row held_cold, met on the schematic: 118.445 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row held_hot, met on the schematic: 122.652 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+backoff ss_cold_hv_lowrc: amp_ma_8=3.9819, theta_pi_8=0.37714, x_ohm_8=-10.099, tau_us_8=2.4463, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=3.4097, theta_pi_7=0.38328, x_ohm_7=-9.4512, tau_us_7=3.4933, stop_count=7, steps=1, core_ma=3.6996, neg_re_ohm=123.78, neg_re_next_ohm=123.78, neg_re_floor_ohm=123.78, cold_neg_re_ohm=123.78, hot_neg_re_ohm=113.64
+row neg_re, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row core_current_backoff, met on the schematic: 3.69959 mA (at most 4) at ss_cold_hv_lowrc
+row hot_hold, met on the schematic: 113.641 ohm (at least 65) at ss_cold_hv_lowrc
+row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_hv_lowrc
+row held_cold, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_hot, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
 ```
 
 ## ss_cold_hv_lowrc, tuning
 
 ```
-tuning ss_cold_hv_lowrc: count=8, code=4, amp_ma_mid=2.1965, x_ohm_mid=-0.25047, amp_ma_low=2.5686, x_ohm_low=-4.7053, amp_ma_high=1.6901, x_ohm_high=3.979, ppm_to_0v=16.134, ppm_to_vdd=-15.318, ppm_each_side=15.318
-row tuning, met on the schematic: 15.3176 ppm (at least 10) at ss_cold_hv_lowrc
+tuning ss_cold_hv_lowrc: count=7, code=4, amp_ma_mid=3.4097, x_ohm_mid=-9.4512, amp_ma_low=3.8358, x_ohm_low=-12.941, amp_ma_high=2.7398, x_ohm_high=-3.0818, ppm_to_0v=12.64, ppm_to_vdd=-23.068, ppm_each_side=12.64
+row tuning, met on the schematic: 12.6401 ppm (at least 10) at ss_cold_hv_lowrc
 ```
 
 ## ss_hot_hv_lowrc, backoff
 
 ```
-backoff ss_hot_hv_lowrc: amp_ma_8=4.7258, theta_pi_8=0.38136, x_ohm_8=-10.317, tau_us_8=4.2562, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=3.947, theta_pi_7=0.38671, x_ohm_7=-9.61, tau_us_7=4.035, stop_count=7, steps=1, core_ma=4.7718, neg_re_ohm=100.17, neg_re_next_ohm=100.17, neg_re_floor_ohm=100.17, cold_neg_re_ohm=85.542, hot_neg_re_ohm=100.17
-row neg_re, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row core_current_backoff, missed on the schematic: 4.77183 mA (at most 4) at ss_hot_hv_lowrc
-row hot_hold, met on the schematic: 100.172 ohm (at least 65) at ss_hot_hv_lowrc
+backoff ss_hot_hv_lowrc: amp_ma_8=6.4783, theta_pi_8=0.35496, x_ohm_8=-14.621, tau_us_8=4.1477, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.5017, theta_pi_7=0.35908, x_ohm_7=-14.057, tau_us_7=3.7157, stop_count=7, steps=1, core_ma=5.6375, neg_re_ohm=113.64, neg_re_next_ohm=113.64, neg_re_floor_ohm=113.64, cold_neg_re_ohm=123.78, hot_neg_re_ohm=113.64
+row neg_re, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row core_current_backoff, missed on the schematic: 5.63749 mA (at most 4) at ss_hot_hv_lowrc
+row hot_hold, met on the schematic: 113.641 ohm (at least 65) at ss_hot_hv_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv_lowrc
-row held_cold, met on the schematic: 85.5416 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row held_hot, met on the schematic: 100.172 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_cold, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_hot, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
 ```
 
 ## ss_hot_hv_lowrc, tuning
 
 ```
-tuning ss_hot_hv_lowrc: count=7, code=4, amp_ma_mid=3.947, x_ohm_mid=-9.61, amp_ma_low=4.4554, x_ohm_low=-12.971, amp_ma_high=3.1041, x_ohm_high=-3.621, ppm_to_0v=12.174, ppm_to_vdd=-21.69, ppm_each_side=12.174
-row tuning, met on the schematic: 12.1738 ppm (at least 10) at ss_hot_hv_lowrc
+tuning ss_hot_hv_lowrc: count=7, code=4, amp_ma_mid=5.5017, x_ohm_mid=-14.057, amp_ma_low=6.1036, x_ohm_low=-17.224, amp_ma_high=4.627, x_ohm_high=-8.5938, ppm_to_0v=11.47, ppm_to_vdd=-19.786, ppm_each_side=11.47
+row tuning, met on the schematic: 11.4699 ppm (at least 10) at ss_hot_hv_lowrc
 ```
 
 ## ff_cold, backoff
 
 ```
-backoff ff_cold: amp_ma_8=6.634, theta_pi_8=0.30893, x_ohm_8=-19.145, tau_us_8=3.7073, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.7458, theta_pi_7=0.30903, x_ohm_7=-19.049, tau_us_7=4.5899, stop_count=7, steps=1, core_ma=4.682, neg_re_ohm=76.448, neg_re_next_ohm=76.448, neg_re_floor_ohm=76.448, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
-row neg_re, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_cold
-row core_current_backoff, missed on the schematic: 4.68204 mA (at most 4) at ff_cold
-row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_cold
+backoff ff_cold: amp_ma_8=7.2084, theta_pi_8=0.30221, x_ohm_8=-19.849, tau_us_8=3.0583, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.3353, theta_pi_7=0.30228, x_ohm_7=-19.782, tau_us_7=4.4498, stop_count=7, steps=1, core_ma=5.0117, neg_re_ohm=73.285, neg_re_next_ohm=73.285, neg_re_floor_ohm=73.285, cold_neg_re_ohm=73.285, hot_neg_re_ohm=72.964
+row neg_re, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_cold
+row core_current_backoff, missed on the schematic: 5.01174 mA (at most 4) at ff_cold
+row hot_hold, met on the schematic: 72.9642 ohm (at least 65) at ff_cold
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold
-row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_cold
-row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_cold
+row held_cold, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_cold
+row held_hot, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_cold
 ```
 
 ## ff_cold, tuning
 
 ```
-tuning ff_cold: count=7, code=4, amp_ma_mid=5.7458, x_ohm_mid=-19.049, amp_ma_low=6.2909, x_ohm_low=-22.11, amp_ma_high=5.2883, x_ohm_high=-15.452, ppm_to_0v=11.085, ppm_to_vdd=-13.029, ppm_each_side=11.085
-row tuning, met on the schematic: 11.0848 ppm (at least 10) at ff_cold
+tuning ff_cold: count=7, code=4, amp_ma_mid=6.3353, x_ohm_mid=-19.782, amp_ma_low=6.9128, x_ohm_low=-22.844, amp_ma_high=5.8465, x_ohm_high=-16.145, ppm_to_0v=11.091, ppm_to_vdd=-13.172, ppm_each_side=11.091
+row tuning, met on the schematic: 11.0911 ppm (at least 10) at ff_cold
 ```
 
 ## ff_hot, backoff
 
 ```
-backoff ff_hot: amp_ma_8=8.6295, theta_pi_8=0.302, x_ohm_8=-20.921, tau_us_8=4.2286, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=7.439, theta_pi_7=0.30281, x_ohm_7=-20.64, tau_us_7=4.9203, stop_count=7, steps=1, core_ma=6.2832, neg_re_ohm=73.932, neg_re_next_ohm=73.932, neg_re_floor_ohm=73.932, cold_neg_re_ohm=76.448, hot_neg_re_ohm=73.932
-row neg_re, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
-row core_current_backoff, missed on the schematic: 6.28325 mA (at most 4) at ff_hot
-row hot_hold, met on the schematic: 73.9324 ohm (at least 65) at ff_hot
+backoff ff_hot: amp_ma_8=9.4701, theta_pi_8=0.29163, x_ohm_8=-22.002, tau_us_8=3.4822, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=8.2438, theta_pi_7=0.29273, x_ohm_7=-21.705, tau_us_7=4.853, stop_count=7, steps=1, core_ma=6.7147, neg_re_ohm=72.964, neg_re_next_ohm=72.964, neg_re_floor_ohm=72.964, cold_neg_re_ohm=73.285, hot_neg_re_ohm=72.964
+row neg_re, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_hot
+row core_current_backoff, missed on the schematic: 6.71467 mA (at most 4) at ff_hot
+row hot_hold, met on the schematic: 72.9642 ohm (at least 65) at ff_hot
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot
-row held_cold, met on the schematic: 76.4482 ohm (at least 65, at most 390) at ff_hot
-row held_hot, met on the schematic: 73.9324 ohm (at least 65, at most 390) at ff_hot
+row held_cold, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_hot
+row held_hot, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_hot
 ```
 
 ## ff_hot, tuning
 
 ```
-tuning ff_hot: count=7, code=4, amp_ma_mid=7.439, x_ohm_mid=-20.64, amp_ma_low=8.18, x_ohm_low=-23.901, amp_ma_high=6.7715, x_ohm_high=-16.912, ppm_to_0v=11.81, ppm_to_vdd=-13.502, ppm_each_side=11.81
-row tuning, met on the schematic: 11.8105 ppm (at least 10) at ff_hot
+tuning ff_hot: count=7, code=4, amp_ma_mid=8.2438, x_ohm_mid=-21.705, amp_ma_low=9.0191, x_ohm_low=-24.993, amp_ma_high=7.536, x_ohm_high=-17.912, ppm_to_0v=11.908, ppm_to_vdd=-13.738, ppm_each_side=11.908
+row tuning, met on the schematic: 11.9083 ppm (at least 10) at ff_hot
 ```
 
 ## ff_cold_lv, backoff
 
 ```
-backoff ff_cold_lv: amp_ma_8=5.5065, theta_pi_8=0.31377, x_ohm_8=-18.431, tau_us_8=5.4349, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8916, theta_pi_7=0.31438, x_ohm_7=-18.529, tau_us_7=4.4236, stop_count=7, steps=1, core_ma=4.22, neg_re_ohm=75.283, neg_re_next_ohm=75.283, neg_re_floor_ohm=75.283, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
-row neg_re, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_cold_lv
-row core_current_backoff, missed on the schematic: 4.21999 mA (at most 4) at ff_cold_lv
-row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_cold_lv
+backoff ff_cold_lv: amp_ma_8=6.3253, theta_pi_8=0.30462, x_ohm_8=-19.52, tau_us_8=4.1504, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.4776, theta_pi_7=0.30489, x_ohm_7=-19.45, tau_us_7=4.6308, stop_count=7, steps=1, core_ma=4.5555, neg_re_ohm=74.107, neg_re_next_ohm=74.107, neg_re_floor_ohm=74.107, cold_neg_re_ohm=74.107, hot_neg_re_ohm=68.159
+row neg_re, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_cold_lv
+row core_current_backoff, missed on the schematic: 4.55554 mA (at most 4) at ff_cold_lv
+row hot_hold, met on the schematic: 68.1591 ohm (at least 65) at ff_cold_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv
-row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_cold_lv
-row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_cold_lv
+row held_cold, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_cold_lv
+row held_hot, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_cold_lv
 ```
 
 ## ff_cold_lv, tuning
 
 ```
-tuning ff_cold_lv: count=7, code=4, amp_ma_mid=4.8916, x_ohm_mid=-18.529, amp_ma_low=5.3671, x_ohm_low=-21.636, amp_ma_high=4.4588, x_ohm_high=-15.138, ppm_to_0v=11.251, ppm_to_vdd=-12.283, ppm_each_side=11.251
-row tuning, met on the schematic: 11.2514 ppm (at least 10) at ff_cold_lv
+tuning ff_cold_lv: count=7, code=4, amp_ma_mid=5.4776, x_ohm_mid=-19.45, amp_ma_low=6.0101, x_ohm_low=-22.586, amp_ma_high=5.0477, x_ohm_high=-16.053, ppm_to_0v=11.359, ppm_to_vdd=-12.301, ppm_each_side=11.359
+row tuning, met on the schematic: 11.3593 ppm (at least 10) at ff_cold_lv
 ```
 
 ## ff_hot_lv, backoff
 
 ```
-backoff ff_hot_lv: amp_ma_8=7.4869, theta_pi_8=0.29293, x_ohm_8=-21.587, tau_us_8=3.1416, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.574, theta_pi_7=0.29496, x_ohm_7=-21.35, tau_us_7=4.918, stop_count=7, steps=1, core_ma=5.6724, neg_re_ohm=67.304, neg_re_next_ohm=67.304, neg_re_floor_ohm=67.304, cold_neg_re_ohm=75.283, hot_neg_re_ohm=67.304
-row neg_re, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
-row core_current_backoff, missed on the schematic: 5.67238 mA (at most 4) at ff_hot_lv
-row hot_hold, met on the schematic: 67.3043 ohm (at least 65) at ff_hot_lv
+backoff ff_hot_lv: amp_ma_8=8.4344, theta_pi_8=0.27888, x_ohm_8=-22.956, tau_us_8=4.5742, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=7.2709, theta_pi_7=0.28091, x_ohm_7=-22.647, tau_us_7=5.0678, stop_count=7, steps=1, core_ma=6.0343, neg_re_ohm=68.159, neg_re_next_ohm=68.159, neg_re_floor_ohm=68.159, cold_neg_re_ohm=74.107, hot_neg_re_ohm=68.159
+row neg_re, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_hot_lv
+row core_current_backoff, missed on the schematic: 6.03435 mA (at most 4) at ff_hot_lv
+row hot_hold, met on the schematic: 68.1591 ohm (at least 65) at ff_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv
-row held_cold, met on the schematic: 75.2828 ohm (at least 65, at most 390) at ff_hot_lv
-row held_hot, met on the schematic: 67.3043 ohm (at least 65, at most 390) at ff_hot_lv
+row held_cold, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_hot_lv
+row held_hot, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_hot_lv
 ```
 
 ## ff_hot_lv, tuning
 
 ```
-tuning ff_hot_lv: count=7, code=4, amp_ma_mid=6.574, x_ohm_mid=-21.35, amp_ma_low=7.2442, x_ohm_low=-24.786, amp_ma_high=5.9563, x_ohm_high=-17.665, ppm_to_0v=12.444, ppm_to_vdd=-13.346, ppm_each_side=12.444
-row tuning, met on the schematic: 12.4438 ppm (at least 10) at ff_hot_lv
+tuning ff_hot_lv: count=7, code=4, amp_ma_mid=7.2709, x_ohm_mid=-22.647, amp_ma_low=7.9801, x_ohm_low=-26.066, amp_ma_high=6.6673, x_ohm_high=-18.996, ppm_to_0v=12.382, ppm_to_vdd=-13.224, ppm_each_side=12.382
+row tuning, met on the schematic: 12.3821 ppm (at least 10) at ff_hot_lv
 ```
 
 ## ff_cold_highrc, backoff
 
 ```
-backoff ff_cold_highrc: amp_ma_8=7.339, theta_pi_8=0.32337, x_ohm_8=-14.34, tau_us_8=3.0483, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.484, theta_pi_7=0.32279, x_ohm_7=-14.389, tau_us_7=4.6221, stop_count=7, steps=1, core_ma=5.5717, neg_re_ohm=93.259, neg_re_next_ohm=93.259, neg_re_floor_ohm=93.259, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
-row neg_re, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_cold_highrc
-row core_current_backoff, missed on the schematic: 5.57172 mA (at most 4) at ff_cold_highrc
-row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_cold_highrc
+backoff ff_cold_highrc: amp_ma_8=6.7232, theta_pi_8=0.3303, x_ohm_8=-13.488, tau_us_8=3.7474, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.8244, theta_pi_7=0.32979, x_ohm_7=-13.475, tau_us_7=4.7831, stop_count=7, steps=1, core_ma=5.19, neg_re_ohm=95.632, neg_re_next_ohm=95.632, neg_re_floor_ohm=95.632, cold_neg_re_ohm=95.632, hot_neg_re_ohm=80.588
+row neg_re, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_cold_highrc
+row core_current_backoff, missed on the schematic: 5.19004 mA (at most 4) at ff_cold_highrc
+row hot_hold, met on the schematic: 80.5884 ohm (at least 65) at ff_cold_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_highrc
-row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_cold_highrc
-row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_cold, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_hot, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, tuning
 
 ```
-tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=6.484, x_ohm_mid=-14.389, amp_ma_low=7.1418, x_ohm_low=-17.249, amp_ma_high=5.9067, x_ohm_high=-11.007, ppm_to_0v=10.36, ppm_to_vdd=-12.247, ppm_each_side=10.36
-row tuning, met on the schematic: 10.3602 ppm (at least 10) at ff_cold_highrc
+tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.8244, x_ohm_mid=-13.475, amp_ma_low=6.439, x_ohm_low=-16.34, amp_ma_high=5.2915, x_ohm_high=-10.119, ppm_to_0v=10.376, ppm_to_vdd=-12.155, ppm_each_side=10.376
+row tuning, met on the schematic: 10.3755 ppm (at least 10) at ff_cold_highrc
 ```
 
 ## ff_hot_highrc, backoff
 
 ```
-backoff ff_hot_highrc: amp_ma_8=8.0705, theta_pi_8=0.32482, x_ohm_8=-15.171, tau_us_8=5.0915, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.9833, theta_pi_7=0.32533, x_ohm_7=-14.959, tau_us_7=5.1934, stop_count=7, steps=1, core_ma=6.6008, neg_re_ohm=81.272, neg_re_next_ohm=81.272, neg_re_floor_ohm=81.272, cold_neg_re_ohm=93.259, hot_neg_re_ohm=81.272
-row neg_re, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
-row core_current_backoff, missed on the schematic: 6.60081 mA (at most 4) at ff_hot_highrc
-row hot_hold, met on the schematic: 81.2715 ohm (at least 65) at ff_hot_highrc
+backoff ff_hot_highrc: amp_ma_8=7.7808, theta_pi_8=0.32783, x_ohm_8=-14.78, tau_us_8=5.4388, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.7781, theta_pi_7=0.32827, x_ohm_7=-14.604, tau_us_7=5.1266, stop_count=7, steps=1, core_ma=6.4722, neg_re_ohm=80.588, neg_re_next_ohm=80.588, neg_re_floor_ohm=80.588, cold_neg_re_ohm=95.632, hot_neg_re_ohm=80.588
+row neg_re, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_hot_highrc
+row core_current_backoff, missed on the schematic: 6.47215 mA (at most 4) at ff_hot_highrc
+row hot_hold, met on the schematic: 80.5884 ohm (at least 65) at ff_hot_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_highrc
-row held_cold, met on the schematic: 93.2592 ohm (at least 65, at most 390) at ff_hot_highrc
-row held_hot, met on the schematic: 81.2715 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_cold, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_hot, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_hot_highrc
 ```
 
 ## ff_hot_highrc, tuning
 
 ```
-tuning ff_hot_highrc: count=7, code=4, amp_ma_mid=6.9833, x_ohm_mid=-14.959, amp_ma_low=7.767, x_ohm_low=-18.044, amp_ma_high=6.1911, x_ohm_high=-11.256, ppm_to_0v=11.177, ppm_to_vdd=-13.411, ppm_each_side=11.177
-row tuning, met on the schematic: 11.1765 ppm (at least 10) at ff_hot_highrc
+tuning ff_hot_highrc: count=7, code=4, amp_ma_mid=6.7781, x_ohm_mid=-14.604, amp_ma_low=7.5379, x_ohm_low=-17.675, amp_ma_high=5.989, x_ohm_high=-10.915, ppm_to_0v=11.122, ppm_to_vdd=-13.359, ppm_each_side=11.122
+row tuning, met on the schematic: 11.1221 ppm (at least 10) at ff_hot_highrc
 ```
 
 ## ff_cold_lv_highrc, backoff
 
 ```
-backoff ff_cold_lv_highrc: amp_ma_8=6.4282, theta_pi_8=0.32177, x_ohm_8=-14.392, tau_us_8=4.2489, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.551, theta_pi_7=0.32199, x_ohm_7=-14.335, tau_us_7=4.9575, stop_count=7, steps=1, core_ma=5.0387, neg_re_ohm=87.463, neg_re_next_ohm=87.463, neg_re_floor_ohm=87.463, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
-row neg_re, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row core_current_backoff, missed on the schematic: 5.03866 mA (at most 4) at ff_cold_lv_highrc
-row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_cold_lv_highrc
+backoff ff_cold_lv_highrc: amp_ma_8=5.8116, theta_pi_8=0.32977, x_ohm_8=-13.338, tau_us_8=5.1676, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.0846, theta_pi_7=0.33002, x_ohm_7=-13.383, tau_us_7=4.8264, stop_count=7, steps=1, core_ma=4.7676, neg_re_ohm=86.946, neg_re_next_ohm=86.946, neg_re_floor_ohm=86.946, cold_neg_re_ohm=86.946, hot_neg_re_ohm=65.953
+row neg_re, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row core_current_backoff, missed on the schematic: 4.76759 mA (at most 4) at ff_cold_lv_highrc
+row hot_hold, met on the schematic: 65.9525 ohm (at least 65) at ff_cold_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv_highrc
-row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_cold, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_hot, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_cold_lv_highrc
 ```
 
 ## ff_cold_lv_highrc, tuning
 
 ```
-tuning ff_cold_lv_highrc: count=7, code=4, amp_ma_mid=5.551, x_ohm_mid=-14.335, amp_ma_low=6.1715, x_ohm_low=-17.401, amp_ma_high=5.0464, x_ohm_high=-11.069, ppm_to_0v=11.102, ppm_to_vdd=-11.828, ppm_each_side=11.102
-row tuning, met on the schematic: 11.1018 ppm (at least 10) at ff_cold_lv_highrc
+tuning ff_cold_lv_highrc: count=7, code=4, amp_ma_mid=5.0846, x_ohm_mid=-13.383, amp_ma_low=5.6524, x_ohm_low=-16.404, amp_ma_high=4.5876, x_ohm_high=-10.155, ppm_to_0v=10.938, ppm_to_vdd=-11.692, ppm_each_side=10.938
+row tuning, met on the schematic: 10.9383 ppm (at least 10) at ff_cold_lv_highrc
 ```
 
 ## ff_hot_lv_highrc, backoff
 
 ```
-backoff ff_hot_lv_highrc: amp_ma_8=7.2088, theta_pi_8=0.31045, x_ohm_8=-16.568, tau_us_8=3.6894, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.2103, theta_pi_7=0.31279, x_ohm_7=-16.253, tau_us_7=5.5087, stop_count=7, steps=1, core_ma=5.9581, neg_re_ohm=66.737, neg_re_next_ohm=66.737, neg_re_floor_ohm=66.737, cold_neg_re_ohm=87.463, hot_neg_re_ohm=66.737
-row neg_re, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row core_current_backoff, missed on the schematic: 5.95808 mA (at most 4) at ff_hot_lv_highrc
-row hot_hold, met on the schematic: 66.7374 ohm (at least 65) at ff_hot_lv_highrc
+backoff ff_hot_lv_highrc: amp_ma_8=7.0615, theta_pi_8=0.31386, x_ohm_8=-16.221, tau_us_8=3.8617, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.0533, theta_pi_7=0.31622, x_ohm_7=-15.893, tau_us_7=4.2091, stop_count=7, steps=1, core_ma=5.8716, neg_re_ohm=65.953, neg_re_next_ohm=65.953, neg_re_floor_ohm=65.953, cold_neg_re_ohm=86.946, hot_neg_re_ohm=65.953
+row neg_re, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row core_current_backoff, missed on the schematic: 5.87155 mA (at most 4) at ff_hot_lv_highrc
+row hot_hold, met on the schematic: 65.9525 ohm (at least 65) at ff_hot_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv_highrc
-row held_cold, met on the schematic: 87.4627 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row held_hot, met on the schematic: 66.7374 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_cold, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_hot, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_hot_lv_highrc
 ```
 
 ## ff_hot_lv_highrc, tuning
 
 ```
-tuning ff_hot_lv_highrc: count=7, code=4, amp_ma_mid=6.2103, x_ohm_mid=-16.253, amp_ma_low=6.9545, x_ohm_low=-19.573, amp_ma_high=5.4846, x_ohm_high=-12.502, ppm_to_0v=12.024, ppm_to_vdd=-13.583, ppm_each_side=12.024
-row tuning, met on the schematic: 12.0243 ppm (at least 10) at ff_hot_lv_highrc
+tuning ff_hot_lv_highrc: count=7, code=4, amp_ma_mid=6.0533, x_ohm_mid=-15.893, amp_ma_low=6.7899, x_ohm_low=-19.229, amp_ma_high=5.3253, x_ohm_high=-12.121, ppm_to_0v=12.081, ppm_to_vdd=-13.659, ppm_each_side=12.081
+row tuning, met on the schematic: 12.0813 ppm (at least 10) at ff_hot_lv_highrc
 ```
 
 ## ss_cold_hv, stability
 
 ```
-stability ss_cold_hv: gain_margin_db=4.9877, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=963.83, uncrossed_cases=0, pbias_margin_db=37.228, pbias_crossed=0, pbias_peak_db=-15.405, pbias_through_db=-80.545
-row stability, missed on the schematic: 4.9877 dB (at least 6) at ss_cold_hv
+stability ss_cold_hv: gain_margin_db=5.003, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=959.73, uncrossed_cases=0, pbias_margin_db=37.229, pbias_crossed=0, pbias_peak_db=-15.411, pbias_through_db=-78.287
+row stability, missed on the schematic: 5.00296 dB (at least 6) at ss_cold_hv
 ```
 
 ## ss_cold_hv, startup
 
 ```
-startup ss_cold_hv: bias_err_mv=0.78889, worst_node=11, amp_hi_v=3.5156e-06, ck_out_err_mv=0.010628, varactor_gate_err_mv=9.8497e-06
-row startup, met on the schematic: 0.788888 mV (at most 50) at ss_cold_hv
+startup ss_cold_hv: bias_err_mv=0.78365, worst_node=11, amp_hi_v=3.2249e-06, ck_out_err_mv=0.0049711, varactor_gate_err_mv=5.4709e-06
+row startup, met on the schematic: 0.783647 mV (at most 50) at ss_cold_hv
 ```
 
 ## ss_cold_hv, detector_check
@@ -414,15 +414,15 @@ buffer_check ss_cold_hv: edge_first=2.1188e-08..2.1252e-08, edge_last=4.6898e-08
 ## ff_hot_lv, stability
 
 ```
-stability ff_hot_lv: gain_margin_db=9.7459, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1316.4, uncrossed_cases=0, pbias_margin_db=36.378, pbias_crossed=0, pbias_peak_db=-14.563, pbias_through_db=-83.955
-row stability, met on the schematic: 9.7459 dB (at least 6) at ff_hot_lv
+stability ff_hot_lv: gain_margin_db=9.5977, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1356.5, uncrossed_cases=0, pbias_margin_db=36.388, pbias_crossed=0, pbias_peak_db=-14.55, pbias_through_db=-81.692
+row stability, met on the schematic: 9.59769 dB (at least 6) at ff_hot_lv
 ```
 
 ## ff_hot_lv, startup
 
 ```
-startup ff_hot_lv: bias_err_mv=1.2094, worst_node=11, amp_hi_v=0.00016037, ck_out_err_mv=0.015701, varactor_gate_err_mv=5.5539e-05
-row startup, met on the schematic: 1.20942 mV (at most 50) at ff_hot_lv
+startup ff_hot_lv: bias_err_mv=1.2313, worst_node=11, amp_hi_v=0.00016356, ck_out_err_mv=0.017497, varactor_gate_err_mv=3.8183e-05
+row startup, met on the schematic: 1.23132 mV (at most 50) at ff_hot_lv
 ```
 
 ## ff_hot_lv, detector_check
@@ -440,15 +440,15 @@ buffer_check ff_hot_lv: edge_first=2.2798e-08..2.2849e-08, edge_last=4.8509e-08.
 ## ss_hot_lowrc, stability
 
 ```
-stability ss_hot_lowrc: gain_margin_db=8.1693, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1000.7, uncrossed_cases=0, pbias_margin_db=36.107, pbias_crossed=0, pbias_peak_db=-14.624, pbias_through_db=-76.175
-row stability, met on the schematic: 8.16933 dB (at least 6) at ss_hot_lowrc
+stability ss_hot_lowrc: gain_margin_db=7.8146, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1068.6, uncrossed_cases=0, pbias_margin_db=36.105, pbias_crossed=0, pbias_peak_db=-14.597, pbias_through_db=-74.231
+row stability, met on the schematic: 7.81458 dB (at least 6) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, startup
 
 ```
-startup ss_hot_lowrc: bias_err_mv=1.1172, worst_node=11, amp_hi_v=9.1127e-06, ck_out_err_mv=0.024328, varactor_gate_err_mv=1.7381e-05
-row startup, met on the schematic: 1.11717 mV (at most 50) at ss_hot_lowrc
+startup ss_hot_lowrc: bias_err_mv=1.1253, worst_node=11, amp_hi_v=9.134e-06, ck_out_err_mv=0.01965, varactor_gate_err_mv=1.6705e-05
+row startup, met on the schematic: 1.12526 mV (at most 50) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, detector_check
@@ -466,15 +466,15 @@ buffer_check ss_hot_lowrc: edge_first=2.13e-08..2.1378e-08, edge_last=4.7011e-08
 ## ff_cold_highrc, stability
 
 ```
-stability ff_cold_highrc: gain_margin_db=7.1905, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1248, uncrossed_cases=0, pbias_margin_db=37.503, pbias_crossed=0, pbias_peak_db=-15.264, pbias_through_db=-84.296
-row stability, met on the schematic: 7.19053 dB (at least 6) at ff_cold_highrc
+stability ff_cold_highrc: gain_margin_db=7.2719, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1215.2, uncrossed_cases=0, pbias_margin_db=37.504, pbias_crossed=0, pbias_peak_db=-15.298, pbias_through_db=-81.692
+row stability, met on the schematic: 7.27188 dB (at least 6) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, startup
 
 ```
-startup ff_cold_highrc: bias_err_mv=0.90216, worst_node=11, amp_hi_v=3.888e-07, ck_out_err_mv=0.0030925, varactor_gate_err_mv=8.9308e-06
-row startup, met on the schematic: 0.902164 mV (at most 50) at ff_cold_highrc
+startup ff_cold_highrc: bias_err_mv=0.88039, worst_node=11, amp_hi_v=3.8568e-07, ck_out_err_mv=0.0033488, varactor_gate_err_mv=9.144e-06
+row startup, met on the schematic: 0.880388 mV (at most 50) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, detector_check
