@@ -2,7 +2,7 @@
 
 # Records of morrow-pierce
 
-These records were made by `make records` on commit 76d7e08, each run a
+These records were made by `make records` on commit 2f5d753, each run a
 `signoff sim benches/records.toml` of one bench at one corner, with the core
 from its merged extraction and the other blocks from their schematics.
 
@@ -14,21 +14,21 @@ at enable with the logic co-simulated. Figures come from the model.
 
 | Corner | vtune (V) | t90 (us) | Steps | Stop count | Settled amplitude (mA) | Model against AC (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.0 | 16.7 | 1 | 7 | 5.33 | 0.9 |
-| tt | 0.9 | 16.8 | 1 | 7 | 4.89 | 0.7 |
-| tt | 1.8 | 18.2 | 1 | 7 | 4.11 | 1.8 |
-| ss_hot | 0.0 | 15.4 | 1 | 7 | 4.24 | 2.3 |
-| ss_hot | 0.9 | 20.2 | 0 | 8 | 4.36 | 2.6 |
-| ss_hot | 1.62 | 37.4 | 0 | 8 | 3.44 | 2.5 |
-| ss_cold | 0.0 | 14.0 | 1 | 7 | 3.46 | 1.2 |
-| ss_cold | 0.9 | 14.1 | 1 | 7 | 2.90 | 3.2 |
-| ss_cold | 1.62 | 20.2 | 0 | 8 | 2.73 | 3.2 |
-| ff_hot | 0.0 | 23.3 | 1 | 7 | 8.02 | 0.4 |
-| ff_hot | 0.9 | 22.3 | 1 | 7 | 7.53 | 0.2 |
-| ff_hot | 1.98 | 24.5 | 1 | 7 | 6.86 | 0.8 |
-| ff_cold | 0.0 | 26.4 | 1 | 7 | 6.43 | 0.6 |
-| ff_cold | 0.9 | 21.7 | 1 | 7 | 5.80 | 0.5 |
-| ff_cold | 1.98 | 20.8 | 1 | 7 | 5.26 | 0.5 |
+| tt | 0.0 | 17.6 | 1 | 7 | 5.80 | 0.9 |
+| tt | 0.9 | 16.6 | 1 | 7 | 5.25 | 0.5 |
+| tt | 1.8 | 19.2 | 1 | 7 | 4.57 | 1.6 |
+| ss_hot | 0.0 | 16.3 | 1 | 7 | 4.55 | 2.1 |
+| ss_hot | 0.9 | 20.4 | 0 | 8 | 4.68 | 2.5 |
+| ss_hot | 1.62 | 34.7 | 0 | 8 | 3.70 | 2.4 |
+| ss_cold | 0.0 | 14.1 | 1 | 7 | 3.42 | 1.3 |
+| ss_cold | 0.9 | 13.5 | 1 | 7 | 2.85 | 3.3 |
+| ss_cold | 1.62 | 19.9 | 0 | 8 | 2.67 | 3.2 |
+| ff_hot | 0.0 | 23.9 | 1 | 7 | 8.53 | 0.4 |
+| ff_hot | 0.9 | 22.1 | 1 | 7 | 8.11 | 0.2 |
+| ff_hot | 1.98 | 23.6 | 1 | 7 | 7.54 | 0.6 |
+| ff_cold | 0.0 | 28.1 | 1 | 7 | 7.07 | 0.6 |
+| ff_cold | 0.9 | 23.9 | 1 | 7 | 6.51 | 0.5 |
+| ff_cold | 1.98 | 21.2 | 1 | 7 | 5.84 | 0.3 |
 
 ## 2 Tuning, small signal
 
@@ -39,12 +39,12 @@ Figures come from the extracted core.
 
 | Corner | Pull at 0 V (ppm) | Pull at the supply (ppm) |
 |---|---|---|
-| tt | 123 | -197 |
-| ss_hot | 57 | -56 |
-| ss_cold | 34 | -367 |
-| ff_hot | 107 | -62 |
-| ff_cold | 95 | -55 |
+| tt | 108 | -200 |
+| ss_hot | 62 | -78 |
+| ss_cold | 34 | -362 |
+| ff_hot | 96 | -62 |
+| ff_cold | 81 | -50 |
 
 ## 3 Loop gain at ss_cold
 
-The smallest gain margin of the sustaining loop at ss_cold is 6.08 dB, at vtune end 0, count 8 and trim code 2, with the phase crossing at 952 MHz. It comes from the extracted core.
+The smallest gain margin of the sustaining loop at ss_cold is 6.08 dB, at vtune end 0, count 8 and trim code 2, with the phase crossing at 950 MHz. It comes from the extracted core.
