@@ -335,3 +335,9 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - The walk reads the comparator on the way up. Widlar sink and
        mobility-set supply tracking in the bias.
      - make crossings, backoff and tuning at 20 corners.
+   * - C5
+     - The documents gave the figures of the chain before its mend, and said
+       that ss_cold holds 8 segments.
+     - m
+     - Figures from the CI run on 2f02e06 and make records on 2f5d753.
+     - Documents only.

@@ -218,5 +218,7 @@ before), still under the specification's 6 dB and listed as open. The
 pushing bench with its count set, in a scratch folder with the core from
 its merged extraction, gives 20.4 ppm/V at ss_cold with 8 segments and
 23.3 ppm/V with 7, and 23.9 ppm/V at ss_hot with 8 segments and 20.3 ppm/V
-with 7. Both nominal ss corners now hold 8 segments, and ss_cold reads
-exactly half of its clock edges high on the way up, at the edge of a step.
+with 7. The tuning bench with its count set to 7 gives 15.0 ppm at
+ss_cold. Both nominal ss corners now hold 8 segments in the backoff walk,
+and ss_cold reads exactly half of its clock edges high on the way up, at
+the edge of a step, which the envelope model takes.

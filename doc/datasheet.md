@@ -68,34 +68,34 @@ Each row is given at every corner it judges, with its limit, its smallest
 margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. Every figure comes from
-the CI run of 2026-12-25 on commit 7964e9e, each row from its own signoff
+the CI run of 2026-12-26 on commit 2f02e06, each row from its own signoff
 bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
-(benches/plots.tcl) from the runs of `make records` on commit c902c9a, and
+(benches/plots.tcl) from the runs of `make records` on commit 2f5d753, and
 each names that run in its title. A dash marks a corner that the row does
 not judge.
 
-| Row                                       | Limit        | tt            | ss_hot | ss_cold | ff_hot | ff_cold | Margin | Source    |
-|-------------------------------------------|--------------|---------------|--------|---------|--------|---------|--------|-----------|
-| -Re(Zc) after back-off (ohm)              | 65 to 390    | 90.9          | 73.8   | 105.1   | 80.5   | 85.9    | 8.8    | extracted |
-| same, 12 mismatch samples (ohm)           | 65 to 390    | 89.8 to 104.4 | -      | -       | -      | -       | 24.8   | extracted |
-| kicked ratio, late to early               | at most 0.1  | 0.013         | 0.013  | 0.010   | 0.0006 | 0.0008  | 0.087  | extracted |
-| pushing (ppm/V)                           | at most 25   | 4.9           | 24.7   | 10.2    | 13.5   | 10.3    | 0.3    | extracted |
-| tuning (ppm each side)                    | at least 10  | 20.1          | 20.1   | 20.9    | 21.2   | 21.3    | 10.1   | extracted |
-| t90 from enable (us)                      | at most 100  | 17.7          | 23.2   | 14.8    | 20.8   | 18.7    | 76.8   | model     |
-| model against AC (%)                      | at most 15   | 1.4           | 1.9    | 3.0     | 0.6    | 0.5     | 12.0   | model     |
-| supply current (mA)                       | at most 12   | 4.84          | -      | -       | -      | -       | 7.16   | extracted |
-| back-off steps, whole circuit             | exactly 1    | 1             | -      | -       | -      | -       | met    | extracted |
-| amplitude hold, whole circuit             | at least 0.7 | 0.821         | 0.973  | 0.998   | 0.827  | 0.820   | 0.120  | extracted |
-| gain margin (dB)                          | at least 6   | 7.31          | 8.36   | 6.91    | 8.19   | 7.64    | 0.91   | extracted |
-| bias error at start-up (mV)               | at most 50   | 0.89          | 0.76   | 0.63    | 1.29   | 1.16    | 48.7   | extracted |
-| -Re(Zc) held to 85 C (ohm)                | at least 65  | -             | -      | 73.8    | -      | 80.5    | 8.8    | extracted |
-| back-off steps, walk                      | 0 to 2       | 1             | 0      | 0       | 1      | 1       | met    | extracted |
-| logic testbench failures                  | 0            | 0             | -      | -       | -      | -       | met    | RTL       |
-| unknown bits after reset                  | 0            | 0             | -      | -       | -      | -       | met    | RTL       |
-| routing violations                        | 0            | 0             | -      | -       | -      | -       | met    | routed    |
-| worst derated slack (ns)                  | at least 0   | 0.124         | -      | -       | -      | -       | 0.124  | routed    |
-| core current after back-off (mA), stretch | at most 4    | 4.21          | -      | -       | -      | -       | -0.21  | extracted |
-| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -130.6        | -130.7 | -126.5  | -134.8 | -132.5  | -13.5  | extracted |
+| Row                                       | Limit        | tt             | ss_hot | ss_cold | ff_hot  | ff_cold | Margin | Source    |
+|-------------------------------------------|--------------|----------------|--------|---------|---------|---------|--------|-----------|
+| -Re(Zc) after back-off (ohm)              | 65 to 390    | 109.0          | 101.5  | 147.7   | 73.0    | 73.3    | 8.0    | extracted |
+| same, 12 mismatch samples (ohm)           | 65 to 390    | 105.4 to 110.3 | -      | -       | -       | -       | 40.4   | extracted |
+| kicked ratio, late to early               | at most 0.1  | 0.0012         | 0.0084 | 0.0090  | 0.00004 | 0.00015 | 0.091  | extracted |
+| pushing (ppm/V)                           | at most 25   | 3.7            | 23.9   | 20.4    | 9.4     | 3.2     | 1.1    | extracted |
+| tuning (ppm each side)                    | at least 10  | 11.3           | 13.2   | 13.4    | 11.9    | 11.1    | 1.1    | extracted |
+| t90 from enable (us)                      | at most 100  | 16.6           | 20.4   | 13.5    | 22.1    | 23.9    | 76.1   | model     |
+| model against AC (%)                      | at most 15   | 0.5            | 2.5    | 3.3     | 0.2     | 0.5     | 11.7   | model     |
+| supply current (mA)                       | at most 12   | 5.82           | -      | -       | -       | -       | 6.18   | extracted |
+| back-off steps, whole circuit             | exactly 1    | 1              | -      | -       | -       | -       | met    | extracted |
+| amplitude hold, whole circuit             | at least 0.7 | 0.840          | 0.942  | 0.915   | 0.850   | 0.860   | 0.140  | extracted |
+| gain margin (dB)                          | at least 6   | 6.91           | 7.23   | 6.08    | 8.74    | 7.53    | 0.08   | extracted |
+| bias error at start-up (mV)               | at most 50   | 0.94           | 0.80   | 0.68    | 1.35    | 1.22    | 48.6   | extracted |
+| -Re(Zc) held to 85 C (ohm)                | at least 65  | -              | -      | 101.5   | -       | 73.0    | 8.0    | extracted |
+| back-off steps, walk                      | 0 to 2       | 1              | 0      | 0       | 1       | 1       | met    | extracted |
+| logic testbench failures                  | 0            | 0              | -      | -       | -       | -       | met    | RTL       |
+| unknown bits after reset                  | 0            | 0              | -      | -       | -       | -       | met    | RTL       |
+| routing violations                        | 0            | 0              | -      | -       | -       | -       | met    | routed    |
+| worst derated slack (ns)                  | at least 0   | 0.124          | -      | -       | -       | -       | 0.124  | routed    |
+| core current after back-off (mA), stretch | at most 4    | 5.17           | -      | -       | -       | -       | -1.17  | extracted |
+| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -132.9         | -130.0 | -127.2  | -139.5  | -138.6  | -12.8  | extracted |
 
 The kicked ratio is the swing 250 ns to 300 ns after a 1 ns kick at xout
 over the swing 10 ns to 60 ns after it, with the motional arm removed, at
@@ -129,7 +129,7 @@ reset. The logic's parameters are given below.
 | STEP_WAIT   | 270   | clocks between decisions (13.5 us)            |
 | FLOOR       | 7     | fewest segments                               |
 
-STEP_WAIT spans 2.7 envelope time constants at tt with 8 segments, so each
+STEP_WAIT spans 2.9 envelope time constants at tt with 8 segments, so each
 decision sees the amplitude after the step before it has settled. amp_hi
 and the reset release pass two-flop synchronisers on the falling clock
 edge, because the comparator fires on the rising edge and its latch holds
@@ -137,15 +137,20 @@ through precharge.
 
 The detector's step over its replica is largest while the chain still
 amplifies linearly and falls once the chain limits, so the comparator can
-fire while the amplitude is still growing. At tt and both ff corners the
-logic takes its one step during start-up and the part settles at 7
-segments. At the nominal ss corners the part stays at 8 segments, but the
-detector stays just below the comparator's trip there, so the comparator's
-offset can make a slow part step. Since the count is held, a part that
-backed off cold must still start warm, and the row for -Re(Zc) held to
-85 C covers the nominal corners. A slow part that steps cold through the
-comparator's offset gives 67.0 ohm at 85 C with 7 segments and otherwise
-nominal devices, 2 ohm over that row's 65 ohm (make crossings, ss_hot).
+fire while the amplitude is still growing. At tt, ss_cold and both ff
+corners the logic takes its one step during start-up and the part settles
+at 7 segments. At ss_hot the part stays at 8 segments, but the detector
+stays just below the comparator's trip there, so the comparator's offset
+can make a slow part step. The step at ss_cold is narrow. The envelope
+model with the logic co-simulated takes it (doc/records.md), while the
+backoff bench, which holds the motional current on levels on the way up,
+reads the comparator high on exactly half of the clock edges of one level
+and judges its rows at 8 segments. Both counts meet every row there
+(section 3 and the failure note on the count held from 85 C). Since the
+count is held, a part that backed off cold must still start warm, and the
+row for -Re(Zc) held to 85 C covers the nominal corners. A part that steps
+at ss_cold gives 70.8 ohm when held to 85 C (backoff bench at ss_hot, CI
+run on 2f02e06).
 
 ## 6 Power-up
 
@@ -161,8 +166,8 @@ the describing-function runs of its corner, with the logic co-simulated.
 
 The records of `make records` (doc/records.md) give the start-up at every
 corner with vtune at 0 V, 0.9 V and the supply. The slowest is ss_hot with
-vtune at the supply, 59.3 us to 90% of the settled amplitude, where the
-bank is largest.
+vtune at the supply, 34.7 us to 90% of the settled amplitude, where the
+bank is largest (model, `make records` on commit 2f5d753).
 
 ## 7 Negative resistance
 
@@ -179,8 +184,8 @@ The figure below gives the small-signal pull from mid-range against vtune at
 every corner, with every segment on. Most of the range lies between 0.7 V
 and 1.0 V, where the varactor channel inverts. Below about 0.5 V the
 small-signal pull turns back and the tuning slope changes sign, at every
-corner. The settled pull at the stop count (tuning row) is at least 20 ppm
-each side.
+corner. The settled pull at the stop count (tuning row) is at least
+11.1 ppm each side, at ff_cold (CI run on 2f02e06).
 
 ![Tuning curve](tuning.png)
 
@@ -188,16 +193,18 @@ each side.
 
 The sustaining loop is opened between Co and the board side of the xin
 package and its gain taken by double injection. The figure below gives the
-case with the smallest margin, at ss_cold with every segment on, vtune at
-0 V and trim code 3. The pbias loop keeps a margin of 39.2 dB to 39.7 dB over
-the corners.
+case with the smallest margin at the five corners, at ss_cold with every
+segment on, vtune at 0 V and trim code 2, 6.08 dB with the phase crossing
+at 950 MHz (extracted core, `make records` on commit 2f5d753). The pbias
+loop keeps a margin of 36.4 dB to 37.2 dB over the corners (CI run on
+2f02e06).
 
 ![Loop gain](loop_gain.png)
 
 ## 10 Layout
 
 The drawn core holds the gain chain, its trim and both varactor banks. It
-measures 139 um by 696 um (96,791 um2) and passes DRC (Magic and the
+measures 232.1 um by 405.0 um (94,040 um2) and passes DRC (Magic and the
 KLayout deck) and LVS against its schematic. The picture below is drawn by
 `make picture` from the layout that layout/core.tcl writes. The back-off logic, routed by
 the PDK's stock OpenROAD flow for sky130hd, has 124 cells in 3,744 um2 of
@@ -211,8 +218,9 @@ The items below are open and stand in signoff/pending with their figures.
 
 | Item             | State                                                                        |
 |------------------|------------------------------------------------------------------------------|
-| stretch rows     | core current after back-off 4.21 mA, phase noise -126.5 dBc/Hz at ss_cold    |
+| stretch rows     | core current after back-off 5.17 mA, phase noise -127.2 dBc/Hz at ss_cold    |
 | supply impedance | the supply impedance that the core stands at 622 MHz is not simulated        |
-| crossings        | gain margin 5.83 dB at ff devices with high resistors and capacitors, -30 C  |
-| back-off rules   | the count below the stop gives 54.9 ohm at ss_hot against the 80 ohm planned |
+| crossings        | gain margin 5.00 dB at ss devices, 1.98 V, -30 C, against 6 dB               |
+| back-off rules   | 7 segments give 70.8 ohm to 73.3 ohm at three corners against the 80 planned |
+| detector         | not monotonic in the motional current at four crossings (section 5)          |
 | tuning slope     | the small-signal pull turns back below about 0.5 V                           |
