@@ -77,9 +77,11 @@ sim: rtl
 
 #---- crossings of the ranges, outside CI ---------------------------------------
 # The shortest bench of each block at four crossing corners of
-# benches/crossings.toml, and the backoff and tuning benches at every
-# crossing of the supply and temperature ends at tt, ss and ff with either
-# passive corner.
+# benches/crossings.toml, and the backoff, tuning and pushing benches at
+# every crossing of the supply and temperature ends at tt, ss and ff with
+# either passive corner. Each bench takes the count that the walk reaches at
+# its corner's own supply, so the pushing bench at both supply ends of a
+# crossing judges both counts that a part can hold there.
 # make -j runs them side by side. Failures are written to doc/crossings.md
 # as well.
 CROSSING_CONFIG  := benches/crossings.toml
@@ -91,7 +93,7 @@ BACKOFF_CORNERS  := tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv \
                     ff_cold ff_hot ff_cold_lv ff_hot_lv \
                     ff_cold_highrc ff_hot_highrc ff_cold_lv_highrc ff_hot_lv_highrc
 CROSSING_LOGS    := $(foreach c,$(BACKOFF_CORNERS),build/crossings/$(c)--backoff.log \
-                        build/crossings/$(c)--tuning.log) \
+                        build/crossings/$(c)--tuning.log build/crossings/$(c)--pushing.log) \
                     $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)--$(b).log))
 
 crossings: doc/crossings.md

@@ -125,8 +125,9 @@ on commit 68b83ff, which holds pbias at the mended bias block's tt output
 DRC (Magic and the KLayout deck), LVS and the capacitance-only extraction
 pass, as signoff runs them. The picture below shows the core as
 layout/core.tcl draws it (doc/core_layout.png, written by `make picture`),
-232.1 um wide and 405.0 um tall, with the transistor rows and their
-routing channels above the MIM capacitors and the varactor banks.
+232.1 um wide and 405.0 um tall (the bounding box that `make layout`
+printed in the same CI run), with the transistor rows and their routing
+channels above the MIM capacitors and the varactor banks.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -171,9 +172,9 @@ Each design failure met on the way has a note in doc/failures with its
 cause and fix. doc/design_review.rst gives every finding of the design
 review with the run that covers it. `make crossings` runs the shortest
 bench of each block at the crossings of the ranges that no signoff corner
-holds, and the backoff and tuning benches at every crossing of the supply
-and temperature ends at tt, ss and ff with either passive corner, and
-writes doc/crossings.md.
+holds, and the backoff, tuning and pushing benches at every crossing of the
+supply and temperature ends at tt, ss and ff with either passive corner,
+and writes doc/crossings.md.
 
 ## 5 Tools
 
@@ -266,16 +267,16 @@ minutes of wall time and 408 minutes of CPU time (user and system, as GNU
 time counts them for signoff and every run that it starts), the planted
 faults included, and that of signoff/core.toml took 33 s. The whole .ci/run
 took 57.9 minutes on the 8 cores of this machine. That misses the budget of
-30 minutes and 120 CPU minutes for the whole signoff run. The back-off walk, which the backoff,
-tuning, pushing and noise benches each take at every corner, reads the
-comparator on five held levels a count, and the longest single run is the
-whole circuit at ff_cold (26.2 minutes). Alone on an otherwise idle
-machine (`signoff sim signoff/morrow_pierce.toml system --corner tt
---samples 0 -j 1` on commit 2f02e06, extracted core, 2026-12-26, after the
-CI run) the system bench at tt took 24.9 minutes (1493 s), of which the
-whole-circuit transient took 1343 s for 569,598 time points (2.4 ms a
-point, against 1.1 ms on the circuit before the bias was mended), against
-the aim of under 10 minutes. Both misses stay open as ci_time in
+30 minutes and 120 CPU minutes for the whole signoff run. The back-off walk,
+which the backoff, tuning, pushing and noise benches each take at every
+corner, reads the comparator on five held levels a count, and the longest
+single run is the whole circuit at ff_cold (26.2 minutes). Alone on an
+otherwise idle machine (`signoff sim signoff/morrow_pierce.toml system
+--corner tt --samples 0 -j 1` on commit 2f02e06, extracted core, 2026-12-26,
+after the CI run) the system bench at tt took 24.9 minutes (1493 s), of
+which the whole-circuit transient took 1343 s for 569,598 time points (2.4
+ms a point, against 1.1 ms on the circuit before the bias was mended),
+against the aim of under 10 minutes. Both misses stay open as ci_time in
 signoff/pending.
 
 ## 8 Repository layout

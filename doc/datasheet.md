@@ -220,7 +220,7 @@ The items below are open and stand in signoff/pending with their figures.
 |------------------|------------------------------------------------------------------------------|
 | stretch rows     | core current after back-off 5.17 mA, phase noise -127.2 dBc/Hz at ss_cold    |
 | supply impedance | the supply impedance that the core stands at 622 MHz is not simulated        |
-| crossings        | gain margin 5.00 dB at ss devices, 1.98 V, -30 C, against 6 dB               |
+| crossings        | gain margin 5.00 dB at ss devices, 1.98 V, -30 C, against 6 dB; pushing 26.8 ppm/V at ss devices, low passives, -30 C, against 25 |
 | back-off rules   | 7 segments give 70.8 ohm to 73.3 ohm at three corners against the 80 planned |
 | detector         | not monotonic in the motional current at four crossings (section 5)          |
 | tuning slope     | the small-signal pull turns back below about 0.5 V                           |
