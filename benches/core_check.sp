@@ -7,9 +7,9 @@ core_check: drawn core at rest, all segments on, bias inputs held at their tt le
 
 .param code=4
 
-* pbias and vgate at the outputs of the bias block at tt (1.085 V and
+* pbias and vgate at the outputs of the bias block at tt (1.083 V and
 * 0.376 V in its own run), each through 10 kohm
-.param pbias_tt=1.085 vgate_tt=0.376
+.param pbias_tt=1.083 vgate_tt=0.376
 
 * supplies and pins
 vdd    vdd       0        {vdd}

@@ -24,27 +24,29 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * sink
 * Self-cascoded, because the leg current is the difference of two larger ones
 * and a plain sink moved it about 4% over the supply.
-xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=8.5  l=1      $ 38 uA from the 20 uA reference
-+ ad=2.47 as=2.47 pd=17.58 ps=17.58
+xmnp  sp    nbias vss vss sky130_fd_pr__nfet_01v8     w=7.73 l=1      $ 34.5 uA from the 20 uA reference
++ ad=2.24 as=2.24 pd=16.04 ps=16.04
 xmnpc dp    nbias sp  vss sky130_fd_pr__nfet_01v8     w=104  l=1      $ the cascode, wide to hold sp low
 + ad=30.16 as=30.16 pd=208.58 ps=208.58
 
 * poly-tracking sink
-* The return rises as the poly resistors fall. With slow devices and low
-* resistors at -30 C it took the leg to 17 uA, where 7 segments gave 49 ohm.
-* xmw is a Widlar copy of nbias, the delta-Vgs of xmw and xmnr over xrw, so
-* it also rises as the resistors fall. From the high to the low resistors at
-* ss, -30 C the leg then falls 16% rather than 36%.
-xmw   dp    nbias sw  vss sky130_fd_pr__nfet_01v8     w=40   l=1      $ ten times xmnr, 15 uA at tt
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrw   sw    vss   vss sky130_fd_pr__res_high_po w=0.35 l=9            $ about 9 kohm
+* The return rises as the poly resistors fall. xmw is a Widlar copy of
+* nbias, the delta-Vgs of xmw and xmnr over xrw, so it also rises as the
+* resistors fall. From the high to the low resistors at ss, -30 C the leg
+* falls 13%. Pushing at ss, -30 C falls about 4 ppm/V for each uA of leg
+* and at 85 C rises about 2.5 ppm/V for each uA, so the Widlar share and the
+* return are set to lift the leg with low resistors at -30 C while the leg
+* at 85 C and with high resistors at -30 C stays where it was.
+xmw   dp    nbias sw  vss sky130_fd_pr__nfet_01v8     w=60   l=1      $ fifteen times xmnr, 17.6 uA at tt
++ ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrw   sw    vss   vss sky130_fd_pr__res_high_po w=0.35 l=8            $ about 8 kohm
 
 * temperature-falling return
 xmnc  cb    nbias vss vss sky130_fd_pr__nfet_01v8     w=1    l=1      $ 5 uA into xmpc1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc1 cb    ca    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160  l=1      $ deep weak inversion, 0.39 V at tt, falls 1.6 mV/K
 + ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=22           $ 22.9 kohm, 17 uA at tt and 27 C
+xrc   vdd   ca    vss sky130_fd_pr__res_high_po w=0.35 l=23           $ 23.9 kohm, 16 uA at tt and 27 C
 xmpc2 dp    cb    ca  ca  sky130_fd_pr__pfet_01v8_lvt w=40   l=0.5    $ wide, so cb keeps xmnc saturated at ss_cold
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xccb  cb    vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ 0.2 pF, dominant pole of the xmpc loop
@@ -55,8 +57,8 @@ xccb  cb    vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                  $ 0.2 pF, 
 * supply, and at 85 C it rises, so the correction must be stronger cold than
 * hot. xpsm returns a current that rises with the supply into dp. It is set
 * by a long nfet rather than poly, whose mobility gives it about 1.6 times
-* the slope at -30 C that it has at 85 C. The leg falls 3.4% over the supply
-* at ss, -30 C and 1.3% at 85 C.
+* the slope at -30 C that it has at 85 C. The leg falls 3.2% to 3.7% over
+* the supply at ss, -30 C and 1.1% at 85 C.
 xpsd  sd    sd    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2      $ 4.7 uA at tt, set by the supply over xnsd
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsd  sd    vdd   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=12     $ long, its gate at the supply
