@@ -341,3 +341,10 @@ bench or run that covers it. Severity is S (serious) or m (minor).
      - m
      - Figures from the CI run on 2f02e06 and make records on 2f5d753.
      - Documents only.
+   * - C6
+     - Pushing with slow devices, low passives and -30 C read 26.8 ppm/V
+       against at most 25.
+     - S
+     - Widlar share and return set to lift the leg there and hold it at
+       85 C.
+     - make crossings, pushing at 20 corners.

@@ -76,7 +76,9 @@ return is 17 uA at tt. The supply-tracking return is set by a long nfet
 with its gate at the supply, whose mobility gives it about 1.6 times the
 slope at -30 C that it has at 85 C. From the high to the low resistors at
 ss, -30 C the leg now falls 16% rather than 36%. The chain and the drawn
-core are unchanged.
+core are unchanged. The shares of the sink and the return were set again
+later for pushing with low passives (failure note "Pushing with slow
+devices and low passives").
 
 The table gives ``make crossings`` on the mended circuit (backoff and
 tuning benches, core from its merged extraction). Every stop count, held

@@ -8,395 +8,535 @@ from its merged extraction and the other blocks from their schematics.
 ## tt_cold_lv, backoff
 
 ```
-backoff tt_cold_lv: amp_ma_8=4.775, theta_pi_8=0.35686, x_ohm_8=-11.288, tau_us_8=3.9989, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.0721, theta_pi_7=0.35994, x_ohm_7=-10.987, tau_us_7=3.6049, stop_count=7, steps=1, core_ma=4.2342, neg_re_ohm=108.69, neg_re_next_ohm=108.69, neg_re_floor_ohm=108.69, cold_neg_re_ohm=108.69, hot_neg_re_ohm=88.328
-row neg_re, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_cold_lv
-row core_current_backoff, missed on the schematic: 4.23423 mA (at most 4) at tt_cold_lv
-row hot_hold, met on the schematic: 88.3277 ohm (at least 65) at tt_cold_lv
+backoff tt_cold_lv: amp_ma_8=4.8271, theta_pi_8=0.35594, x_ohm_8=-11.43, tau_us_8=3.9041, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.1189, theta_pi_7=0.35903, x_ohm_7=-11.13, tau_us_7=3.5964, stop_count=7, steps=1, core_ma=4.2353, neg_re_ohm=108.75, neg_re_next_ohm=108.75, neg_re_floor_ohm=108.75, cold_neg_re_ohm=108.75, hot_neg_re_ohm=88.775
+row neg_re, met on the schematic: 108.747 ohm (at least 65, at most 390) at tt_cold_lv
+row core_current_backoff, missed on the schematic: 4.23528 mA (at most 4) at tt_cold_lv
+row hot_hold, met on the schematic: 88.775 ohm (at least 65) at tt_cold_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_lv
-row held_cold, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_cold_lv
-row held_hot, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_cold_lv
+row held_cold, met on the schematic: 108.747 ohm (at least 65, at most 390) at tt_cold_lv
+row held_hot, met on the schematic: 88.775 ohm (at least 65, at most 390) at tt_cold_lv
 ```
 
 ## tt_cold_lv, tuning
 
 ```
-tuning tt_cold_lv: count=7, code=4, amp_ma_mid=4.0721, x_ohm_mid=-10.987, amp_ma_low=4.5769, x_ohm_low=-14.362, amp_ma_high=3.5453, x_ohm_high=-6.7099, ppm_to_0v=12.221, ppm_to_vdd=-15.491, ppm_each_side=12.221
-row tuning, met on the schematic: 12.2209 ppm (at least 10) at tt_cold_lv
+tuning tt_cold_lv: count=7, code=4, amp_ma_mid=4.1189, x_ohm_mid=-11.13, amp_ma_low=4.6276, x_ohm_low=-14.497, amp_ma_high=3.5926, x_ohm_high=-6.8674, ppm_to_0v=12.193, ppm_to_vdd=-15.439, ppm_each_side=12.193
+row tuning, met on the schematic: 12.1926 ppm (at least 10) at tt_cold_lv
+```
+
+## tt_cold_lv, pushing
+
+```
+pushing tt_cold_lv: count=7, code=4, amp_ma_1p62=4.1108, x_ohm_1p62=-11.115, theta_pi_1p62=0.35924, theta_deg_1p62=64.663, amp_ma_1p98=4.8742, x_ohm_1p98=-11.924, theta_pi_1p98=0.35287, theta_deg_1p98=63.516, theta_shift_deg=-1.1467, ppm_per_v=8.1379
+row pushing, met on the schematic: 8.13793 ppm/V (at most 25) at tt_cold_lv
 ```
 
 ## tt_cold_hv, backoff
 
 ```
-backoff tt_cold_hv: amp_ma_8=5.4864, theta_pi_8=0.35112, x_ohm_8=-11.963, tau_us_8=2.7925, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8391, theta_pi_7=0.35357, x_ohm_7=-11.822, tau_us_7=4.5342, stop_count=7, steps=1, core_ma=4.6581, neg_re_ohm=114.24, neg_re_next_ohm=114.24, neg_re_floor_ohm=114.24, cold_neg_re_ohm=114.24, hot_neg_re_ohm=107.71
-row neg_re, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_cold_hv
-row core_current_backoff, missed on the schematic: 4.65805 mA (at most 4) at tt_cold_hv
-row hot_hold, met on the schematic: 107.708 ohm (at least 65) at tt_cold_hv
+backoff tt_cold_hv: amp_ma_8=5.552, theta_pi_8=0.35038, x_ohm_8=-12.086, tau_us_8=5.4428, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8885, theta_pi_7=0.35278, x_ohm_7=-11.937, tau_us_7=4.5524, stop_count=7, steps=1, core_ma=4.6852, neg_re_ohm=113.67, neg_re_next_ohm=113.67, neg_re_floor_ohm=113.67, cold_neg_re_ohm=113.67, hot_neg_re_ohm=107.78
+row neg_re, met on the schematic: 113.671 ohm (at least 65, at most 390) at tt_cold_hv
+row core_current_backoff, missed on the schematic: 4.68516 mA (at most 4) at tt_cold_hv
+row hot_hold, met on the schematic: 107.775 ohm (at least 65) at tt_cold_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_cold_hv
-row held_cold, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_cold_hv
-row held_hot, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_cold_hv
+row held_cold, met on the schematic: 113.671 ohm (at least 65, at most 390) at tt_cold_hv
+row held_hot, met on the schematic: 107.775 ohm (at least 65, at most 390) at tt_cold_hv
 ```
 
 ## tt_cold_hv, tuning
 
 ```
-tuning tt_cold_hv: count=7, code=4, amp_ma_mid=4.8391, x_ohm_mid=-11.822, amp_ma_low=5.3772, x_ohm_low=-15.023, amp_ma_high=4.2679, x_ohm_high=-7.4299, ppm_to_0v=11.592, ppm_to_vdd=-15.907, ppm_each_side=11.592
-row tuning, met on the schematic: 11.5925 ppm (at least 10) at tt_cold_hv
+tuning tt_cold_hv: count=7, code=4, amp_ma_mid=4.8885, x_ohm_mid=-11.937, amp_ma_low=5.4255, x_ohm_low=-15.112, amp_ma_high=4.3152, x_ohm_high=-7.5504, ppm_to_0v=11.5, ppm_to_vdd=-15.886, ppm_each_side=11.5
+row tuning, met on the schematic: 11.5004 ppm (at least 10) at tt_cold_hv
+```
+
+## tt_cold_hv, pushing
+
+```
+pushing tt_cold_hv: count=7, code=4, amp_ma_1p62=4.1104, x_ohm_1p62=-11.114, theta_pi_1p62=0.35925, theta_deg_1p62=64.664, amp_ma_1p98=4.8739, x_ohm_1p98=-11.923, theta_pi_1p98=0.35287, theta_deg_1p98=63.517, theta_shift_deg=-1.1477, ppm_per_v=8.1374
+row pushing, met on the schematic: 8.13736 ppm/V (at most 25) at tt_cold_hv
 ```
 
 ## tt_hot_lv, backoff
 
 ```
-backoff tt_hot_lv: amp_ma_8=6.5703, theta_pi_8=0.33145, x_ohm_8=-16.079, tau_us_8=4.3328, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.5811, theta_pi_7=0.3354, x_ohm_7=-15.61, tau_us_7=4.0821, stop_count=7, steps=1, core_ma=5.5404, neg_re_ohm=88.328, neg_re_next_ohm=88.328, neg_re_floor_ohm=88.328, cold_neg_re_ohm=108.69, hot_neg_re_ohm=88.328
-row neg_re, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_hot_lv
-row core_current_backoff, missed on the schematic: 5.54038 mA (at most 4) at tt_hot_lv
-row hot_hold, met on the schematic: 88.3277 ohm (at least 65) at tt_hot_lv
+backoff tt_hot_lv: amp_ma_8=6.6465, theta_pi_8=0.32987, x_ohm_8=-16.27, tau_us_8=4.2268, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.651, theta_pi_7=0.33376, x_ohm_7=-15.809, tau_us_7=4.066, stop_count=7, steps=1, core_ma=5.5733, neg_re_ohm=88.775, neg_re_next_ohm=88.775, neg_re_floor_ohm=88.775, cold_neg_re_ohm=108.75, hot_neg_re_ohm=88.775
+row neg_re, met on the schematic: 88.775 ohm (at least 65, at most 390) at tt_hot_lv
+row core_current_backoff, missed on the schematic: 5.57331 mA (at most 4) at tt_hot_lv
+row hot_hold, met on the schematic: 88.775 ohm (at least 65) at tt_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_lv
-row held_cold, met on the schematic: 108.687 ohm (at least 65, at most 390) at tt_hot_lv
-row held_hot, met on the schematic: 88.3277 ohm (at least 65, at most 390) at tt_hot_lv
+row held_cold, met on the schematic: 108.747 ohm (at least 65, at most 390) at tt_hot_lv
+row held_hot, met on the schematic: 88.775 ohm (at least 65, at most 390) at tt_hot_lv
 ```
 
 ## tt_hot_lv, tuning
 
 ```
-tuning tt_hot_lv: count=7, code=4, amp_ma_mid=5.5811, x_ohm_mid=-15.61, amp_ma_low=6.2295, x_ohm_low=-18.936, amp_ma_high=4.8024, x_ohm_high=-10.961, ppm_to_0v=12.047, ppm_to_vdd=-16.836, ppm_each_side=12.047
-row tuning, met on the schematic: 12.0467 ppm (at least 10) at tt_hot_lv
+tuning tt_hot_lv: count=7, code=4, amp_ma_mid=5.651, x_ohm_mid=-15.809, amp_ma_low=6.3012, x_ohm_low=-19.118, amp_ma_high=4.8751, x_ohm_high=-11.19, ppm_to_0v=11.983, ppm_to_vdd=-16.729, ppm_each_side=11.983
+row tuning, met on the schematic: 11.9827 ppm (at least 10) at tt_hot_lv
+```
+
+## tt_hot_lv, pushing
+
+```
+pushing tt_hot_lv: count=7, code=4, amp_ma_1p62=5.649, x_ohm_1p62=-15.818, theta_pi_1p62=0.33374, theta_deg_1p62=60.073, amp_ma_1p98=6.3072, x_ohm_1p98=-14.19, theta_pi_1p98=0.34515, theta_deg_1p98=62.128, theta_shift_deg=2.0542, ppm_per_v=16.369
+row pushing, met on the schematic: 16.3691 ppm/V (at most 25) at tt_hot_lv
 ```
 
 ## tt_hot_hv, backoff
 
 ```
-backoff tt_hot_hv: amp_ma_8=7.197, theta_pi_8=0.34402, x_ohm_8=-14.377, tau_us_8=3.3657, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.2161, theta_pi_7=0.34646, x_ohm_7=-13.991, tau_us_7=5.0405, stop_count=7, steps=1, core_ma=6.1422, neg_re_ohm=107.71, neg_re_next_ohm=107.71, neg_re_floor_ohm=107.71, cold_neg_re_ohm=114.24, hot_neg_re_ohm=107.71
-row neg_re, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_hot_hv
-row core_current_backoff, missed on the schematic: 6.1422 mA (at most 4) at tt_hot_hv
-row hot_hold, met on the schematic: 107.708 ohm (at least 65) at tt_hot_hv
+backoff tt_hot_hv: amp_ma_8=7.2643, theta_pi_8=0.34285, x_ohm_8=-14.536, tau_us_8=3.2847, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.292, theta_pi_7=0.34536, x_ohm_7=-14.156, tau_us_7=5.0245, stop_count=7, steps=1, core_ma=6.1357, neg_re_ohm=107.78, neg_re_next_ohm=107.78, neg_re_floor_ohm=107.78, cold_neg_re_ohm=113.67, hot_neg_re_ohm=107.78
+row neg_re, met on the schematic: 107.775 ohm (at least 65, at most 390) at tt_hot_hv
+row core_current_backoff, missed on the schematic: 6.13572 mA (at most 4) at tt_hot_hv
+row hot_hold, met on the schematic: 107.775 ohm (at least 65) at tt_hot_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at tt_hot_hv
-row held_cold, met on the schematic: 114.237 ohm (at least 65, at most 390) at tt_hot_hv
-row held_hot, met on the schematic: 107.708 ohm (at least 65, at most 390) at tt_hot_hv
+row held_cold, met on the schematic: 113.671 ohm (at least 65, at most 390) at tt_hot_hv
+row held_hot, met on the schematic: 107.775 ohm (at least 65, at most 390) at tt_hot_hv
 ```
 
 ## tt_hot_hv, tuning
 
 ```
-tuning tt_hot_hv: count=7, code=4, amp_ma_mid=6.2161, x_ohm_mid=-13.991, amp_ma_low=6.9171, x_ohm_low=-17.179, amp_ma_high=5.3858, x_ohm_high=-9.3231, ppm_to_0v=11.548, ppm_to_vdd=-16.904, ppm_each_side=11.548
-row tuning, met on the schematic: 11.548 ppm (at least 10) at tt_hot_hv
+tuning tt_hot_hv: count=7, code=4, amp_ma_mid=6.292, x_ohm_mid=-14.156, amp_ma_low=6.9971, x_ohm_low=-17.344, amp_ma_high=5.4584, x_ohm_high=-9.4967, ppm_to_0v=11.546, ppm_to_vdd=-16.874, ppm_each_side=11.546
+row tuning, met on the schematic: 11.5461 ppm (at least 10) at tt_hot_hv
+```
+
+## tt_hot_hv, pushing
+
+```
+pushing tt_hot_hv: count=7, code=4, amp_ma_1p62=5.6489, x_ohm_1p62=-15.818, theta_pi_1p62=0.33374, theta_deg_1p62=60.073, amp_ma_1p98=6.3078, x_ohm_1p98=-14.192, theta_pi_1p98=0.34513, theta_deg_1p98=62.123, theta_shift_deg=2.0505, ppm_per_v=16.357
+row pushing, met on the schematic: 16.3574 ppm/V (at most 25) at tt_hot_hv
 ```
 
 ## ss_cold, backoff
 
 ```
-backoff ss_cold: amp_ma_8=3.4371, theta_pi_8=0.40199, x_ohm_8=-1.4842, tau_us_8=4.0505, amp_hi_8=0, amp_hi_rise_8=0.5, stop_count=8, steps=0, core_ma=4.2404, neg_re_ohm=147.69, neg_re_next_ohm=112.26, neg_re_floor_ohm=112.26, cold_neg_re_ohm=147.69, hot_neg_re_ohm=101.47
-row neg_re, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_cold
-row core_current_backoff, missed on the schematic: 4.24039 mA (at most 4) at ss_cold
-row hot_hold, met on the schematic: 101.47 ohm (at least 65) at ss_cold
+backoff ss_cold: amp_ma_8=3.432, theta_pi_8=0.40209, x_ohm_8=-1.4531, tau_us_8=4.0691, amp_hi_8=0, amp_hi_rise_8=0.5, stop_count=8, steps=0, core_ma=4.2507, neg_re_ohm=147.63, neg_re_next_ohm=112.13, neg_re_floor_ohm=112.13, cold_neg_re_ohm=147.63, hot_neg_re_ohm=101.94
+row neg_re, met on the schematic: 147.628 ohm (at least 65, at most 390) at ss_cold
+row core_current_backoff, missed on the schematic: 4.25068 mA (at most 4) at ss_cold
+row hot_hold, met on the schematic: 101.938 ohm (at least 65) at ss_cold
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_cold
-row held_cold, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_cold
-row held_hot, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_cold
+row held_cold, met on the schematic: 147.628 ohm (at least 65, at most 390) at ss_cold
+row held_hot, met on the schematic: 101.938 ohm (at least 65, at most 390) at ss_cold
 ```
 
 ## ss_cold, tuning
 
 ```
-tuning ss_cold: count=8, code=4, amp_ma_mid=3.4371, x_ohm_mid=-1.4842, amp_ma_low=3.7674, x_ohm_low=-5.1859, amp_ma_high=2.6052, x_ohm_high=5.0721, ppm_to_0v=13.407, ppm_to_vdd=-23.745, ppm_each_side=13.407
-row tuning, met on the schematic: 13.4066 ppm (at least 10) at ss_cold
+tuning ss_cold: count=8, code=4, amp_ma_mid=3.432, x_ohm_mid=-1.4531, amp_ma_low=3.7611, x_ohm_low=-5.1589, amp_ma_high=2.6002, x_ohm_high=5.1058, ppm_to_0v=13.421, ppm_to_vdd=-23.754, ppm_each_side=13.421
+row tuning, met on the schematic: 13.4214 ppm (at least 10) at ss_cold
+```
+
+## ss_cold, pushing
+
+```
+pushing ss_cold: count=8, code=4, amp_ma_1p62=3.2439, x_ohm_1p62=-1.1099, theta_pi_1p62=0.40343, theta_deg_1p62=72.618, amp_ma_1p98=4.0037, x_ohm_1p98=-3.1442, theta_pi_1p98=0.39289, theta_deg_1p98=70.721, theta_shift_deg=-1.8971, ppm_per_v=20.466
+row pushing, met on the schematic: 20.4657 ppm/V (at most 25) at ss_cold
 ```
 
 ## ss_hot, backoff
 
 ```
-backoff ss_hot: amp_ma_8=4.715, theta_pi_8=0.38014, x_ohm_8=-7.6658, tau_us_8=5.0088, amp_hi_8=0, amp_hi_rise_8=0.33333, stop_count=8, steps=0, core_ma=5.517, neg_re_ohm=101.47, neg_re_next_ohm=70.845, neg_re_floor_ohm=70.845, cold_neg_re_ohm=147.69, hot_neg_re_ohm=101.47
-row neg_re, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_hot
-row core_current_backoff, missed on the schematic: 5.51702 mA (at most 4) at ss_hot
-row hot_hold, met on the schematic: 101.47 ohm (at least 65) at ss_hot
+backoff ss_hot: amp_ma_8=4.7486, theta_pi_8=0.37936, x_ohm_8=-7.8072, tau_us_8=4.9362, amp_hi_8=0, amp_hi_rise_8=0.33333, stop_count=8, steps=0, core_ma=5.5295, neg_re_ohm=101.94, neg_re_next_ohm=71.274, neg_re_floor_ohm=71.274, cold_neg_re_ohm=147.63, hot_neg_re_ohm=101.94
+row neg_re, met on the schematic: 101.938 ohm (at least 65, at most 390) at ss_hot
+row core_current_backoff, missed on the schematic: 5.52954 mA (at most 4) at ss_hot
+row hot_hold, met on the schematic: 101.938 ohm (at least 65) at ss_hot
 row stop_spread, met on the schematic: 0 (at least 0, at most 2) at ss_hot
-row held_cold, met on the schematic: 147.689 ohm (at least 65, at most 390) at ss_hot
-row held_hot, met on the schematic: 101.47 ohm (at least 65, at most 390) at ss_hot
+row held_cold, met on the schematic: 147.628 ohm (at least 65, at most 390) at ss_hot
+row held_hot, met on the schematic: 101.938 ohm (at least 65, at most 390) at ss_hot
 ```
 
 ## ss_hot, tuning
 
 ```
-tuning ss_hot: count=8, code=4, amp_ma_mid=4.715, x_ohm_mid=-7.6658, amp_ma_low=5.2719, x_ohm_low=-11.32, amp_ma_high=3.6285, x_ohm_high=-1.0383, ppm_to_0v=13.235, ppm_to_vdd=-24.003, ppm_each_side=13.235
-row tuning, met on the schematic: 13.2353 ppm (at least 10) at ss_hot
+tuning ss_hot: count=8, code=4, amp_ma_mid=4.7486, x_ohm_mid=-7.8072, amp_ma_low=5.3051, x_ohm_low=-11.444, amp_ma_high=3.6618, x_ohm_high=-1.2253, ppm_to_0v=13.169, ppm_to_vdd=-23.837, ppm_each_side=13.169
+row tuning, met on the schematic: 13.1695 ppm (at least 10) at ss_hot
+```
+
+## ss_hot, pushing
+
+```
+pushing ss_hot: count=8, code=4, amp_ma_1p62=4.6307, x_ohm_1p62=-7.7301, theta_pi_1p62=0.37996, theta_deg_1p62=68.393, amp_ma_1p98=5.0827, x_ohm_1p98=-5.3224, theta_pi_1p98=0.38879, theta_deg_1p98=69.982, theta_shift_deg=1.5889, ppm_per_v=24.221
+row pushing, met on the schematic: 24.2214 ppm/V (at most 25) at ss_hot
 ```
 
 ## ss_cold_hv, backoff
 
 ```
-backoff ss_cold_hv: amp_ma_8=4.0537, theta_pi_8=0.39199, x_ohm_8=-3.2915, tau_us_8=5.71, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.473, theta_pi_7=0.39701, x_ohm_7=-2.6357, tau_us_7=3.7276, stop_count=7, steps=1, core_ma=4.3136, neg_re_ohm=155.88, neg_re_next_ohm=155.88, neg_re_floor_ohm=155.88, cold_neg_re_ohm=155.88, hot_neg_re_ohm=109.07
-row neg_re, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_cold_hv
-row core_current_backoff, missed on the schematic: 4.3136 mA (at most 4) at ss_cold_hv
-row hot_hold, met on the schematic: 109.066 ohm (at least 65) at ss_cold_hv
+backoff ss_cold_hv: amp_ma_8=4.0469, theta_pi_8=0.39206, x_ohm_8=-3.2683, tau_us_8=5.7333, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=3.4666, theta_pi_7=0.39718, x_ohm_7=-2.6062, tau_us_7=3.7268, stop_count=7, steps=1, core_ma=4.3067, neg_re_ohm=155.85, neg_re_next_ohm=155.85, neg_re_floor_ohm=155.85, cold_neg_re_ohm=155.85, hot_neg_re_ohm=109.57
+row neg_re, met on the schematic: 155.853 ohm (at least 65, at most 390) at ss_cold_hv
+row core_current_backoff, missed on the schematic: 4.30671 mA (at most 4) at ss_cold_hv
+row hot_hold, met on the schematic: 109.568 ohm (at least 65) at ss_cold_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_hv
-row held_cold, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_cold_hv
-row held_hot, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_cold_hv
+row held_cold, met on the schematic: 155.853 ohm (at least 65, at most 390) at ss_cold_hv
+row held_hot, met on the schematic: 109.568 ohm (at least 65, at most 390) at ss_cold_hv
 ```
 
 ## ss_cold_hv, tuning
 
 ```
-tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.473, x_ohm_mid=-2.6357, amp_ma_low=3.959, x_ohm_low=-6.2478, amp_ma_high=2.7506, x_ohm_high=3.8881, ppm_to_0v=13.082, ppm_to_vdd=-23.627, ppm_each_side=13.082
-row tuning, met on the schematic: 13.0819 ppm (at least 10) at ss_cold_hv
+tuning ss_cold_hv: count=7, code=4, amp_ma_mid=3.4666, x_ohm_mid=-2.6062, amp_ma_low=3.9527, x_ohm_low=-6.2237, amp_ma_high=2.7453, x_ohm_high=3.9211, ppm_to_0v=13.101, ppm_to_vdd=-23.64, ppm_each_side=13.101
+row tuning, met on the schematic: 13.1014 ppm (at least 10) at ss_cold_hv
+```
+
+## ss_cold_hv, pushing
+
+```
+pushing ss_cold_hv: count=7, code=4, amp_ma_1p62=2.7295, x_ohm_1p62=-0.17448, theta_pi_1p62=0.41006, theta_deg_1p62=73.811, amp_ma_1p98=3.448, x_ohm_1p98=-2.5195, theta_pi_1p98=0.39764, theta_deg_1p98=71.575, theta_shift_deg=-2.2357, ppm_per_v=23.591
+row pushing, met on the schematic: 23.5911 ppm/V (at most 25) at ss_cold_hv
 ```
 
 ## ss_hot_hv, backoff
 
 ```
-backoff ss_hot_hv: amp_ma_8=5.1323, theta_pi_8=0.38921, x_ohm_8=-5.2561, tau_us_8=3.8446, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.3133, theta_pi_7=0.39401, x_ohm_7=-4.4251, tau_us_7=4.34, stop_count=7, steps=1, core_ma=5.6452, neg_re_ohm=109.07, neg_re_next_ohm=109.07, neg_re_floor_ohm=109.07, cold_neg_re_ohm=155.88, hot_neg_re_ohm=109.07
-row neg_re, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_hot_hv
-row core_current_backoff, missed on the schematic: 5.64523 mA (at most 4) at ss_hot_hv
-row hot_hold, met on the schematic: 109.066 ohm (at least 65) at ss_hot_hv
+backoff ss_hot_hv: amp_ma_8=5.1583, theta_pi_8=0.38873, x_ohm_8=-5.3585, tau_us_8=3.8, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=4.3406, theta_pi_7=0.3935, x_ohm_7=-4.5365, tau_us_7=4.3231, stop_count=7, steps=1, core_ma=5.6593, neg_re_ohm=109.57, neg_re_next_ohm=109.57, neg_re_floor_ohm=109.57, cold_neg_re_ohm=155.85, hot_neg_re_ohm=109.57
+row neg_re, met on the schematic: 109.568 ohm (at least 65, at most 390) at ss_hot_hv
+row core_current_backoff, missed on the schematic: 5.65925 mA (at most 4) at ss_hot_hv
+row hot_hold, met on the schematic: 109.568 ohm (at least 65) at ss_hot_hv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv
-row held_cold, met on the schematic: 155.882 ohm (at least 65, at most 390) at ss_hot_hv
-row held_hot, met on the schematic: 109.066 ohm (at least 65, at most 390) at ss_hot_hv
+row held_cold, met on the schematic: 155.853 ohm (at least 65, at most 390) at ss_hot_hv
+row held_hot, met on the schematic: 109.568 ohm (at least 65, at most 390) at ss_hot_hv
 ```
 
 ## ss_hot_hv, tuning
 
 ```
-tuning ss_hot_hv: count=7, code=4, amp_ma_mid=4.3133, x_ohm_mid=-4.4251, amp_ma_low=4.9249, x_ohm_low=-8.0156, amp_ma_high=3.3247, x_ohm_high=2.0759, ppm_to_0v=13.004, ppm_to_vdd=-23.544, ppm_each_side=13.004
-row tuning, met on the schematic: 13.0037 ppm (at least 10) at ss_hot_hv
+tuning ss_hot_hv: count=7, code=4, amp_ma_mid=4.3406, x_ohm_mid=-4.5365, amp_ma_low=4.9542, x_ohm_low=-8.1201, amp_ma_high=3.3502, x_ohm_high=1.953, ppm_to_0v=12.979, ppm_to_vdd=-23.503, ppm_each_side=12.979
+row tuning, met on the schematic: 12.9787 ppm (at least 10) at ss_hot_hv
+```
+
+## ss_hot_hv, pushing
+
+```
+pushing ss_hot_hv: count=7, code=4, amp_ma_1p62=3.8758, x_ohm_1p62=-6.6033, theta_pi_1p62=0.38727, theta_deg_1p62=69.708, amp_ma_1p98=4.3351, x_ohm_1p98=-4.5406, theta_pi_1p98=0.39359, theta_deg_1p98=70.845, theta_shift_deg=1.1372, ppm_per_v=20.751
+row pushing, met on the schematic: 20.7511 ppm/V (at most 25) at ss_hot_hv
 ```
 
 ## ss_cold_lowrc, backoff
 
 ```
-backoff ss_cold_lowrc: amp_ma_8=3.3159, theta_pi_8=0.39266, x_ohm_8=-7.9796, tau_us_8=4.0771, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=2.648, theta_pi_7=0.40097, x_ohm_7=-6.8975, tau_us_7=4.4541, stop_count=7, steps=1, core_ma=3.326, neg_re_ohm=99.603, neg_re_next_ohm=99.603, neg_re_floor_ohm=99.603, cold_neg_re_ohm=99.603, hot_neg_re_ohm=92.392
-row neg_re, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_cold_lowrc
-row core_current_backoff, met on the schematic: 3.32603 mA (at most 4) at ss_cold_lowrc
-row hot_hold, met on the schematic: 92.3916 ohm (at least 65) at ss_cold_lowrc
+backoff ss_cold_lowrc: amp_ma_8=3.5789, theta_pi_8=0.38509, x_ohm_8=-9.2596, tau_us_8=3.3896, amp_hi_8=0, amp_hi_rise_8=1, amp_ma_7=2.9155, theta_pi_7=0.39252, x_ohm_7=-8.3169, tau_us_7=4.1737, stop_count=7, steps=1, core_ma=3.4688, neg_re_ohm=105.03, neg_re_next_ohm=105.03, neg_re_floor_ohm=105.03, cold_neg_re_ohm=105.03, hot_neg_re_ohm=94.559
+row neg_re, met on the schematic: 105.029 ohm (at least 65, at most 390) at ss_cold_lowrc
+row core_current_backoff, met on the schematic: 3.46875 mA (at most 4) at ss_cold_lowrc
+row hot_hold, met on the schematic: 94.5593 ohm (at least 65) at ss_cold_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_lowrc
-row held_cold, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_cold_lowrc
-row held_hot, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_cold, met on the schematic: 105.029 ohm (at least 65, at most 390) at ss_cold_lowrc
+row held_hot, met on the schematic: 94.5593 ohm (at least 65, at most 390) at ss_cold_lowrc
 ```
 
 ## ss_cold_lowrc, tuning
 
 ```
-tuning ss_cold_lowrc: count=7, code=4, amp_ma_mid=2.648, x_ohm_mid=-6.8975, amp_ma_low=3.0484, x_ohm_low=-10.807, amp_ma_high=2.0638, x_ohm_high=-1.8728, ppm_to_0v=14.159, ppm_to_vdd=-18.198, ppm_each_side=14.159
-row tuning, met on the schematic: 14.159 ppm (at least 10) at ss_cold_lowrc
+tuning ss_cold_lowrc: count=7, code=4, amp_ma_mid=2.9155, x_ohm_mid=-8.3169, amp_ma_low=3.3228, x_ohm_low=-12.061, amp_ma_high=2.2891, x_ohm_high=-2.7058, ppm_to_0v=13.56, ppm_to_vdd=-20.322, ppm_each_side=13.56
+row tuning, met on the schematic: 13.5605 ppm (at least 10) at ss_cold_lowrc
+```
+
+## ss_cold_lowrc, pushing
+
+```
+pushing ss_cold_lowrc: count=7, code=4, amp_ma_1p62=2.8771, x_ohm_1p62=-8.1758, theta_pi_1p62=0.39333, theta_deg_1p62=70.8, amp_ma_1p98=3.6662, x_ohm_1p98=-10.468, theta_pi_1p98=0.37701, theta_deg_1p98=67.862, theta_shift_deg=-2.938, ppm_per_v=23.056
+row pushing, met on the schematic: 23.0563 ppm/V (at most 25) at ss_cold_lowrc
 ```
 
 ## ss_hot_lowrc, backoff
 
 ```
-backoff ss_hot_lowrc: amp_ma_8=5.6849, theta_pi_8=0.3483, x_ohm_8=-15.95, tau_us_8=5.6106, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=4.8582, theta_pi_7=0.35376, x_ohm_7=-15.351, tau_us_7=3.9842, stop_count=7, steps=1, core_ma=5.0706, neg_re_ohm=92.392, neg_re_next_ohm=92.392, neg_re_floor_ohm=92.392, cold_neg_re_ohm=99.603, hot_neg_re_ohm=92.392
-row neg_re, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_hot_lowrc
-row core_current_backoff, missed on the schematic: 5.07059 mA (at most 4) at ss_hot_lowrc
-row hot_hold, met on the schematic: 92.3916 ohm (at least 65) at ss_hot_lowrc
+backoff ss_hot_lowrc: amp_ma_8=6.0413, theta_pi_8=0.34196, x_ohm_8=-16.81, tau_us_8=4.9997, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.1289, theta_pi_7=0.34715, x_ohm_7=-16.237, tau_us_7=3.9919, stop_count=7, steps=1, core_ma=5.1881, neg_re_ohm=94.559, neg_re_next_ohm=94.559, neg_re_floor_ohm=94.559, cold_neg_re_ohm=105.03, hot_neg_re_ohm=94.559
+row neg_re, met on the schematic: 94.5593 ohm (at least 65, at most 390) at ss_hot_lowrc
+row core_current_backoff, missed on the schematic: 5.18814 mA (at most 4) at ss_hot_lowrc
+row hot_hold, met on the schematic: 94.5593 ohm (at least 65) at ss_hot_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_lowrc
-row held_cold, met on the schematic: 99.6026 ohm (at least 65, at most 390) at ss_hot_lowrc
-row held_hot, met on the schematic: 92.3916 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_cold, met on the schematic: 105.029 ohm (at least 65, at most 390) at ss_hot_lowrc
+row held_hot, met on the schematic: 94.5593 ohm (at least 65, at most 390) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, tuning
 
 ```
-tuning ss_hot_lowrc: count=7, code=4, amp_ma_mid=4.8582, x_ohm_mid=-15.351, amp_ma_low=5.4361, x_ohm_low=-18.7, amp_ma_high=4.0122, x_ohm_high=-9.7125, ppm_to_0v=12.129, ppm_to_vdd=-20.421, ppm_each_side=12.129
-row tuning, met on the schematic: 12.1288 ppm (at least 10) at ss_hot_lowrc
+tuning ss_hot_lowrc: count=7, code=4, amp_ma_mid=5.1289, x_ohm_mid=-16.237, amp_ma_low=5.7074, x_ohm_low=-19.511, amp_ma_high=4.2938, x_ohm_high=-10.782, ppm_to_0v=11.854, ppm_to_vdd=-19.759, ppm_each_side=11.854
+row tuning, met on the schematic: 11.854 ppm (at least 10) at ss_hot_lowrc
+```
+
+## ss_hot_lowrc, pushing
+
+```
+pushing ss_hot_lowrc: count=7, code=4, amp_ma_1p62=5.1157, x_ohm_1p62=-16.213, theta_pi_1p62=0.34737, theta_deg_1p62=62.526, amp_ma_1p98=5.7617, x_ohm_1p98=-14.723, theta_pi_1p98=0.35466, theta_deg_1p98=63.839, theta_shift_deg=1.3132, ppm_per_v=14.993
+row pushing, met on the schematic: 14.9932 ppm/V (at most 25) at ss_hot_lowrc
 ```
 
 ## ss_cold_hv_lowrc, backoff
 
 ```
-backoff ss_cold_hv_lowrc: amp_ma_8=3.9819, theta_pi_8=0.37714, x_ohm_8=-10.099, tau_us_8=2.4463, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=3.4097, theta_pi_7=0.38328, x_ohm_7=-9.4512, tau_us_7=3.4933, stop_count=7, steps=1, core_ma=3.6996, neg_re_ohm=123.78, neg_re_next_ohm=123.78, neg_re_floor_ohm=123.78, cold_neg_re_ohm=123.78, hot_neg_re_ohm=113.64
-row neg_re, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row core_current_backoff, met on the schematic: 3.69959 mA (at most 4) at ss_cold_hv_lowrc
-row hot_hold, met on the schematic: 113.641 ohm (at least 65) at ss_cold_hv_lowrc
+backoff ss_cold_hv_lowrc: amp_ma_8=4.345, theta_pi_8=0.37117, x_ohm_8=-11.137, tau_us_8=4.7161, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=3.6905, theta_pi_7=0.37653, x_ohm_7=-10.541, tau_us_7=3.4945, stop_count=7, steps=1, core_ma=3.8591, neg_re_ohm=122.03, neg_re_next_ohm=122.03, neg_re_floor_ohm=122.03, cold_neg_re_ohm=122.03, hot_neg_re_ohm=113.48
+row neg_re, met on the schematic: 122.033 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row core_current_backoff, met on the schematic: 3.85914 mA (at most 4) at ss_cold_hv_lowrc
+row hot_hold, met on the schematic: 113.478 ohm (at least 65) at ss_cold_hv_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_cold_hv_lowrc
-row held_cold, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
-row held_hot, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_cold, met on the schematic: 122.033 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
+row held_hot, met on the schematic: 113.478 ohm (at least 65, at most 390) at ss_cold_hv_lowrc
 ```
 
 ## ss_cold_hv_lowrc, tuning
 
 ```
-tuning ss_cold_hv_lowrc: count=7, code=4, amp_ma_mid=3.4097, x_ohm_mid=-9.4512, amp_ma_low=3.8358, x_ohm_low=-12.941, amp_ma_high=2.7398, x_ohm_high=-3.0818, ppm_to_0v=12.64, ppm_to_vdd=-23.068, ppm_each_side=12.64
-row tuning, met on the schematic: 12.6401 ppm (at least 10) at ss_cold_hv_lowrc
+tuning ss_cold_hv_lowrc: count=7, code=4, amp_ma_mid=3.6905, x_ohm_mid=-10.541, amp_ma_low=4.1171, x_ohm_low=-13.874, amp_ma_high=3.0301, x_ohm_high=-4.4532, ppm_to_0v=12.071, ppm_to_vdd=-22.048, ppm_each_side=12.071
+row tuning, met on the schematic: 12.071 ppm (at least 10) at ss_cold_hv_lowrc
+```
+
+## ss_cold_hv_lowrc, pushing
+
+```
+pushing ss_cold_hv_lowrc: count=7, code=4, amp_ma_1p62=2.8763, x_ohm_1p62=-8.1746, theta_pi_1p62=0.39334, theta_deg_1p62=70.801, amp_ma_1p98=3.6666, x_ohm_1p98=-10.468, theta_pi_1p98=0.37702, theta_deg_1p98=67.863, theta_shift_deg=-2.938, ppm_per_v=23.073
+row pushing, met on the schematic: 23.0734 ppm/V (at most 25) at ss_cold_hv_lowrc
 ```
 
 ## ss_hot_hv_lowrc, backoff
 
 ```
-backoff ss_hot_hv_lowrc: amp_ma_8=6.4783, theta_pi_8=0.35496, x_ohm_8=-14.621, tau_us_8=4.1477, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.5017, theta_pi_7=0.35908, x_ohm_7=-14.057, tau_us_7=3.7157, stop_count=7, steps=1, core_ma=5.6375, neg_re_ohm=113.64, neg_re_next_ohm=113.64, neg_re_floor_ohm=113.64, cold_neg_re_ohm=123.78, hot_neg_re_ohm=113.64
-row neg_re, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row core_current_backoff, missed on the schematic: 5.63749 mA (at most 4) at ss_hot_hv_lowrc
-row hot_hold, met on the schematic: 113.641 ohm (at least 65) at ss_hot_hv_lowrc
+backoff ss_hot_hv_lowrc: amp_ma_8=6.7693, theta_pi_8=0.35064, x_ohm_8=-15.275, tau_us_8=3.7692, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.7655, theta_pi_7=0.35465, x_ohm_7=-14.723, tau_us_7=3.6813, stop_count=7, steps=1, core_ma=5.7696, neg_re_ohm=113.48, neg_re_next_ohm=113.48, neg_re_floor_ohm=113.48, cold_neg_re_ohm=122.03, hot_neg_re_ohm=113.48
+row neg_re, met on the schematic: 113.478 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row core_current_backoff, missed on the schematic: 5.76957 mA (at most 4) at ss_hot_hv_lowrc
+row hot_hold, met on the schematic: 113.478 ohm (at least 65) at ss_hot_hv_lowrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ss_hot_hv_lowrc
-row held_cold, met on the schematic: 123.776 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
-row held_hot, met on the schematic: 113.641 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_cold, met on the schematic: 122.033 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
+row held_hot, met on the schematic: 113.478 ohm (at least 65, at most 390) at ss_hot_hv_lowrc
 ```
 
 ## ss_hot_hv_lowrc, tuning
 
 ```
-tuning ss_hot_hv_lowrc: count=7, code=4, amp_ma_mid=5.5017, x_ohm_mid=-14.057, amp_ma_low=6.1036, x_ohm_low=-17.224, amp_ma_high=4.627, x_ohm_high=-8.5938, ppm_to_0v=11.47, ppm_to_vdd=-19.786, ppm_each_side=11.47
-row tuning, met on the schematic: 11.4699 ppm (at least 10) at ss_hot_hv_lowrc
+tuning ss_hot_hv_lowrc: count=7, code=4, amp_ma_mid=5.7655, x_ohm_mid=-14.723, amp_ma_low=6.386, x_ohm_low=-17.872, amp_ma_high=4.8874, x_ohm_high=-9.3058, ppm_to_0v=11.407, ppm_to_vdd=-19.618, ppm_each_side=11.407
+row tuning, met on the schematic: 11.4071 ppm (at least 10) at ss_hot_hv_lowrc
+```
+
+## ss_hot_hv_lowrc, pushing
+
+```
+pushing ss_hot_hv_lowrc: count=7, code=4, amp_ma_1p62=5.1155, x_ohm_1p62=-16.213, theta_pi_1p62=0.34737, theta_deg_1p62=62.526, amp_ma_1p98=5.7621, x_ohm_1p98=-14.723, theta_pi_1p98=0.35465, theta_deg_1p98=63.837, theta_shift_deg=1.3113, ppm_per_v=14.988
+row pushing, met on the schematic: 14.9884 ppm/V (at most 25) at ss_hot_hv_lowrc
 ```
 
 ## ff_cold, backoff
 
 ```
-backoff ff_cold: amp_ma_8=7.2084, theta_pi_8=0.30221, x_ohm_8=-19.849, tau_us_8=3.0583, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.3353, theta_pi_7=0.30228, x_ohm_7=-19.782, tau_us_7=4.4498, stop_count=7, steps=1, core_ma=5.0117, neg_re_ohm=73.285, neg_re_next_ohm=73.285, neg_re_floor_ohm=73.285, cold_neg_re_ohm=73.285, hot_neg_re_ohm=72.964
-row neg_re, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_cold
-row core_current_backoff, missed on the schematic: 5.01174 mA (at most 4) at ff_cold
-row hot_hold, met on the schematic: 72.9642 ohm (at least 65) at ff_cold
+backoff ff_cold: amp_ma_8=7.3161, theta_pi_8=0.30093, x_ohm_8=-19.975, tau_us_8=2.9504, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.4657, theta_pi_7=0.30091, x_ohm_7=-19.936, tau_us_7=4.3995, stop_count=7, steps=1, core_ma=5.088, neg_re_ohm=72.589, neg_re_next_ohm=72.589, neg_re_floor_ohm=72.589, cold_neg_re_ohm=72.589, hot_neg_re_ohm=72.742
+row neg_re, met on the schematic: 72.589 ohm (at least 65, at most 390) at ff_cold
+row core_current_backoff, missed on the schematic: 5.08795 mA (at most 4) at ff_cold
+row hot_hold, met on the schematic: 72.7423 ohm (at least 65) at ff_cold
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold
-row held_cold, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_cold
-row held_hot, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_cold
+row held_cold, met on the schematic: 72.589 ohm (at least 65, at most 390) at ff_cold
+row held_hot, met on the schematic: 72.7423 ohm (at least 65, at most 390) at ff_cold
 ```
 
 ## ff_cold, tuning
 
 ```
-tuning ff_cold: count=7, code=4, amp_ma_mid=6.3353, x_ohm_mid=-19.782, amp_ma_low=6.9128, x_ohm_low=-22.844, amp_ma_high=5.8465, x_ohm_high=-16.145, ppm_to_0v=11.091, ppm_to_vdd=-13.172, ppm_each_side=11.091
-row tuning, met on the schematic: 11.0911 ppm (at least 10) at ff_cold
+tuning ff_cold: count=7, code=4, amp_ma_mid=6.4657, x_ohm_mid=-19.936, amp_ma_low=7.0462, x_ohm_low=-22.993, amp_ma_high=5.9652, x_ohm_high=-16.283, ppm_to_0v=11.07, ppm_to_vdd=-13.231, ppm_each_side=11.07
+row tuning, met on the schematic: 11.0699 ppm (at least 10) at ff_cold
+```
+
+## ff_cold, pushing
+
+```
+pushing ff_cold: count=7, code=4, amp_ma_1p62=5.5972, x_ohm_1p62=-19.634, theta_pi_1p62=0.30309, theta_deg_1p62=54.556, amp_ma_1p98=6.4574, x_ohm_1p98=-19.928, theta_pi_1p98=0.30083, theta_deg_1p98=54.149, theta_shift_deg=-0.40721, ppm_per_v=2.958
+row pushing, met on the schematic: 2.95797 ppm/V (at most 25) at ff_cold
 ```
 
 ## ff_hot, backoff
 
 ```
-backoff ff_hot: amp_ma_8=9.4701, theta_pi_8=0.29163, x_ohm_8=-22.002, tau_us_8=3.4822, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=8.2438, theta_pi_7=0.29273, x_ohm_7=-21.705, tau_us_7=4.853, stop_count=7, steps=1, core_ma=6.7147, neg_re_ohm=72.964, neg_re_next_ohm=72.964, neg_re_floor_ohm=72.964, cold_neg_re_ohm=73.285, hot_neg_re_ohm=72.964
-row neg_re, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_hot
-row core_current_backoff, missed on the schematic: 6.71467 mA (at most 4) at ff_hot
-row hot_hold, met on the schematic: 72.9642 ohm (at least 65) at ff_hot
+backoff ff_hot: amp_ma_8=9.5914, theta_pi_8=0.28987, x_ohm_8=-22.17, tau_us_8=3.3854, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=8.3755, theta_pi_7=0.29103, x_ohm_7=-21.877, tau_us_7=4.8292, stop_count=7, steps=1, core_ma=6.7804, neg_re_ohm=72.742, neg_re_next_ohm=72.742, neg_re_floor_ohm=72.742, cold_neg_re_ohm=72.589, hot_neg_re_ohm=72.742
+row neg_re, met on the schematic: 72.7423 ohm (at least 65, at most 390) at ff_hot
+row core_current_backoff, missed on the schematic: 6.78037 mA (at most 4) at ff_hot
+row hot_hold, met on the schematic: 72.7423 ohm (at least 65) at ff_hot
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot
-row held_cold, met on the schematic: 73.2852 ohm (at least 65, at most 390) at ff_hot
-row held_hot, met on the schematic: 72.9642 ohm (at least 65, at most 390) at ff_hot
+row held_cold, met on the schematic: 72.589 ohm (at least 65, at most 390) at ff_hot
+row held_hot, met on the schematic: 72.7423 ohm (at least 65, at most 390) at ff_hot
 ```
 
 ## ff_hot, tuning
 
 ```
-tuning ff_hot: count=7, code=4, amp_ma_mid=8.2438, x_ohm_mid=-21.705, amp_ma_low=9.0191, x_ohm_low=-24.993, amp_ma_high=7.536, x_ohm_high=-17.912, ppm_to_0v=11.908, ppm_to_vdd=-13.738, ppm_each_side=11.908
-row tuning, met on the schematic: 11.9083 ppm (at least 10) at ff_hot
+tuning ff_hot: count=7, code=4, amp_ma_mid=8.3755, x_ohm_mid=-21.877, amp_ma_low=9.1552, x_ohm_low=-25.17, amp_ma_high=7.6599, x_ohm_high=-18.076, ppm_to_0v=11.926, ppm_to_vdd=-13.767, ppm_each_side=11.926
+row tuning, met on the schematic: 11.9257 ppm (at least 10) at ff_hot
+```
+
+## ff_hot, pushing
+
+```
+pushing ff_hot: count=7, code=4, amp_ma_1p62=7.4005, x_ohm_1p62=-22.869, theta_pi_1p62=0.27845, theta_deg_1p62=50.121, amp_ma_1p98=8.3964, x_ohm_1p98=-21.911, theta_pi_1p98=0.29065, theta_deg_1p98=52.318, theta_shift_deg=2.1971, ppm_per_v=9.6362
+row pushing, met on the schematic: 9.63616 ppm/V (at most 25) at ff_hot
 ```
 
 ## ff_cold_lv, backoff
 
 ```
-backoff ff_cold_lv: amp_ma_8=6.3253, theta_pi_8=0.30462, x_ohm_8=-19.52, tau_us_8=4.1504, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.4776, theta_pi_7=0.30489, x_ohm_7=-19.45, tau_us_7=4.6308, stop_count=7, steps=1, core_ma=4.5555, neg_re_ohm=74.107, neg_re_next_ohm=74.107, neg_re_floor_ohm=74.107, cold_neg_re_ohm=74.107, hot_neg_re_ohm=68.159
-row neg_re, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_cold_lv
-row core_current_backoff, missed on the schematic: 4.55554 mA (at most 4) at ff_cold_lv
-row hot_hold, met on the schematic: 68.1591 ohm (at least 65) at ff_cold_lv
+backoff ff_cold_lv: amp_ma_8=6.4593, theta_pi_8=0.30298, x_ohm_8=-19.706, tau_us_8=3.9713, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.5907, theta_pi_7=0.30318, x_ohm_7=-19.622, tau_us_7=4.6348, stop_count=7, steps=1, core_ma=4.6176, neg_re_ohm=73.761, neg_re_next_ohm=73.761, neg_re_floor_ohm=73.761, cold_neg_re_ohm=73.761, hot_neg_re_ohm=68.188
+row neg_re, met on the schematic: 73.7612 ohm (at least 65, at most 390) at ff_cold_lv
+row core_current_backoff, missed on the schematic: 4.61756 mA (at most 4) at ff_cold_lv
+row hot_hold, met on the schematic: 68.1884 ohm (at least 65) at ff_cold_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv
-row held_cold, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_cold_lv
-row held_hot, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_cold_lv
+row held_cold, met on the schematic: 73.7612 ohm (at least 65, at most 390) at ff_cold_lv
+row held_hot, met on the schematic: 68.1884 ohm (at least 65, at most 390) at ff_cold_lv
 ```
 
 ## ff_cold_lv, tuning
 
 ```
-tuning ff_cold_lv: count=7, code=4, amp_ma_mid=5.4776, x_ohm_mid=-19.45, amp_ma_low=6.0101, x_ohm_low=-22.586, amp_ma_high=5.0477, x_ohm_high=-16.053, ppm_to_0v=11.359, ppm_to_vdd=-12.301, ppm_each_side=11.359
-row tuning, met on the schematic: 11.3593 ppm (at least 10) at ff_cold_lv
+tuning ff_cold_lv: count=7, code=4, amp_ma_mid=5.5907, x_ohm_mid=-19.622, amp_ma_low=6.134, x_ohm_low=-22.765, amp_ma_high=5.1585, x_ohm_high=-16.218, ppm_to_0v=11.384, ppm_to_vdd=-12.325, ppm_each_side=11.384
+row tuning, met on the schematic: 11.3836 ppm (at least 10) at ff_cold_lv
+```
+
+## ff_cold_lv, pushing
+
+```
+pushing ff_cold_lv: count=7, code=4, amp_ma_1p62=5.5967, x_ohm_1p62=-19.633, theta_pi_1p62=0.30311, theta_deg_1p62=54.56, amp_ma_1p98=6.4601, x_ohm_1p98=-19.937, theta_pi_1p98=0.30078, theta_deg_1p98=54.141, theta_shift_deg=-0.41889, ppm_per_v=3.0546
+row pushing, met on the schematic: 3.0546 ppm/V (at most 25) at ff_cold_lv
 ```
 
 ## ff_hot_lv, backoff
 
 ```
-backoff ff_hot_lv: amp_ma_8=8.4344, theta_pi_8=0.27888, x_ohm_8=-22.956, tau_us_8=4.5742, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=7.2709, theta_pi_7=0.28091, x_ohm_7=-22.647, tau_us_7=5.0678, stop_count=7, steps=1, core_ma=6.0343, neg_re_ohm=68.159, neg_re_next_ohm=68.159, neg_re_floor_ohm=68.159, cold_neg_re_ohm=74.107, hot_neg_re_ohm=68.159
-row neg_re, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_hot_lv
-row core_current_backoff, missed on the schematic: 6.03435 mA (at most 4) at ff_hot_lv
-row hot_hold, met on the schematic: 68.1591 ohm (at least 65) at ff_hot_lv
+backoff ff_hot_lv: amp_ma_8=8.567, theta_pi_8=0.27668, x_ohm_8=-23.157, tau_us_8=4.4375, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=7.3815, theta_pi_7=0.27868, x_ohm_7=-22.843, tau_us_7=5.0754, stop_count=7, steps=1, core_ma=6.098, neg_re_ohm=68.188, neg_re_next_ohm=68.188, neg_re_floor_ohm=68.188, cold_neg_re_ohm=73.761, hot_neg_re_ohm=68.188
+row neg_re, met on the schematic: 68.1884 ohm (at least 65, at most 390) at ff_hot_lv
+row core_current_backoff, missed on the schematic: 6.09805 mA (at most 4) at ff_hot_lv
+row hot_hold, met on the schematic: 68.1884 ohm (at least 65) at ff_hot_lv
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv
-row held_cold, met on the schematic: 74.1068 ohm (at least 65, at most 390) at ff_hot_lv
-row held_hot, met on the schematic: 68.1591 ohm (at least 65, at most 390) at ff_hot_lv
+row held_cold, met on the schematic: 73.7612 ohm (at least 65, at most 390) at ff_hot_lv
+row held_hot, met on the schematic: 68.1884 ohm (at least 65, at most 390) at ff_hot_lv
 ```
 
 ## ff_hot_lv, tuning
 
 ```
-tuning ff_hot_lv: count=7, code=4, amp_ma_mid=7.2709, x_ohm_mid=-22.647, amp_ma_low=7.9801, x_ohm_low=-26.066, amp_ma_high=6.6673, x_ohm_high=-18.996, ppm_to_0v=12.382, ppm_to_vdd=-13.224, ppm_each_side=12.382
-row tuning, met on the schematic: 12.3821 ppm (at least 10) at ff_hot_lv
+tuning ff_hot_lv: count=7, code=4, amp_ma_mid=7.3815, x_ohm_mid=-22.843, amp_ma_low=8.0938, x_ohm_low=-26.258, amp_ma_high=6.7782, x_ohm_high=-19.198, ppm_to_0v=12.366, ppm_to_vdd=-13.204, ppm_each_side=12.366
+row tuning, met on the schematic: 12.3658 ppm (at least 10) at ff_hot_lv
+```
+
+## ff_hot_lv, pushing
+
+```
+pushing ff_hot_lv: count=7, code=4, amp_ma_1p62=7.4009, x_ohm_1p62=-22.869, theta_pi_1p62=0.27842, theta_deg_1p62=50.117, amp_ma_1p98=8.3964, x_ohm_1p98=-21.91, theta_pi_1p98=0.29065, theta_deg_1p98=52.318, theta_shift_deg=2.2014, ppm_per_v=9.6446
+row pushing, met on the schematic: 9.64458 ppm/V (at most 25) at ff_hot_lv
 ```
 
 ## ff_cold_highrc, backoff
 
 ```
-backoff ff_cold_highrc: amp_ma_8=6.7232, theta_pi_8=0.3303, x_ohm_8=-13.488, tau_us_8=3.7474, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.8244, theta_pi_7=0.32979, x_ohm_7=-13.475, tau_us_7=4.7831, stop_count=7, steps=1, core_ma=5.19, neg_re_ohm=95.632, neg_re_next_ohm=95.632, neg_re_floor_ohm=95.632, cold_neg_re_ohm=95.632, hot_neg_re_ohm=80.588
-row neg_re, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_cold_highrc
-row core_current_backoff, missed on the schematic: 5.19004 mA (at most 4) at ff_cold_highrc
-row hot_hold, met on the schematic: 80.5884 ohm (at least 65) at ff_cold_highrc
+backoff ff_cold_highrc: amp_ma_8=6.6349, theta_pi_8=0.33121, x_ohm_8=-13.364, tau_us_8=3.8557, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.7404, theta_pi_7=0.33077, x_ohm_7=-13.349, tau_us_7=4.8127, stop_count=7, steps=1, core_ma=5.1379, neg_re_ohm=95.871, neg_re_next_ohm=95.871, neg_re_floor_ohm=95.871, cold_neg_re_ohm=95.871, hot_neg_re_ohm=80.418
+row neg_re, met on the schematic: 95.8707 ohm (at least 65, at most 390) at ff_cold_highrc
+row core_current_backoff, missed on the schematic: 5.13791 mA (at most 4) at ff_cold_highrc
+row hot_hold, met on the schematic: 80.4176 ohm (at least 65) at ff_cold_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_highrc
-row held_cold, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_cold_highrc
-row held_hot, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_cold, met on the schematic: 95.8707 ohm (at least 65, at most 390) at ff_cold_highrc
+row held_hot, met on the schematic: 80.4176 ohm (at least 65, at most 390) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, tuning
 
 ```
-tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.8244, x_ohm_mid=-13.475, amp_ma_low=6.439, x_ohm_low=-16.34, amp_ma_high=5.2915, x_ohm_high=-10.119, ppm_to_0v=10.376, ppm_to_vdd=-12.155, ppm_each_side=10.376
-row tuning, met on the schematic: 10.3755 ppm (at least 10) at ff_cold_highrc
+tuning ff_cold_highrc: count=7, code=4, amp_ma_mid=5.7404, x_ohm_mid=-13.349, amp_ma_low=6.352, x_ohm_low=-16.222, amp_ma_high=5.2122, x_ohm_high=-9.9942, ppm_to_0v=10.405, ppm_to_vdd=-12.15, ppm_each_side=10.405
+row tuning, met on the schematic: 10.4046 ppm (at least 10) at ff_cold_highrc
+```
+
+## ff_cold_highrc, pushing
+
+```
+pushing ff_cold_highrc: count=7, code=4, amp_ma_1p62=5.0189, x_ohm_1p62=-13.261, theta_pi_1p62=0.33109, theta_deg_1p62=59.596, amp_ma_1p98=5.7706, x_ohm_1p98=-13.399, theta_pi_1p98=0.33044, theta_deg_1p98=59.48, theta_shift_deg=-0.11604, ppm_per_v=1.3797
+row pushing, met on the schematic: 1.37966 ppm/V (at most 25) at ff_cold_highrc
 ```
 
 ## ff_hot_highrc, backoff
 
 ```
-backoff ff_hot_highrc: amp_ma_8=7.7808, theta_pi_8=0.32783, x_ohm_8=-14.78, tau_us_8=5.4388, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.7781, theta_pi_7=0.32827, x_ohm_7=-14.604, tau_us_7=5.1266, stop_count=7, steps=1, core_ma=6.4722, neg_re_ohm=80.588, neg_re_next_ohm=80.588, neg_re_floor_ohm=80.588, cold_neg_re_ohm=95.632, hot_neg_re_ohm=80.588
-row neg_re, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_hot_highrc
-row core_current_backoff, missed on the schematic: 6.47215 mA (at most 4) at ff_hot_highrc
-row hot_hold, met on the schematic: 80.5884 ohm (at least 65) at ff_hot_highrc
+backoff ff_hot_highrc: amp_ma_8=7.7085, theta_pi_8=0.32855, x_ohm_8=-14.684, tau_us_8=5.5432, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.7307, theta_pi_7=0.32895, x_ohm_7=-14.52, tau_us_7=5.1051, stop_count=7, steps=1, core_ma=6.4383, neg_re_ohm=80.418, neg_re_next_ohm=80.418, neg_re_floor_ohm=80.418, cold_neg_re_ohm=95.871, hot_neg_re_ohm=80.418
+row neg_re, met on the schematic: 80.4176 ohm (at least 65, at most 390) at ff_hot_highrc
+row core_current_backoff, missed on the schematic: 6.43833 mA (at most 4) at ff_hot_highrc
+row hot_hold, met on the schematic: 80.4176 ohm (at least 65) at ff_hot_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_highrc
-row held_cold, met on the schematic: 95.6324 ohm (at least 65, at most 390) at ff_hot_highrc
-row held_hot, met on the schematic: 80.5884 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_cold, met on the schematic: 95.8707 ohm (at least 65, at most 390) at ff_hot_highrc
+row held_hot, met on the schematic: 80.4176 ohm (at least 65, at most 390) at ff_hot_highrc
 ```
 
 ## ff_hot_highrc, tuning
 
 ```
-tuning ff_hot_highrc: count=7, code=4, amp_ma_mid=6.7781, x_ohm_mid=-14.604, amp_ma_low=7.5379, x_ohm_low=-17.675, amp_ma_high=5.989, x_ohm_high=-10.915, ppm_to_0v=11.122, ppm_to_vdd=-13.359, ppm_each_side=11.122
-row tuning, met on the schematic: 11.1221 ppm (at least 10) at ff_hot_highrc
+tuning ff_hot_highrc: count=7, code=4, amp_ma_mid=6.7307, x_ohm_mid=-14.52, amp_ma_low=7.4866, x_ohm_low=-17.591, amp_ma_high=5.9451, x_ohm_high=-10.842, ppm_to_0v=11.121, ppm_to_vdd=-13.32, ppm_each_side=11.121
+row tuning, met on the schematic: 11.1212 ppm (at least 10) at ff_hot_highrc
+```
+
+## ff_hot_highrc, pushing
+
+```
+pushing ff_hot_highrc: count=7, code=4, amp_ma_1p62=6.0375, x_ohm_1p62=-15.849, theta_pi_1p62=0.31672, theta_deg_1p62=57.01, amp_ma_1p98=6.7684, x_ohm_1p98=-14.588, theta_pi_1p98=0.32844, theta_deg_1p98=59.12, theta_shift_deg=2.1096, ppm_per_v=12.694
+row pushing, met on the schematic: 12.6937 ppm/V (at most 25) at ff_hot_highrc
 ```
 
 ## ff_cold_lv_highrc, backoff
 
 ```
-backoff ff_cold_lv_highrc: amp_ma_8=5.8116, theta_pi_8=0.32977, x_ohm_8=-13.338, tau_us_8=5.1676, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.0846, theta_pi_7=0.33002, x_ohm_7=-13.383, tau_us_7=4.8264, stop_count=7, steps=1, core_ma=4.7676, neg_re_ohm=86.946, neg_re_next_ohm=86.946, neg_re_floor_ohm=86.946, cold_neg_re_ohm=86.946, hot_neg_re_ohm=65.953
-row neg_re, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row core_current_backoff, missed on the schematic: 4.76759 mA (at most 4) at ff_cold_lv_highrc
-row hot_hold, met on the schematic: 65.9525 ohm (at least 65) at ff_cold_lv_highrc
+backoff ff_cold_lv_highrc: amp_ma_8=5.7024, theta_pi_8=0.33102, x_ohm_8=-13.162, tau_us_8=5.351, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=5.0121, theta_pi_7=0.33128, x_ohm_7=-13.234, tau_us_7=4.7747, stop_count=7, steps=1, core_ma=4.7264, neg_re_ohm=86.77, neg_re_next_ohm=86.77, neg_re_floor_ohm=86.77, cold_neg_re_ohm=86.77, hot_neg_re_ohm=65.72
+row neg_re, met on the schematic: 86.7704 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row core_current_backoff, missed on the schematic: 4.72641 mA (at most 4) at ff_cold_lv_highrc
+row hot_hold, met on the schematic: 65.7196 ohm (at least 65) at ff_cold_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_cold_lv_highrc
-row held_cold, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_cold_lv_highrc
-row held_hot, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_cold, met on the schematic: 86.7704 ohm (at least 65, at most 390) at ff_cold_lv_highrc
+row held_hot, met on the schematic: 65.7196 ohm (at least 65, at most 390) at ff_cold_lv_highrc
 ```
 
 ## ff_cold_lv_highrc, tuning
 
 ```
-tuning ff_cold_lv_highrc: count=7, code=4, amp_ma_mid=5.0846, x_ohm_mid=-13.383, amp_ma_low=5.6524, x_ohm_low=-16.404, amp_ma_high=4.5876, x_ohm_high=-10.155, ppm_to_0v=10.938, ppm_to_vdd=-11.692, ppm_each_side=10.938
-row tuning, met on the schematic: 10.9383 ppm (at least 10) at ff_cold_lv_highrc
+tuning ff_cold_lv_highrc: count=7, code=4, amp_ma_mid=5.0121, x_ohm_mid=-13.234, amp_ma_low=5.57, x_ohm_low=-16.244, amp_ma_high=4.5142, x_ohm_high=-10.007, ppm_to_0v=10.901, ppm_to_vdd=-11.687, ppm_each_side=10.901
+row tuning, met on the schematic: 10.9007 ppm (at least 10) at ff_cold_lv_highrc
+```
+
+## ff_cold_lv_highrc, pushing
+
+```
+pushing ff_cold_lv_highrc: count=7, code=4, amp_ma_1p62=5.0187, x_ohm_1p62=-13.26, theta_pi_1p62=0.33109, theta_deg_1p62=59.596, amp_ma_1p98=5.7704, x_ohm_1p98=-13.398, theta_pi_1p98=0.33046, theta_deg_1p98=59.482, theta_shift_deg=-0.11433, ppm_per_v=1.3861
+row pushing, met on the schematic: 1.38612 ppm/V (at most 25) at ff_cold_lv_highrc
 ```
 
 ## ff_hot_lv_highrc, backoff
 
 ```
-backoff ff_hot_lv_highrc: amp_ma_8=7.0615, theta_pi_8=0.31386, x_ohm_8=-16.221, tau_us_8=3.8617, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.0533, theta_pi_7=0.31622, x_ohm_7=-15.893, tau_us_7=4.2091, stop_count=7, steps=1, core_ma=5.8716, neg_re_ohm=65.953, neg_re_next_ohm=65.953, neg_re_floor_ohm=65.953, cold_neg_re_ohm=86.946, hot_neg_re_ohm=65.953
-row neg_re, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row core_current_backoff, missed on the schematic: 5.87155 mA (at most 4) at ff_hot_lv_highrc
-row hot_hold, met on the schematic: 65.9525 ohm (at least 65) at ff_hot_lv_highrc
+backoff ff_hot_lv_highrc: amp_ma_8=7.0187, theta_pi_8=0.31481, x_ohm_8=-16.122, tau_us_8=3.9119, amp_hi_8=1, amp_hi_rise_8=1, amp_ma_7=6.0087, theta_pi_7=0.31726, x_ohm_7=-15.788, tau_us_7=4.2236, stop_count=7, steps=1, core_ma=5.8227, neg_re_ohm=65.72, neg_re_next_ohm=65.72, neg_re_floor_ohm=65.72, cold_neg_re_ohm=86.77, hot_neg_re_ohm=65.72
+row neg_re, met on the schematic: 65.7196 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row core_current_backoff, missed on the schematic: 5.82268 mA (at most 4) at ff_hot_lv_highrc
+row hot_hold, met on the schematic: 65.7196 ohm (at least 65) at ff_hot_lv_highrc
 row stop_spread, met on the schematic: 1 (at least 0, at most 2) at ff_hot_lv_highrc
-row held_cold, met on the schematic: 86.9457 ohm (at least 65, at most 390) at ff_hot_lv_highrc
-row held_hot, met on the schematic: 65.9525 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_cold, met on the schematic: 86.7704 ohm (at least 65, at most 390) at ff_hot_lv_highrc
+row held_hot, met on the schematic: 65.7196 ohm (at least 65, at most 390) at ff_hot_lv_highrc
 ```
 
 ## ff_hot_lv_highrc, tuning
 
 ```
-tuning ff_hot_lv_highrc: count=7, code=4, amp_ma_mid=6.0533, x_ohm_mid=-15.893, amp_ma_low=6.7899, x_ohm_low=-19.229, amp_ma_high=5.3253, x_ohm_high=-12.121, ppm_to_0v=12.081, ppm_to_vdd=-13.659, ppm_each_side=12.081
-row tuning, met on the schematic: 12.0813 ppm (at least 10) at ff_hot_lv_highrc
+tuning ff_hot_lv_highrc: count=7, code=4, amp_ma_mid=6.0087, x_ohm_mid=-15.788, amp_ma_low=6.7433, x_ohm_low=-19.13, amp_ma_high=5.2802, x_ohm_high=-12.013, ppm_to_0v=12.103, ppm_to_vdd=-13.673, ppm_each_side=12.103
+row tuning, met on the schematic: 12.103 ppm (at least 10) at ff_hot_lv_highrc
+```
+
+## ff_hot_lv_highrc, pushing
+
+```
+pushing ff_hot_lv_highrc: count=7, code=4, amp_ma_1p62=6.037, x_ohm_1p62=-15.849, theta_pi_1p62=0.31672, theta_deg_1p62=57.011, amp_ma_1p98=6.768, x_ohm_1p98=-14.586, theta_pi_1p98=0.32846, theta_deg_1p98=59.123, theta_shift_deg=2.1122, ppm_per_v=12.704
+row pushing, met on the schematic: 12.7039 ppm/V (at most 25) at ff_hot_lv_highrc
 ```
 
 ## ss_cold_hv, stability
 
 ```
-stability ss_cold_hv: gain_margin_db=5.003, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=959.73, uncrossed_cases=0, pbias_margin_db=37.229, pbias_crossed=0, pbias_peak_db=-15.411, pbias_through_db=-78.287
-row stability, missed on the schematic: 5.00296 dB (at least 6) at ss_cold_hv
+stability ss_cold_hv: gain_margin_db=5.0039, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=959.49, uncrossed_cases=0, pbias_margin_db=37.23, pbias_crossed=0, pbias_peak_db=-15.412, pbias_through_db=-77.325
+row stability, missed on the schematic: 5.00388 dB (at least 6) at ss_cold_hv
 ```
 
 ## ss_cold_hv, startup
 
 ```
-startup ss_cold_hv: bias_err_mv=0.78365, worst_node=11, amp_hi_v=3.2249e-06, ck_out_err_mv=0.0049711, varactor_gate_err_mv=5.4709e-06
-row startup, met on the schematic: 0.783647 mV (at most 50) at ss_cold_hv
+startup ss_cold_hv: bias_err_mv=0.78747, worst_node=11, amp_hi_v=3.5188e-06, ck_out_err_mv=0.014879, varactor_gate_err_mv=6.8397e-06
+row startup, met on the schematic: 0.787472 mV (at most 50) at ss_cold_hv
 ```
 
 ## ss_cold_hv, detector_check
@@ -414,15 +554,15 @@ buffer_check ss_cold_hv: edge_first=2.1188e-08..2.1252e-08, edge_last=4.6898e-08
 ## ff_hot_lv, stability
 
 ```
-stability ff_hot_lv: gain_margin_db=9.5977, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1356.5, uncrossed_cases=0, pbias_margin_db=36.388, pbias_crossed=0, pbias_peak_db=-14.55, pbias_through_db=-81.692
-row stability, met on the schematic: 9.59769 dB (at least 6) at ff_hot_lv
+stability ff_hot_lv: gain_margin_db=9.577, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1362.8, uncrossed_cases=0, pbias_margin_db=36.389, pbias_crossed=0, pbias_peak_db=-14.549, pbias_through_db=-80.715
+row stability, met on the schematic: 9.57698 dB (at least 6) at ff_hot_lv
 ```
 
 ## ff_hot_lv, startup
 
 ```
-startup ff_hot_lv: bias_err_mv=1.2313, worst_node=11, amp_hi_v=0.00016356, ck_out_err_mv=0.017497, varactor_gate_err_mv=3.8183e-05
-row startup, met on the schematic: 1.23132 mV (at most 50) at ff_hot_lv
+startup ff_hot_lv: bias_err_mv=1.233, worst_node=11, amp_hi_v=0.00016358, ck_out_err_mv=0.014191, varactor_gate_err_mv=5.3765e-05
+row startup, met on the schematic: 1.23296 mV (at most 50) at ff_hot_lv
 ```
 
 ## ff_hot_lv, detector_check
@@ -440,15 +580,15 @@ buffer_check ff_hot_lv: edge_first=2.2798e-08..2.2849e-08, edge_last=4.8509e-08.
 ## ss_hot_lowrc, stability
 
 ```
-stability ss_hot_lowrc: gain_margin_db=7.8146, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1068.6, uncrossed_cases=0, pbias_margin_db=36.105, pbias_crossed=0, pbias_peak_db=-14.597, pbias_through_db=-74.231
-row stability, met on the schematic: 7.81458 dB (at least 6) at ss_hot_lowrc
+stability ss_hot_lowrc: gain_margin_db=7.7746, worst_vtune_end=0, worst_count=8, worst_code=2, crossing_mhz=1080, uncrossed_cases=0, pbias_margin_db=36.106, pbias_crossed=0, pbias_peak_db=-14.594, pbias_through_db=-73.319
+row stability, met on the schematic: 7.77457 dB (at least 6) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, startup
 
 ```
-startup ss_hot_lowrc: bias_err_mv=1.1253, worst_node=11, amp_hi_v=9.134e-06, ck_out_err_mv=0.01965, varactor_gate_err_mv=1.6705e-05
-row startup, met on the schematic: 1.12526 mV (at most 50) at ss_hot_lowrc
+startup ss_hot_lowrc: bias_err_mv=1.1257, worst_node=11, amp_hi_v=9.1331e-06, ck_out_err_mv=0.019147, varactor_gate_err_mv=1.6269e-05
+row startup, met on the schematic: 1.12573 mV (at most 50) at ss_hot_lowrc
 ```
 
 ## ss_hot_lowrc, detector_check
@@ -466,15 +606,15 @@ buffer_check ss_hot_lowrc: edge_first=2.13e-08..2.1378e-08, edge_last=4.7011e-08
 ## ff_cold_highrc, stability
 
 ```
-stability ff_cold_highrc: gain_margin_db=7.2719, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1215.2, uncrossed_cases=0, pbias_margin_db=37.504, pbias_crossed=0, pbias_peak_db=-15.298, pbias_through_db=-81.692
-row stability, met on the schematic: 7.27188 dB (at least 6) at ff_cold_highrc
+stability ff_cold_highrc: gain_margin_db=7.2834, worst_vtune_end=0, worst_count=8, worst_code=6, crossing_mhz=1211, uncrossed_cases=0, pbias_margin_db=37.505, pbias_crossed=0, pbias_peak_db=-15.303, pbias_through_db=-80.686
+row stability, met on the schematic: 7.28335 dB (at least 6) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, startup
 
 ```
-startup ff_cold_highrc: bias_err_mv=0.88039, worst_node=11, amp_hi_v=3.8568e-07, ck_out_err_mv=0.0033488, varactor_gate_err_mv=9.144e-06
-row startup, met on the schematic: 0.880388 mV (at most 50) at ff_cold_highrc
+startup ff_cold_highrc: bias_err_mv=0.88353, worst_node=11, amp_hi_v=3.823e-07, ck_out_err_mv=0.0033881, varactor_gate_err_mv=8.6482e-06
+row startup, met on the schematic: 0.883528 mV (at most 50) at ff_cold_highrc
 ```
 
 ## ff_cold_highrc, detector_check

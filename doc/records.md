@@ -2,7 +2,7 @@
 
 # Records of morrow-pierce
 
-These records were made by `make records` on commit 2f5d753, each run a
+These records were made by `make records` on commit c077b76 with changes, each run a
 `signoff sim benches/records.toml` of one bench at one corner, with the core
 from its merged extraction and the other blocks from their schematics.
 
@@ -14,21 +14,21 @@ at enable with the logic co-simulated. Figures come from the model.
 
 | Corner | vtune (V) | t90 (us) | Steps | Stop count | Settled amplitude (mA) | Model against AC (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.0 | 17.6 | 1 | 7 | 5.80 | 0.9 |
-| tt | 0.9 | 16.6 | 1 | 7 | 5.25 | 0.5 |
-| tt | 1.8 | 19.2 | 1 | 7 | 4.57 | 1.6 |
-| ss_hot | 0.0 | 16.3 | 1 | 7 | 4.55 | 2.1 |
-| ss_hot | 0.9 | 20.4 | 0 | 8 | 4.68 | 2.5 |
-| ss_hot | 1.62 | 34.7 | 0 | 8 | 3.70 | 2.4 |
+| tt | 0.0 | 17.9 | 1 | 7 | 5.89 | 0.9 |
+| tt | 0.9 | 16.6 | 1 | 7 | 5.30 | 0.4 |
+| tt | 1.8 | 19.2 | 1 | 7 | 4.63 | 1.6 |
+| ss_hot | 0.0 | 16.4 | 1 | 7 | 4.58 | 2.1 |
+| ss_hot | 0.9 | 20.3 | 0 | 8 | 4.72 | 2.5 |
+| ss_hot | 1.62 | 34.4 | 0 | 8 | 3.73 | 2.4 |
 | ss_cold | 0.0 | 14.1 | 1 | 7 | 3.42 | 1.3 |
-| ss_cold | 0.9 | 13.5 | 1 | 7 | 2.85 | 3.3 |
-| ss_cold | 1.62 | 19.9 | 0 | 8 | 2.67 | 3.2 |
-| ff_hot | 0.0 | 23.9 | 1 | 7 | 8.53 | 0.4 |
-| ff_hot | 0.9 | 22.1 | 1 | 7 | 8.11 | 0.2 |
-| ff_hot | 1.98 | 23.6 | 1 | 7 | 7.54 | 0.6 |
-| ff_cold | 0.0 | 28.1 | 1 | 7 | 7.07 | 0.6 |
-| ff_cold | 0.9 | 23.9 | 1 | 7 | 6.51 | 0.5 |
-| ff_cold | 1.98 | 21.2 | 1 | 7 | 5.84 | 0.3 |
+| ss_cold | 0.9 | 13.4 | 1 | 7 | 2.84 | 3.3 |
+| ss_cold | 1.62 | 19.8 | 0 | 8 | 2.66 | 3.2 |
+| ff_hot | 0.0 | 24.0 | 1 | 7 | 8.60 | 0.4 |
+| ff_hot | 0.9 | 22.1 | 1 | 7 | 8.19 | 0.2 |
+| ff_hot | 1.98 | 23.4 | 1 | 7 | 7.63 | 0.6 |
+| ff_cold | 0.0 | 28.4 | 1 | 7 | 7.19 | 0.6 |
+| ff_cold | 0.9 | 24.1 | 1 | 7 | 6.64 | 0.5 |
+| ff_cold | 1.98 | 21.6 | 1 | 7 | 5.99 | 0.3 |
 
 ## 2 Tuning, small signal
 
@@ -39,12 +39,12 @@ Figures come from the extracted core.
 
 | Corner | Pull at 0 V (ppm) | Pull at the supply (ppm) |
 |---|---|---|
-| tt | 108 | -200 |
-| ss_hot | 62 | -78 |
+| tt | 106 | -200 |
+| ss_hot | 62 | -80 |
 | ss_cold | 34 | -362 |
-| ff_hot | 96 | -62 |
-| ff_cold | 81 | -50 |
+| ff_hot | 95 | -61 |
+| ff_cold | 78 | -49 |
 
 ## 3 Loop gain at ss_cold
 
-The smallest gain margin of the sustaining loop at ss_cold is 6.08 dB, at vtune end 0, count 8 and trim code 2, with the phase crossing at 950 MHz. It comes from the extracted core.
+The smallest gain margin of the sustaining loop at ss_cold is 6.09 dB, at vtune end 0, count 8 and trim code 2, with the phase crossing at 949 MHz. It comes from the extracted core.
