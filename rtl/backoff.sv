@@ -7,10 +7,10 @@
 `timescale 1ns / 1ps
 
 // STEP_WAIT spans 2.9 envelope time constants at the slowest corner that
-// takes a step (4.73 us at tt, 8 segments, extracted core, backoff bench),
+// takes a step (4.60 us at tt, 8 segments, extracted core, backoff bench),
 // so each decision sees 94% of the amplitude change of the step before it.
 // Both ss corners hold all 8 segments, where the time constant is 4.1 us to
-// 5.0 us, and take no step.
+// 4.9 us, and take no step.
 module backoff #(
     parameter int START_COUNT = 8,
     parameter int STEP_WAIT   = 270,

@@ -69,7 +69,7 @@ The top cell has the pins below.
 The table below gives every row of the specification and the project's own
 rows at each corner, with the limit and whether it is met, in the order of
 the datasheet. Every figure comes from the CI run of section 7 on commit
-2f02e06, with the core taken from its merged extraction and the other
+85f459a, with the core taken from its merged extraction and the other
 blocks from their schematics, the model rows from the envelope model fitted
 at each corner, and the logic rows from the RTL and its routed layout. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
@@ -80,26 +80,26 @@ judge.
 
 | Row                        | Limit                 | tt             | ss_hot | ss_cold | ff_hot  | ff_cold | Met |
 |----------------------------|-----------------------|----------------|--------|---------|---------|---------|-----|
-| neg_re (ohm)               | 65 to 390             | 109.0          | 101.5  | 147.7   | 73.0    | 73.3    | yes |
-| neg_re_mismatch (ohm)      | 65 to 390             | 105.4 to 110.3 | -      | -       | -       | -       | yes |
+| neg_re (ohm)               | 65 to 390             | 109.0          | 101.9  | 147.6   | 72.7    | 72.6    | yes |
+| neg_re_mismatch (ohm)      | 65 to 390             | 105.5 to 110.2 | -      | -       | -       | -       | yes |
 | no_parasitic_osc           | at most 0.1           | 0.0012         | 0.0084 | 0.0090  | 0.00004 | 0.00015 | yes |
-| pushing (ppm/V)            | at most 25            | 3.7            | 23.9   | 20.4    | 9.4     | 3.2     | yes |
+| pushing (ppm/V)            | at most 25            | 4.4            | 24.2   | 20.5    | 9.6     | 3.0     | yes |
 | tuning (ppm each side)     | at least 10           | 11.3           | 13.2   | 13.4    | 11.9    | 11.1    | yes |
-| startup_model (us), model  | at most 100           | 16.6           | 20.4   | 13.5    | 22.1    | 23.9    | yes |
-| model_agreement (%), model | at most 15            | 0.5            | 2.5    | 3.3     | 0.2     | 0.5     | yes |
-| supply_current (mA)        | at most 12            | 5.82           | -      | -       | -       | -       | yes |
+| startup_model (us), model  | at most 100           | 16.6           | 20.3   | 13.4    | 22.1    | 24.1    | yes |
+| model_agreement (%), model | at most 15            | 0.4            | 2.5    | 3.3     | 0.2     | 0.5     | yes |
+| supply_current (mA)        | at most 12            | 5.85           | -      | -       | -       | -       | yes |
 | function_tt (steps)        | exactly 1             | 1              | -      | -       | -       | -       | yes |
-| function (amplitude hold)  | at least 0.7          | 0.840          | 0.942  | 0.915   | 0.850   | 0.860   | yes |
-| stability (dB)             | at least 6            | 6.91           | 7.23   | 6.08    | 8.74    | 7.53    | yes |
-| startup (mV)               | at most 50            | 0.94           | 0.80   | 0.68    | 1.35    | 1.22    | yes |
-| hot_hold (ohm), own row    | at least 65           | -              | -      | 101.5   | -       | 73.0    | yes |
+| function (amplitude hold)  | at least 0.7          | 0.839          | 0.942  | 0.915   | 0.853   | 0.864   | yes |
+| stability (dB)             | at least 6            | 6.90           | 7.23   | 6.09    | 8.71    | 7.50    | yes |
+| startup (mV)               | at most 50            | 0.94           | 0.80   | 0.68    | 1.35    | 1.21    | yes |
+| hot_hold (ohm), own row    | at least 65           | -              | -      | 101.9   | -       | 72.7    | yes |
 | stop_spread (steps), own   | 0 to 2                | 1              | 0      | 0       | 1       | 1       | yes |
 | logic_bench (failures)     | 0                     | 0              | -      | -       | -       | -       | yes |
 | logic_reset (unknown bits) | 0                     | 0              | -      | -       | -       | -       | yes |
 | flow_violations            | 0                     | 0              | -      | -       | -       | -       | yes |
 | flow_slack (ns)            | at least 0            | 0.124          | -      | -       | -       | -       | yes |
-| core_current_backoff (mA)  | at most 4, stretch    | 5.17           | -      | -       | -       | -       | no  |
-| phase_noise (dBc/Hz)       | at most -140, stretch | -132.9         | -130.0 | -127.2  | -139.5  | -138.6  | no  |
+| core_current_backoff (mA)  | at most 4, stretch    | 5.24           | -      | -       | -       | -       | no  |
+| phase_noise (dBc/Hz)       | at most -140, stretch | -133.0         | -130.0 | -127.2  | -139.7  | -138.9  | no  |
 
 neg_re_mismatch gives the range over 12 mismatch samples at tt. tt, ss_cold
 and both ff corners stop at 7 of 8 segments after one step, and ss_hot holds
@@ -111,16 +111,14 @@ bench at 8 segments, so the table gives ss_cold at 8. hot_hold is -Re(Zc) at
 until reset. The phase noise is a Leeson estimate from a small-signal noise
 analysis, not a periodic noise analysis.
 
-The drawn core is judged alone by signoff/core.toml, on its own rows. The
-area comes from `signoff run signoff/core.toml` in the CI run of
-2026-12-26 on commit 2f02e06, and core_current_rest from the same command
-on commit 68b83ff, which holds pbias at the mended bias block's tt output
-(extracted layout).
+The drawn core is judged alone by signoff/core.toml, on its own rows. Both
+figures come from `signoff run signoff/core.toml` in the CI run of
+2026-12-27 on commit 85f459a (extracted layout).
 
 | Row                    | Limit          | Figure (CI run) | Met |
 |------------------------|----------------|-----------------|-----|
 | area (um2)             | at most 100000 | 94,040          | yes |
-| core_current_rest (mA) | at most 5, tt  | 4.79            | yes |
+| core_current_rest (mA) | at most 5, tt  | 4.83            | yes |
 
 DRC (Magic and the KLayout deck), LVS and the capacitance-only extraction
 pass, as signoff runs them. The picture below shows the core as
@@ -137,20 +135,20 @@ signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
 prints it after the signoff run. In short, the items below are open. The
 figures of the stretch rows, backoff_rules and x_spread come from the CI run
-on commit 2f02e06 named in section 3 (backoff_rules and x_spread from the
+on commit 85f459a named in section 3 (backoff_rules and x_spread from the
 backoff bench's printed figures), that of corner_crossings from `make
-crossings` (doc/crossings.md, committed in 2f5d753), that of tuning_slope
-from `make records` on commit 2f5d753 (doc/records.md), and that of ci_time
-from the runs named at the end of section 7.
+crossings` on commit c077b76 (doc/crossings.md, committed in 83dceb5), that
+of tuning_slope from `make records` on commit c077b76 (doc/records.md), and
+that of ci_time from the runs named at the end of section 7.
 
 | Item                 | State                                                                           |
 |----------------------|---------------------------------------------------------------------------------|
-| core_current_backoff | stretch row, 5.17 mA at tt against 4 mA                                         |
+| core_current_backoff | stretch row, 5.24 mA at tt against 4 mA                                         |
 | phase_noise          | stretch row, -127.2 dBc/Hz at ss_cold against -140                              |
-| backoff_rules        | 7 segments give 70.8 ohm to 73.3 ohm at three corners against the 80 planned    |
-| detector_monotonic   | comparator high below the settled amplitude, low at it, at four crossings       |
+| backoff_rules        | 7 segments give 71.3 ohm to 72.7 ohm at three corners against the 80 planned    |
+| detector_monotonic   | comparator high below the settled amplitude, low at it, at three crossings      |
 | x_spread             | the settled all-on amplitude spreads 2.8 times over the corners                 |
-| ci_time              | the signoff run takes 57 minutes and 408 CPU minutes against 30 and 120         |
+| ci_time              | the signoff run takes 45 minutes and 323 CPU minutes against 30 and 120         |
 | corner_crossings     | gain margin 5.00 dB at ss, 1.98 V, -30 C against 6                              |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
@@ -242,42 +240,43 @@ listed below.
 | make flow      | the OpenROAD flow of the back-off logic, outside signoff        |
 
 The run time of each bench is given in the table below, read from the file
-times of the CI run of 2026-12-26 on commit 2f02e06, with every core busy.
+times of the CI run of 2026-12-27 on commit 85f459a, with every core busy.
 The time is that of one corner, and the total counts every corner and
-sample.
+sample. Every bench's slowest run was at ff_cold, and every time-out is at
+least three times it.
 
-| Bench     | Rows                                                                 | Time at tt | Runs | Total     |
-|-----------|----------------------------------------------------------------------|------------|------|-----------|
-| system    | function_tt, function                                                | 23.5 min   | 5    | 120.4 min |
-| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 5.4 min    | 17   | 95.9 min  |
-| pushing   | pushing                                                              | 12.2 min   | 5    | 54.4 min  |
-| kick      | no_parasitic_osc                                                     | 7.7 min    | 5    | 38.2 min  |
-| tuning    | tuning                                                               | 6.7 min    | 5    | 33.7 min  |
-| noise     | phase_noise                                                          | 5.0 min    | 5    | 23.0 min  |
-| stability | stability                                                            | 3.2 min    | 5    | 15.7 min  |
-| startup   | startup                                                              | 1.6 min    | 5    | 9.0 min   |
-| model     | startup_model, model_agreement                                       | 1.5 min    | 5    | 7.7 min   |
-| flow      | flow_violations, flow_slack                                          | 2.5 min    | 1    | 2.5 min   |
-| current   | supply_current                                                       | 1.3 min    | 1    | 1.3 min   |
-| logic     | logic_bench, logic_reset                                             | 0.1 min    | 1    | 0.1 min   |
+| Bench     | Rows                                                                 | Time at tt | Runs | Total    |
+|-----------|----------------------------------------------------------------------|------------|------|----------|
+| system    | function_tt, function                                                | 17.3 min   | 5    | 88.9 min |
+| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 4.2 min    | 17   | 69.6 min |
+| pushing   | pushing                                                              | 9.7 min    | 5    | 43.7 min |
+| kick      | no_parasitic_osc                                                     | 5.7 min    | 5    | 29.5 min |
+| tuning    | tuning                                                               | 5.8 min    | 5    | 28.7 min |
+| noise     | phase_noise                                                          | 4.4 min    | 5    | 20.9 min |
+| stability | stability                                                            | 2.8 min    | 5    | 14.4 min |
+| startup   | startup                                                              | 1.4 min    | 5    | 7.4 min  |
+| model     | startup_model, model_agreement                                       | 1.3 min    | 5    | 6.3 min  |
+| flow      | flow_violations, flow_slack                                          | 2.0 min    | 1    | 2.0 min  |
+| current   | supply_current                                                       | 1.1 min    | 1    | 1.1 min  |
+| logic     | logic_bench, logic_reset                                             | 0.1 min    | 1    | 0.1 min  |
 
-The four planted faults of signoff/morrow_pierce.toml took 308 s of wall
-time together. The signoff run of signoff/morrow_pierce.toml took 57.1
-minutes of wall time and 408 minutes of CPU time (user and system, as GNU
+The four planted faults of signoff/morrow_pierce.toml took 288 s of wall
+time together. The signoff run of signoff/morrow_pierce.toml took 45.0
+minutes of wall time and 323 minutes of CPU time (user and system, as GNU
 time counts them for signoff and every run that it starts), the planted
-faults included, and that of signoff/core.toml took 33 s. The whole .ci/run
-took 57.9 minutes on the 8 cores of this machine. That misses the budget of
+faults included, and that of signoff/core.toml took 25 s. The whole .ci/run
+took 45.6 minutes on the 8 cores of this machine. That misses the budget of
 30 minutes and 120 CPU minutes for the whole signoff run. The back-off walk,
 which the backoff, tuning, pushing and noise benches each take at every
 corner, reads the comparator on five held levels a count, and the longest
-single run is the whole circuit at ff_cold (26.2 minutes). Alone on an
+single run is the whole circuit at ff_cold (18.6 minutes). Alone on an
 otherwise idle machine (`signoff sim signoff/morrow_pierce.toml system
---corner tt --samples 0 -j 1` on commit 2f02e06, extracted core, 2026-12-26,
-after the CI run) the system bench at tt took 24.9 minutes (1493 s), of
-which the whole-circuit transient took 1343 s for 569,598 time points (2.4
-ms a point, against 1.1 ms on the circuit before the bias was mended),
-against the aim of under 10 minutes. Both misses stay open as ci_time in
-signoff/pending.
+--corner tt --samples 0 -j 1` on commit 2f02e06, before the last change
+to the bias block, extracted core, 2026-12-26) the system bench at tt took
+24.9 minutes (1493 s), of which the whole-circuit transient took 1343 s
+for 569,598 time points (2.4 ms a point, against 1.1 ms on the circuit
+before the bias was first mended), against the aim of under 10 minutes.
+Both misses stay open as ci_time in signoff/pending.
 
 ## 8 Repository layout
 

@@ -68,34 +68,34 @@ Each row is given at every corner it judges, with its limit, its smallest
 margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. Every figure comes from
-the CI run of 2026-12-26 on commit 2f02e06, each row from its own signoff
+the CI run of 2026-12-27 on commit 85f459a, each row from its own signoff
 bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
-(benches/plots.tcl) from the runs of `make records` on commit 2f5d753, and
+(benches/plots.tcl) from the runs of `make records` on commit c077b76, and
 each names that run in its title. A dash marks a corner that the row does
 not judge.
 
 | Row                                       | Limit        | tt             | ss_hot | ss_cold | ff_hot  | ff_cold | Margin | Source    |
 |-------------------------------------------|--------------|----------------|--------|---------|---------|---------|--------|-----------|
-| -Re(Zc) after back-off (ohm)              | 65 to 390    | 109.0          | 101.5  | 147.7   | 73.0    | 73.3    | 8.0    | extracted |
-| same, 12 mismatch samples (ohm)           | 65 to 390    | 105.4 to 110.3 | -      | -       | -       | -       | 40.4   | extracted |
+| -Re(Zc) after back-off (ohm)              | 65 to 390    | 109.0          | 101.9  | 147.6   | 72.7    | 72.6    | 7.6    | extracted |
+| same, 12 mismatch samples (ohm)           | 65 to 390    | 105.5 to 110.2 | -      | -       | -       | -       | 40.5   | extracted |
 | kicked ratio, late to early               | at most 0.1  | 0.0012         | 0.0084 | 0.0090  | 0.00004 | 0.00015 | 0.091  | extracted |
-| pushing (ppm/V)                           | at most 25   | 3.7            | 23.9   | 20.4    | 9.4     | 3.2     | 1.1    | extracted |
+| pushing (ppm/V)                           | at most 25   | 4.4            | 24.2   | 20.5    | 9.6     | 3.0     | 0.8    | extracted |
 | tuning (ppm each side)                    | at least 10  | 11.3           | 13.2   | 13.4    | 11.9    | 11.1    | 1.1    | extracted |
-| t90 from enable (us)                      | at most 100  | 16.6           | 20.4   | 13.5    | 22.1    | 23.9    | 76.1   | model     |
-| model against AC (%)                      | at most 15   | 0.5            | 2.5    | 3.3     | 0.2     | 0.5     | 11.7   | model     |
-| supply current (mA)                       | at most 12   | 5.82           | -      | -       | -       | -       | 6.18   | extracted |
+| t90 from enable (us)                      | at most 100  | 16.6           | 20.3   | 13.4    | 22.1    | 24.1    | 75.9   | model     |
+| model against AC (%)                      | at most 15   | 0.4            | 2.5    | 3.3     | 0.2     | 0.5     | 11.7   | model     |
+| supply current (mA)                       | at most 12   | 5.85           | -      | -       | -       | -       | 6.15   | extracted |
 | back-off steps, whole circuit             | exactly 1    | 1              | -      | -       | -       | -       | met    | extracted |
-| amplitude hold, whole circuit             | at least 0.7 | 0.840          | 0.942  | 0.915   | 0.850   | 0.860   | 0.140  | extracted |
-| gain margin (dB)                          | at least 6   | 6.91           | 7.23   | 6.08    | 8.74    | 7.53    | 0.08   | extracted |
-| bias error at start-up (mV)               | at most 50   | 0.94           | 0.80   | 0.68    | 1.35    | 1.22    | 48.6   | extracted |
-| -Re(Zc) held to 85 C (ohm)                | at least 65  | -              | -      | 101.5   | -       | 73.0    | 8.0    | extracted |
+| amplitude hold, whole circuit             | at least 0.7 | 0.839          | 0.942  | 0.915   | 0.853   | 0.864   | 0.139  | extracted |
+| gain margin (dB)                          | at least 6   | 6.90           | 7.23   | 6.09    | 8.71    | 7.50    | 0.09   | extracted |
+| bias error at start-up (mV)               | at most 50   | 0.94           | 0.80   | 0.68    | 1.35    | 1.21    | 48.6   | extracted |
+| -Re(Zc) held to 85 C (ohm)                | at least 65  | -              | -      | 101.9   | -       | 72.7    | 7.7    | extracted |
 | back-off steps, walk                      | 0 to 2       | 1              | 0      | 0       | 1       | 1       | met    | extracted |
 | logic testbench failures                  | 0            | 0              | -      | -       | -       | -       | met    | RTL       |
 | unknown bits after reset                  | 0            | 0              | -      | -       | -       | -       | met    | RTL       |
 | routing violations                        | 0            | 0              | -      | -       | -       | -       | met    | routed    |
 | worst derated slack (ns)                  | at least 0   | 0.124          | -      | -       | -       | -       | 0.124  | routed    |
-| core current after back-off (mA), stretch | at most 4    | 5.17           | -      | -       | -       | -       | -1.17  | extracted |
-| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -132.9         | -130.0 | -127.2  | -139.5  | -138.6  | -12.8  | extracted |
+| core current after back-off (mA), stretch | at most 4    | 5.24           | -      | -       | -       | -       | -1.24  | extracted |
+| phase noise at 100 kHz (dBc/Hz), stretch  | at most -140 | -133.0         | -130.0 | -127.2  | -139.7  | -138.9  | -12.8  | extracted |
 
 The kicked ratio is the swing 250 ns to 300 ns after a 1 ns kick at xout
 over the swing 10 ns to 60 ns after it, with the motional arm removed, at
@@ -149,8 +149,8 @@ and judges its rows at 8 segments. Both counts meet every row there
 (section 3 and the failure note on the count held from 85 C). Since the
 count is held, a part that backed off cold must still start warm, and the
 row for -Re(Zc) held to 85 C covers the nominal corners. A part that steps
-at ss_cold gives 70.8 ohm when held to 85 C (backoff bench at ss_hot, CI
-run on 2f02e06).
+at ss_cold gives 71.3 ohm when held to 85 C (backoff bench at ss_hot, CI
+run on 85f459a).
 
 ## 6 Power-up
 
@@ -166,8 +166,8 @@ the describing-function runs of its corner, with the logic co-simulated.
 
 The records of `make records` (doc/records.md) give the start-up at every
 corner with vtune at 0 V, 0.9 V and the supply. The slowest is ss_hot with
-vtune at the supply, 34.7 us to 90% of the settled amplitude, where the
-bank is largest (model, `make records` on commit 2f5d753).
+vtune at the supply, 34.4 us to 90% of the settled amplitude, where the
+bank is largest (model, `make records` on commit c077b76).
 
 ## 7 Negative resistance
 
@@ -185,7 +185,7 @@ every corner, with every segment on. Most of the range lies between 0.7 V
 and 1.0 V, where the varactor channel inverts. Below about 0.5 V the
 small-signal pull turns back and the tuning slope changes sign, at every
 corner. The settled pull at the stop count (tuning row) is at least
-11.1 ppm each side, at ff_cold (CI run on 2f02e06).
+11.1 ppm each side, at ff_cold (CI run on 85f459a).
 
 ![Tuning curve](tuning.png)
 
@@ -194,10 +194,10 @@ corner. The settled pull at the stop count (tuning row) is at least
 The sustaining loop is opened between Co and the board side of the xin
 package and its gain taken by double injection. The figure below gives the
 case with the smallest margin at the five corners, at ss_cold with every
-segment on, vtune at 0 V and trim code 2, 6.08 dB with the phase crossing
-at 950 MHz (extracted core, `make records` on commit 2f5d753). The pbias
+segment on, vtune at 0 V and trim code 2, 6.09 dB with the phase crossing
+at 949 MHz (extracted core, `make records` on commit c077b76). The pbias
 loop keeps a margin of 36.4 dB to 37.2 dB over the corners (CI run on
-2f02e06).
+85f459a).
 
 ![Loop gain](loop_gain.png)
 
@@ -218,9 +218,9 @@ The items below are open and stand in signoff/pending with their figures.
 
 | Item             | State                                                                        |
 |------------------|------------------------------------------------------------------------------|
-| stretch rows     | core current after back-off 5.17 mA, phase noise -127.2 dBc/Hz at ss_cold    |
+| stretch rows     | core current after back-off 5.24 mA, phase noise -127.2 dBc/Hz at ss_cold    |
 | supply impedance | the supply impedance that the core stands at 622 MHz is not simulated        |
-| crossings        | gain margin 5.00 dB at ss devices, 1.98 V, -30 C, against 6 dB; pushing 26.8 ppm/V at ss devices, low passives, -30 C, against 25 |
-| back-off rules   | 7 segments give 70.8 ohm to 73.3 ohm at three corners against the 80 planned |
-| detector         | not monotonic in the motional current at four crossings (section 5)          |
+| crossings        | gain margin 5.00 dB at ss devices, 1.98 V, -30 C, against 6 dB               |
+| back-off rules   | 7 segments give 71.3 ohm to 72.7 ohm at three corners against the 80 planned |
+| detector         | not monotonic in the motional current at three crossings (section 5)         |
 | tuning slope     | the small-signal pull turns back below about 0.5 V                           |
