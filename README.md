@@ -138,7 +138,7 @@ figures of the stretch rows, backoff_rules and x_spread come from the CI run
 on commit 85f459a named in section 3 (backoff_rules and x_spread from the
 backoff bench's printed figures), that of corner_crossings from `make
 crossings` on commit c077b76 (doc/crossings.md, committed in 83dceb5), that
-of tuning_slope from `make records` on commit c077b76 (doc/records.md), and
+of tuning_slope from `make records` on commit ee9ddc3 (doc/records.md), and
 that of ci_time from the runs named at the end of section 7.
 
 | Item                 | State                                                                           |

@@ -70,7 +70,7 @@ is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. Every figure comes from
 the CI run of 2026-12-27 on commit 85f459a, each row from its own signoff
 bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
-(benches/plots.tcl) from the runs of `make records` on commit c077b76, and
+(benches/plots.tcl) from the runs of `make records` on commit ee9ddc3, and
 each names that run in its title. A dash marks a corner that the row does
 not judge.
 
@@ -167,7 +167,7 @@ the describing-function runs of its corner, with the logic co-simulated.
 The records of `make records` (doc/records.md) give the start-up at every
 corner with vtune at 0 V, 0.9 V and the supply. The slowest is ss_hot with
 vtune at the supply, 34.4 us to 90% of the settled amplitude, where the
-bank is largest (model, `make records` on commit c077b76).
+bank is largest (model, `make records` on commit ee9ddc3).
 
 ## 7 Negative resistance
 
@@ -195,7 +195,7 @@ The sustaining loop is opened between Co and the board side of the xin
 package and its gain taken by double injection. The figure below gives the
 case with the smallest margin at the five corners, at ss_cold with every
 segment on, vtune at 0 V and trim code 2, 6.09 dB with the phase crossing
-at 949 MHz (extracted core, `make records` on commit c077b76). The pbias
+at 949 MHz (extracted core, `make records` on commit ee9ddc3). The pbias
 loop keeps a margin of 36.4 dB to 37.2 dB over the corners (CI run on
 85f459a).
 

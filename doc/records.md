@@ -2,7 +2,7 @@
 
 # Records of morrow-pierce
 
-These records were made by `make records` on commit c077b76 with changes, each run a
+These records were made by `make records` on commit ee9ddc3, each run a
 `signoff sim benches/records.toml` of one bench at one corner, with the core
 from its merged extraction and the other blocks from their schematics.
 
