@@ -69,7 +69,7 @@ The top cell has the pins below.
 The table below gives every row of the specification and the project's own
 rows at each corner, with the limit and whether it is met, in the order of
 the datasheet. Every figure comes from the CI run of section 7 on commit
-85f459a, with the core taken from its merged extraction and the other
+ee9ddc3, with the core taken from its merged extraction and the other
 blocks from their schematics, the model rows from the envelope model fitted
 at each corner, and the logic rows from the RTL and its routed layout. The
 corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
@@ -113,7 +113,7 @@ analysis, not a periodic noise analysis.
 
 The drawn core is judged alone by signoff/core.toml, on its own rows. Both
 figures come from `signoff run signoff/core.toml` in the CI run of
-2026-12-27 on commit 85f459a (extracted layout).
+2026-12-27 on commit ee9ddc3 (extracted layout).
 
 | Row                    | Limit          | Figure (CI run) | Met |
 |------------------------|----------------|-----------------|-----|
@@ -135,7 +135,7 @@ signoff/pending holds every row that is not met yet, with its figure and
 reason, and every part of the specification that is not built yet. CI
 prints it after the signoff run. In short, the items below are open. The
 figures of the stretch rows, backoff_rules and x_spread come from the CI run
-on commit 85f459a named in section 3 (backoff_rules and x_spread from the
+on commit ee9ddc3 named in section 3 (backoff_rules and x_spread from the
 backoff bench's printed figures), that of corner_crossings from `make
 crossings` on commit c077b76 (doc/crossings.md, committed in 83dceb5), that
 of tuning_slope from `make records` on commit ee9ddc3 (doc/records.md), and
@@ -148,7 +148,7 @@ that of ci_time from the runs named at the end of section 7.
 | backoff_rules        | 7 segments give 71.3 ohm to 72.7 ohm at three corners against the 80 planned    |
 | detector_monotonic   | comparator high below the settled amplitude, low at it, at three crossings      |
 | x_spread             | the settled all-on amplitude spreads 2.8 times over the corners                 |
-| ci_time              | the signoff run takes 45 minutes and 323 CPU minutes against 30 and 120         |
+| ci_time              | the signoff run takes 54 minutes and 366 CPU minutes against 30 and 120         |
 | corner_crossings     | gain margin 5.00 dB at ss, 1.98 V, -30 C against 6                              |
 | supply_package       | the supply impedance that the core stands at 622 MHz is not simulated           |
 | vgate_sink fault     | the planted weak vgate sink is not caught                                       |
@@ -240,36 +240,38 @@ listed below.
 | make flow      | the OpenROAD flow of the back-off logic, outside signoff        |
 
 The run time of each bench is given in the table below, read from the file
-times of the CI run of 2026-12-27 on commit 85f459a, with every core busy.
-The time is that of one corner, and the total counts every corner and
-sample. Every bench's slowest run was at ff_cold, and every time-out is at
-least three times it.
+times of the CI run of 2026-12-27 on commit ee9ddc3, with every core busy
+and, for its first 18 minutes, `make records` running on two more. The time
+is that of one corner, and the total counts every corner and sample. The
+machines of the pool differ in speed by a factor of two, so every time-out
+in signoff/morrow_pierce.toml is at least six times the bench's slowest run
+in this run and in the CI runs on 2f02e06 and 85f459a.
 
-| Bench     | Rows                                                                 | Time at tt | Runs | Total    |
-|-----------|----------------------------------------------------------------------|------------|------|----------|
-| system    | function_tt, function                                                | 17.3 min   | 5    | 88.9 min |
-| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 4.2 min    | 17   | 69.6 min |
-| pushing   | pushing                                                              | 9.7 min    | 5    | 43.7 min |
-| kick      | no_parasitic_osc                                                     | 5.7 min    | 5    | 29.5 min |
-| tuning    | tuning                                                               | 5.8 min    | 5    | 28.7 min |
-| noise     | phase_noise                                                          | 4.4 min    | 5    | 20.9 min |
-| stability | stability                                                            | 2.8 min    | 5    | 14.4 min |
-| startup   | startup                                                              | 1.4 min    | 5    | 7.4 min  |
-| model     | startup_model, model_agreement                                       | 1.3 min    | 5    | 6.3 min  |
-| flow      | flow_violations, flow_slack                                          | 2.0 min    | 1    | 2.0 min  |
-| current   | supply_current                                                       | 1.1 min    | 1    | 1.1 min  |
-| logic     | logic_bench, logic_reset                                             | 0.1 min    | 1    | 0.1 min  |
+| Bench     | Rows                                                                 | Time at tt | Runs | Total     |
+|-----------|----------------------------------------------------------------------|------------|------|-----------|
+| system    | function_tt, function                                                | 22.4 min   | 5    | 116.6 min |
+| backoff   | neg_re, neg_re_mismatch, hot_hold, stop_spread, core_current_backoff | 6.1 min    | 17   | 90.7 min  |
+| pushing   | pushing                                                              | 11.6 min   | 5    | 50.3 min  |
+| kick      | no_parasitic_osc                                                     | 7.0 min    | 5    | 34.4 min  |
+| tuning    | tuning                                                               | 6.4 min    | 5    | 32.0 min  |
+| noise     | phase_noise                                                          | 4.7 min    | 5    | 22.3 min  |
+| stability | stability                                                            | 2.9 min    | 5    | 15.5 min  |
+| startup   | startup                                                              | 1.5 min    | 5    | 8.2 min   |
+| model     | startup_model, model_agreement                                       | 1.7 min    | 5    | 7.9 min   |
+| flow      | flow_violations, flow_slack                                          | 2.3 min    | 1    | 2.3 min   |
+| current   | supply_current                                                       | 1.2 min    | 1    | 1.2 min   |
+| logic     | logic_bench, logic_reset                                             | 0.1 min    | 1    | 0.1 min   |
 
-The four planted faults of signoff/morrow_pierce.toml took 288 s of wall
-time together. The signoff run of signoff/morrow_pierce.toml took 45.0
-minutes of wall time and 323 minutes of CPU time (user and system, as GNU
+The four planted faults of signoff/morrow_pierce.toml took 319 s of wall
+time together. The signoff run of signoff/morrow_pierce.toml took 54.1
+minutes of wall time and 366 minutes of CPU time (user and system, as GNU
 time counts them for signoff and every run that it starts), the planted
 faults included, and that of signoff/core.toml took 25 s. The whole .ci/run
-took 45.6 minutes on the 8 cores of this machine. That misses the budget of
+took 54.8 minutes on the 8 cores of this machine. That misses the budget of
 30 minutes and 120 CPU minutes for the whole signoff run. The back-off walk,
 which the backoff, tuning, pushing and noise benches each take at every
 corner, reads the comparator on five held levels a count, and the longest
-single run is the whole circuit at ff_cold (18.6 minutes). Alone on an
+single run is the whole circuit at ff_cold (25.1 minutes). Alone on an
 otherwise idle machine (`signoff sim signoff/morrow_pierce.toml system
 --corner tt --samples 0 -j 1` on commit 2f02e06, before the last change
 to the bias block, extracted core, 2026-12-26) the system bench at tt took

@@ -68,7 +68,7 @@ Each row is given at every corner it judges, with its limit, its smallest
 margin over the corners and its source. Extracted means that the drawn core
 is simulated from its extraction (capacitance only, parallel fingers
 merged) and the other blocks from their schematics. Every figure comes from
-the CI run of 2026-12-27 on commit 85f459a, each row from its own signoff
+the CI run of 2026-12-27 on commit ee9ddc3, each row from its own signoff
 bench at each corner. The plots of sections 6 to 9 are drawn by `make plots`
 (benches/plots.tcl) from the runs of `make records` on commit ee9ddc3, and
 each names that run in its title. A dash marks a corner that the row does
@@ -150,7 +150,7 @@ and judges its rows at 8 segments. Both counts meet every row there
 count is held, a part that backed off cold must still start warm, and the
 row for -Re(Zc) held to 85 C covers the nominal corners. A part that steps
 at ss_cold gives 71.3 ohm when held to 85 C (backoff bench at ss_hot, CI
-run on 85f459a).
+run on ee9ddc3).
 
 ## 6 Power-up
 
@@ -185,7 +185,7 @@ every corner, with every segment on. Most of the range lies between 0.7 V
 and 1.0 V, where the varactor channel inverts. Below about 0.5 V the
 small-signal pull turns back and the tuning slope changes sign, at every
 corner. The settled pull at the stop count (tuning row) is at least
-11.1 ppm each side, at ff_cold (CI run on 85f459a).
+11.1 ppm each side, at ff_cold (CI run on ee9ddc3).
 
 ![Tuning curve](tuning.png)
 
@@ -197,7 +197,7 @@ case with the smallest margin at the five corners, at ss_cold with every
 segment on, vtune at 0 V and trim code 2, 6.09 dB with the phase crossing
 at 949 MHz (extracted core, `make records` on commit ee9ddc3). The pbias
 loop keeps a margin of 36.4 dB to 37.2 dB over the corners (CI run on
-85f459a).
+ee9ddc3).
 
 ![Loop gain](loop_gain.png)
 
